@@ -1,0 +1,70 @@
+column_read  -  one column written and read through the sense amplifier
+* ==============================================================================
+* column_read.sp  -  one column written and read through the sense amplifier
+* ==============================================================================
+* Row 5 of one column gets 0, is read, gets 1 and is read again. The strobes
+* come from kit buffers with 100 ps edges, so this bench times the column alone.
+
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../cells/bitcell.sp
+.include ../cells/precharge.sp
+.include ../cells/column_mux.sp
+.include ../cells/sense_amp.sp
+.include ../cells/write_driver.sp
+.include ../cells/output_latch.sp
+.include ../cells/column.sp
+
+.param vdd=1.2
+.options method=gear reltol=1e-4
+
+* ------------------------------------------------------------------------------
+* Supply and strobes
+* ------------------------------------------------------------------------------
+VDD      vdd  0  {vdd}
+
+Vpre_n   pre_n_in 0 pwl(0n 0 2n 0 2.1n {vdd} 7n {vdd} 7.1n 0 12n 0 12.1n {vdd} 17n {vdd} 17.1n 0 22n 0 22.1n {vdd} 27n {vdd} 27.1n 0 32n 0 32.1n {vdd} 37n {vdd} 37.1n 0)
+Vwl      wl_in    0 pwl(0n 0 2.8n 0 2.9n {vdd} 7n {vdd} 7.1n 0 12.8n 0 12.9n {vdd} 13.4n {vdd} 13.5n 0 22.8n 0 22.9n {vdd} 27n {vdd} 27.1n 0 32.8n 0 32.9n {vdd} 33.4n {vdd} 33.5n 0)
+Vse      se_in    0 pwl(0n 0 13.4n 0 13.5n {vdd} 17n {vdd} 17.1n 0 33.4n 0 33.5n {vdd} 37n {vdd} 37.1n 0)
+Vwe_en   we_en_in 0 pwl(0n 0 2.3n 0 2.4n {vdd} 7n {vdd} 7.1n 0 22.3n 0 22.4n {vdd} 27n {vdd} 27.1n 0)
+Vdone    done_in  0 pwl(0n 0 2.6n 0 2.7n {vdd} 7n {vdd} 7.1n 0 12.6n 0 12.7n {vdd} 17n {vdd} 17.1n 0 22.6n 0 22.7n {vdd} 27n {vdd} 27.1n 0 32.6n 0 32.7n {vdd} 37n {vdd} 37.1n 0)
+Vwdata   wdata_in 0 pwl(0n 0 18n 0 18.1n {vdd} 38n {vdd} 38.1n 0)
+
+XBPRE    pre_n    pre_n_in  vdd 0 sg13g2_buf_4
+XBWL     wl5      wl_in     vdd 0 sg13g2_buf_4
+XBSE     se       se_in     vdd 0 sg13g2_buf_2
+XBWE     we_en    we_en_in  vdd 0 sg13g2_buf_2
+XBDONE   done     done_in   vdd 0 sg13g2_buf_2
+XBWD     wdata    wdata_in  vdd 0 sg13g2_buf_2
+XBWDN    wdata_n  wdata_in  vdd 0 sg13g2_inv_2
+
+* ------------------------------------------------------------------------------
+* Column, data lines and read path
+* ------------------------------------------------------------------------------
+XCOL  bl blb 0 0 0 0 0 wl5 0 0 0 0 0 0 0 0 0 0 pre_n vdd 0 dl dlb vdd 0 column
+XDPRE dl dlb pre_n vdd precharge
+XSA   dl dlb se sa sab vdd 0 sense_amp
+XWD   dl dlb wdata wdata_n we_en done 0 write_driver
+XOL   sa sab se dout vdd 0 output_latch
+
+* dout load: 20 fF, a kit buffer and its wire
+CDOUT    dout  0  20f
+XCWDOUT  dout  0  cparasitic c=5f
+XBLOAD   dout_buf  dout  vdd 0 sg13g2_buf_2
+
+* ------------------------------------------------------------------------------
+* Analysis and figures
+* ------------------------------------------------------------------------------
+.save v(dl) v(dlb) v(se) v(dout) v(sa) v(sab) v(bl) v(blb) v(wl5)
+.tran 10p 42n
+
+.meas tran diff_read0   find par('v(dlb)-v(dl)') when v(se)='vdd/2' rise=1
+.meas tran diff_read1   find par('v(dl)-v(dlb)') when v(se)='vdd/2' rise=2
+.meas tran dout_read0   find v(dout) at=16.5n
+.meas tran dout_read1   find v(dout) at=36.5n
+.meas tran bits_correct param='(dout_read0 < vdd/2 ? 1 : 0) + (dout_read1 > vdd/2 ? 1 : 0)'
+.meas tran t_sense0     trig v(se) val='vdd/2' rise=1 targ v(dout) val='vdd/2' fall=1
+.meas tran t_sense1     trig v(se) val='vdd/2' rise=2 targ v(dout) val='vdd/2' rise=1
+
+.end

@@ -1,7 +1,7 @@
 # ==============================================================================
 # netlists.py  -  types out the regular levels of the macro
 # ==============================================================================
-"""Write cells/column.sp and cells/array.sp, whose instances repeat by row or bit.
+"""Write cells/column.sp, cells/array.sp and cells/kemram_analog.sp, whose instances repeat.
 
 Run as `python3 -m kemram.netlists` from the project root. The leaf blocks and
 the short levels (column_core, slice) are hand-written.
@@ -61,8 +61,42 @@ def array():
     return lines
 
 
+def analog():
+    data_in = " ".join(f"wdata{bit}_c" for bit in reversed(range(BITS)))
+    outputs = " ".join(f"dout{bit}" for bit in reversed(range(BITS)))
+    rails = " ".join(f"ra{bit} ra{bit}_n" for bit in reversed(range(4)))
+    decoded = " ".join(f"dec{row}" for row in range(ROWS))
+    data = " ".join(f"wdata{bit} wdata{bit}_n" for bit in range(BITS))
+    lines = banner("kemram_analog.sp", "analog macro: array, row path and buffers")
+    lines += [f".subckt kemram_analog pre_n_c row3_c row2_c row1_c row0_c col_c wl_en_c we_en_c {data_in}",
+              f"+ se_launch_c {outputs} vdd vss", "",
+              "* strobes",
+              "XBPRE   pre_n_c      pre_n      pre_n_x      vdd vss ctrl_buffer fanout=8",
+              "XBWLEN  wl_en_c      wl_en      wl_en_x      vdd vss ctrl_buffer fanout=2",
+              "XBWEEN  we_en_c      we_en      we_en_x      vdd vss ctrl_buffer fanout=2",
+              "XBSEL   se_launch_c  se_launch  se_launch_x  vdd vss ctrl_buffer fanout=2", "",
+              "* row rails"]
+    lines += [f"XBROW{bit}  row{bit}_c  ra{bit}  ra{bit}_n  vdd vss ctrl_buffer fanout=2" for bit in range(4)]
+    lines += ["", "* column and data, held while a word line may be open",
+              "XHCOL   col_c  hold  col  col_n  vdd vss ctrl_hold"]
+    lines += [f"XHD{bit}    wdata{bit}_c  hold  wdata{bit}  wdata{bit}_n  vdd vss ctrl_hold" for bit in range(BITS)]
+    lines += ["", "* row path",
+              f"XDEC    {rails} pre_n wle {decoded} done vdd vss row_decoder",
+              "XWLE    wl_en done se wle hold vdd vss wordline_enable",
+              "XSED    se_launch se vdd vss sense_delay"]
+    lines += [f"XWLD{row:<3} dec{row:<3} wle  wl{row:<3} vdd vss wordline_driver" for row in range(ROWS)]
+    lines += ["", "* array",
+              f"XARRAY  {word_lines()} pre_n col col_n se we_en done {data}",
+              f"+ {' '.join(f'dout{bit}' for bit in range(BITS))} vdd vss array", "",
+              "* wires of the strobes across the 16 columns (about 45 um) and the row path"]
+    lines += [f"XCW{name.upper():<8} {name:<10} vss cparasitic c=9f" for name in
+              ("pre_n", "col", "col_n", "se", "we_en", "done", "hold", "wle")]
+    lines += ["", ".ends kemram_analog"]
+    return lines
+
+
 def main(root="."):
-    for name, text in (("column", column()), ("array", array())):
+    for name, text in (("column", column()), ("array", array()), ("kemram_analog", analog())):
         Path(root, "cells", f"{name}.sp").write_text("\n".join(text) + "\n")
 
 

@@ -1,0 +1,387 @@
+# ==============================================================================
+# benches.py  -  types out the whole-macro benches
+# ==============================================================================
+"""Write benches/macro_rw.sp, rw_power.sp, read_access.sp and standby.sp.
+
+Run as `python3 -m kemram.benches` from the project root. Each deck drives the
+macro pins from PWL sources through kit sg13g2_buf_2 cells, runs the controller
+in d_cosim, and measures the analog macro on its own supply.
+"""
+
+import sys
+from pathlib import Path
+
+ROWS = 16
+BITS = 8
+WORDS = 32
+PERIOD_NS = 10.0
+EDGE_NS = 0.1
+FIRST_EDGE_NS = 10.0
+RESET_RELEASE_NS = 2.0
+SYNC_CYCLES = 3
+INPUT_CHANGE_NS = 1.0
+STEP_NS = 0.05
+MAX_STEP_NS = 0.5
+
+LEAVES = ["bitcell", "precharge", "column_mux", "write_driver", "sense_amp", "output_latch",
+          "row_decoder", "wordline_enable", "wordline_driver", "sense_delay", "ctrl_buffer", "ctrl_hold"]
+LEVELS = ["column", "column_core", "slice", "array", "kemram_analog"]
+PINS = ["rst_n", "cs", "we"] + [f"addr{bit}" for bit in reversed(range(5))] + [f"din{bit}" for bit in reversed(range(BITS))]
+
+BANNER = "* " + "=" * 78
+
+
+# ------------------------------------------------------------------------------
+# Cycles
+# ------------------------------------------------------------------------------
+
+class Cycle:
+    """One clock cycle: kind is write, read or idle. reset_at_ns pulls rst_n low inside it."""
+
+    def __init__(self, kind, address=0, data=0, reset_at_ns=None, release_at_ns=None):
+        self.kind, self.address, self.data = kind, address, data
+        self.reset_at_ns, self.release_at_ns = reset_at_ns, release_at_ns
+
+    @property
+    def row(self):
+        return self.address >> 1
+
+    @property
+    def column(self):
+        return self.address & 1
+
+
+def edge(index):
+    """The rising clk edge of cycle index, in ns."""
+    return FIRST_EDGE_NS + index * PERIOD_NS
+
+
+def checkerboard(row, column):
+    """Physical checkerboard: bit b of word (row, column) sits in column 2b + column."""
+    return 0xFF if (row + column) % 2 else 0x00
+
+
+def write_order():
+    """Column 0 of every row before column 1, so no write rewrites a half-selected neighbour."""
+    return [row * 2 + column for column in (0, 1) for row in range(ROWS)]
+
+
+def read_order(data):
+    """Every word once, consecutive words with different data and rows far apart."""
+    left, order = list(range(WORDS)), []
+    while left:
+        last = order[-1] if order else None
+        candidates = [word for word in left if last is None or data[word] != data[last]] or left
+        if last is None:
+            choice = candidates[0]
+        else:
+            choice = max(candidates, key=lambda word: (bin((word >> 1) ^ (last >> 1)).count("1"), -word))
+        order.append(choice)
+        left.remove(choice)
+    return order
+
+
+def start():
+    return [Cycle("idle") for _ in range(SYNC_CYCLES)]
+
+
+def macro_rw_cycles():
+    cycles = start()
+    for inverse in (False, True):
+        data = {word: checkerboard(word >> 1, word & 1) ^ (0xFF if inverse else 0) for word in range(WORDS)}
+        cycles += [Cycle("write", word, data[word]) for word in write_order()]
+        cycles += [Cycle("read", word, data[word]) for word in read_order(data)]
+    return cycles
+
+
+def own_byte(word):
+    """Each word its own byte: the address in the low bits, its complement above."""
+    return (word | ((~word & 0x7) << 5)) & 0xFF
+
+
+def rw_power_cycles():
+    cycles = start()
+    for word in range(WORDS):
+        cycles.append(Cycle("write", word, own_byte(word)))
+        if word:
+            cycles.append(Cycle("read", word - 1, own_byte(word - 1)))
+    cycles.append(Cycle("read", WORDS - 1, own_byte(WORDS - 1)))
+    return cycles
+
+
+FAR_WORD = ROWS * 2 - 1  # row 15, column 1: bit 7 of it is column 15
+
+
+def read_access_cycles():
+    cycles = start()
+    cycles += [Cycle("write", FAR_WORD - 1, 0xFF), Cycle("write", FAR_WORD, 0x00), Cycle("read", FAR_WORD, 0x00),
+               Cycle("write", FAR_WORD, 0xFF), Cycle("write", FAR_WORD - 1, 0x00), Cycle("read", FAR_WORD, 0xFF)]
+    # reset 2.5 ns into a write of word 1; word 0 of the same row must keep its data
+    cycles += [Cycle("write", 0, 0xA5), Cycle("write", 1, 0x00, reset_at_ns=2.5, release_at_ns=7.0)]
+    cycles += [Cycle("idle") for _ in range(SYNC_CYCLES)]
+    cycles += [Cycle("read", 0, 0xA5)]
+    return cycles
+
+
+# ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
+
+def levels(cycles):
+    """Each pin's value for every cycle; a pin takes its new value INPUT_CHANGE_NS after the previous edge."""
+    values = {pin: [] for pin in PINS}
+    for cycle in cycles:
+        active = cycle.kind != "idle"
+        values["cs"].append(int(active))
+        values["we"].append(int(cycle.kind == "write"))
+        for bit in range(5):
+            values[f"addr{bit}"].append((cycle.address >> bit) & 1 if active else 0)
+        for bit in range(BITS):
+            values[f"din{bit}"].append((cycle.data >> bit) & 1 if cycle.kind == "write" else 0)
+    return values
+
+
+def pwl(points):
+    """points are (ns, 0 or 1); each change gets an EDGE_NS ramp."""
+    words, level = ["0", "0"], 0
+    for time, value in points:
+        if value != level:
+            words += [f"{time:g}n", "{vdd}" if level else "0", f"{time + EDGE_NS:g}n", "{vdd}" if value else "0"]
+            level = value
+    return " ".join(words)
+
+
+def reset_points(cycles):
+    points = [(RESET_RELEASE_NS, 1)]
+    for index, cycle in enumerate(cycles):
+        if cycle.reset_at_ns is not None:
+            points += [(edge(index) + cycle.reset_at_ns, 0), (edge(index) + cycle.release_at_ns, 1)]
+    return points
+
+
+def stimulus(cycles, clock=True):
+    lines = ["VDD      vdd    0  {vdd}",
+             "VMACRO   vdd    vdd_macro  0"]
+    if clock:
+        lines.append(f"Vclk     clk_pin 0 pulse(0 {{vdd}} {FIRST_EDGE_NS:g}n {EDGE_NS:g}n {EDGE_NS:g}n "
+                     f"{PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n)")
+    else:
+        lines.append("Vclk     clk_pin 0 0")
+    lines.append(f"Vrst_n   rst_n_pin 0 pwl({pwl(reset_points(cycles))})")
+    values = levels(cycles)
+    for pin in PINS[1:]:
+        changes = [(edge(index) - PERIOD_NS + INPUT_CHANGE_NS if index else 0.0, value)
+                   for index, value in enumerate(values[pin])]
+        lines.append(f"V{pin:<7} {pin}_pin 0 pwl({pwl(changes)})")
+    lines += ["", "* pin drivers"]
+    lines += [f"XBIN{pin:<7} {pin}_i {pin}_pin vdd 0 sg13g2_buf_2" for pin in ["clk"] + PINS]
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+# Options. KLU and reltol 1e-3 halve the time of the long runs. XSPICE drops
+# trtol to 1 for the whole circuit when any code model is present, which
+# doubled the time points with no change of figure, so it is set back to 7.
+LONG_RUN = "method=gear reltol=1e-3 klu"
+TIMING_RUN = "method=gear reltol=1e-4 klu"
+XSPICE_TRTOL = "set xtrtol=7"
+
+
+def header(name, description, options=LONG_RUN, corner="tt"):
+    lines = [f"{name}  -  {description}", BANNER, f"* {name}.sp  -  {description}", BANNER,
+             "* Generated by kemram/benches.py; edit the generator, not this file.", "",
+             f".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_{corner}",
+             ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ",
+             ".include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
+    lines += [f".include ../cells/{cell}.sp" for cell in LEAVES + LEVELS]
+    lines += [".include controller.inc", "", ".param vdd=1.2", ".csparam half={vdd/2}",
+              f".options {options}", ""]
+    return lines
+
+
+def macro(cycles, clock=True):
+    data = " ".join(f"wdata{bit}_c" for bit in reversed(range(BITS)))
+    outputs = " ".join(f"dout{bit}" for bit in reversed(range(BITS)))
+    lines = [BANNER[:2] + "-" * 78, "* Stimulus and macro", BANNER[:2] + "-" * 78]
+    lines += stimulus(cycles, clock)
+    lines += ["", f"XDUT pre_n_c row3_c row2_c row1_c row0_c col_c wl_en_c we_en_c {data}",
+              f"+ se_launch_c {outputs} vdd_macro 0 kemram_analog", "", "* dout loads: 20 fF, a kit buffer and its wire"]
+    for bit in range(BITS):
+        lines += [f"CDOUT{bit}   dout{bit} 0 20f",
+                  f"XCWDOUT{bit} dout{bit} 0 cparasitic c=5f",
+                  f"XBOUT{bit}   dout{bit}_load dout{bit} vdd 0 sg13g2_buf_2"]
+    return lines
+
+
+def stop_ns(cycles):
+    return edge(len(cycles))
+
+
+def read_check(cycles):
+    """Control lines that count the correct dout bits at the end of every read cycle."""
+    reads = [(edge(index) + PERIOD_NS - 0.5, cycle.data) for index, cycle in enumerate(cycles) if cycle.kind == "read"]
+    lines = [f"compose read_times values {' '.join(f'{time:g}n' for time, _ in reads)}",
+             f"compose read_words values {' '.join(str(word) for _, word in reads)}",
+             "let bits_correct = 0", "let read = 0", f"repeat {len(reads)}",
+             f"  let index = floor(read_times[read] / {STEP_NS:g}n + 0.5)",
+             "  let word = read_words[read]"]
+    for bit in range(BITS):
+        lines += [f"  let expected = floor(word / {2 ** bit}) - 2 * floor(word / {2 ** (bit + 1)})",
+                  f"  let bits_correct = bits_correct + ((v(dout{bit})[index] gt $&half) eq expected)"]
+    lines += ["  let read = read + 1", "end"]
+    return lines
+
+
+def save_outputs():
+    return " ".join(f"v(dout{bit})" for bit in range(BITS))
+
+
+def macro_rw():
+    cycles = macro_rw_cycles()
+    word_lines = [f"v(xdut.wl{row})" for row in range(ROWS)]
+    half_selected = [f"v(xdut.xarray.xs{bit}.{line})" for bit in range(BITS)
+                     for line in ("xcore.bl", "xcore.blb", "obl", "oblb")]
+    lines = header("macro_rw", "checkerboard written and read at 100 MHz")
+    lines += ["* The physical checkerboard and its inverse are written to all 32 words,",
+              "* column 0 of every row before column 1, with the inputs changing 1 ns after",
+              "* each rising edge. Words are read in an order where consecutive words and",
+              "* rows differ. Beside the count of correct bits it prints the highest",
+              "* unselected word line within 1 ns of every clock edge, and the lowest",
+              "* half-selected bit line before its word line is half open.", ""]
+    lines += macro(cycles)
+    lines += ["", BANNER[:2] + "-" * 78, "* Analysis and figures", BANNER[:2] + "-" * 78,
+              f".save {save_outputs()} {' '.join(word_lines)} {' '.join(half_selected)}", ".control", XSPICE_TRTOL,
+              f"tran {STEP_NS:g}n {stop_ns(cycles):g}n 0 {MAX_STEP_NS:g}n",
+              f"linearize {save_outputs()} {' '.join(word_lines)} {' '.join(half_selected)}", ""]
+    lines += ["* correct bits"] + read_check(cycles)
+    rows = [cycle.row if cycle.kind != "idle" else -1 for cycle in cycles]
+    columns = [cycle.column if cycle.kind != "idle" else -1 for cycle in cycles]
+    lines += ["", "* highest unselected word line within 1 ns of each edge",
+              f"compose cycle_rows values {' '.join(map(str, rows))}",
+              "let highest = 0", "let cycle = 0", f"repeat {len(cycles)}",
+              f"  let rising = floor(({FIRST_EDGE_NS:g}n + cycle * {PERIOD_NS:g}n) / {STEP_NS:g}n + 0.5)",
+              f"  let window = floor(1n / {STEP_NS:g}n + 0.5)",
+              f"  let falling = rising + floor({PERIOD_NS / 2:g}n / {STEP_NS:g}n + 0.5)"]
+    for row in range(ROWS):
+        lines += [f"  if cycle_rows[cycle] ne {row}",
+                  f"    let around = vecmax(v(xdut.wl{row})[rising - window, rising + window])",
+                  "    if around gt highest",
+                  "      let highest = around",
+                  "    end",
+                  f"    let around = vecmax(v(xdut.wl{row})[falling - window, falling + window])",
+                  "    if around gt highest",
+                  "      let highest = around",
+                  "    end",
+                  "  end"]
+    lines += ["  let cycle = cycle + 1", "end", "let wl_unselected_pct = 100 * highest / (2 * $&half)", ""]
+    lines += ["* lowest half-selected bit line until its word line is half open",
+              f"compose cycle_columns values {' '.join(map(str, columns))}",
+              "let lowest = 2 * $&half", "let cycle = 0", f"repeat {len(cycles)}",
+              "  if cycle_rows[cycle] ge 0",
+              f"    let rising = floor(({FIRST_EDGE_NS:g}n + cycle * {PERIOD_NS:g}n) / {STEP_NS:g}n + 0.5)",
+              "    let opened = rising",
+              f"    let last = rising + floor({PERIOD_NS / 2:g}n / {STEP_NS:g}n)"]
+    for row in range(ROWS):
+        lines += [f"    if cycle_rows[cycle] eq {row}",
+                  f"      let line = v(xdut.wl{row})",
+                  "    end"]
+    lines += ["    while (opened lt last) and (line[opened] lt $&half)",
+              "      let opened = opened + 1",
+              "    end"]
+    for bit in range(BITS):
+        for core, other in (("xcore.bl", "obl"), ("xcore.blb", "oblb")):
+            lines += ["    if cycle_columns[cycle] eq 1",
+                      f"      let floor_seen = vecmin(v(xdut.xarray.xs{bit}.{other})[rising, opened])",
+                      "    else",
+                      f"      let floor_seen = vecmin(v(xdut.xarray.xs{bit}.{core})[rising, opened])",
+                      "    end",
+                      "    if floor_seen lt lowest",
+                      "      let lowest = floor_seen",
+                      "    end"]
+    lines += ["  end", "  let cycle = cycle + 1", "end", "let bl_half_drop_mv = 1000 * (2 * $&half - lowest)", "",
+              "print bits_correct", "print wl_unselected_pct", "print bl_half_drop_mv", ".endc", "", ".end"]
+    return lines
+
+
+def rw_power():
+    cycles = rw_power_cycles()
+    steady = (edge(SYNC_CYCLES + 2), edge(len(cycles) - 1))
+    lines = header("rw_power", "supply power at 100 MHz, writes and reads alternating")
+    lines += ["* Every word gets its own byte. Writes alternate with reads of the word",
+              "* written before. The power of the analog macro alone (the controller and",
+              "* the pin drivers are on another supply) is averaged over the steady cycles.", ""]
+    lines += macro(cycles)
+    lines += ["", BANNER[:2] + "-" * 78, "* Analysis and figures", BANNER[:2] + "-" * 78,
+              f".save {save_outputs()} i(vmacro)", ".control", XSPICE_TRTOL,
+              f"tran {STEP_NS:g}n {stop_ns(cycles):g}n 0 {MAX_STEP_NS:g}n",
+              f"meas tran i_macro avg i(vmacro) from={steady[0]:g}n to={steady[1]:g}n",
+              "let p_avg_uw = 1e6 * 2 * $&half * i_macro",
+              "print p_avg_uw",
+              f"linearize {save_outputs()}"]
+    lines += read_check(cycles)
+    lines += ["print bits_correct", ".endc", "", ".end"]
+    return lines
+
+
+def read_access():
+    cycles = read_access_cycles()
+    reads = [index for index, cycle in enumerate(cycles) if cycle.kind == "read"]
+    far_reads, neighbour_read = reads[:2], reads[2]
+    data_line = "v(xdut.xarray.xs7.xcore.dl)"
+    data_line_bar = "v(xdut.xarray.xs7.xcore.dlb)"
+    lines = header("read_access", "clock to data out on the far column", TIMING_RUN)
+    lines += ["* Row 15 of column 15 (bit 7 of word 31) is written 0 and 1 and read, with",
+              "* the opposite data in the half-selected word 30. The access time is clk to",
+              "* dout7 at vdd/2, the differential is that of the data lines at se. Then a",
+              "* write of word 1 is cut by reset 2.5 ns after its edge, and word 0, in the",
+              "* same row, is read back.", ""]
+    lines += macro(cycles)
+    lines += ["", BANNER[:2] + "-" * 78, "* Analysis and figures", BANNER[:2] + "-" * 78,
+              f".save v(clk_i) {save_outputs()} {data_line} {data_line_bar} v(xdut.se)"]
+    for number, index in enumerate(far_reads):
+        start, end = edge(index), edge(index) + PERIOD_NS
+        direction = "fall" if cycles[index].data == 0 else "rise"
+        lines += [f".meas tran t_read{number} trig v(clk_i) val='vdd/2' rise=1 td={start - 1:g}n "
+                  f"targ v(dout7) val='vdd/2' {direction}=1 td={start:g}n",
+                  f".meas tran diff_read{number} find par('abs({data_line}-{data_line_bar})') "
+                  f"when v(xdut.se)='vdd/2' rise=1 td={start:g}n"]
+    lines += [".meas tran t_access_ns param='max(t_read0, t_read1) * 1e9'",
+              ".meas tran bl_diff_mv param='min(diff_read0, diff_read1) * 1000'"]
+    sample = edge(neighbour_read) + PERIOD_NS - 0.5
+    expected = cycles[neighbour_read].data
+    terms = [f"(v(dout{bit}) gt $&half) eq {(expected >> bit) & 1}" for bit in range(BITS)]
+    lines += [".control", XSPICE_TRTOL, f"tran {STEP_NS:g}n {stop_ns(cycles):g}n 0 {MAX_STEP_NS:g}n",
+              f"linearize {save_outputs()}",
+              f"let index = floor({sample:g}n / {STEP_NS:g}n + 0.5)",
+              "let reset_neighbour_bits = 0"]
+    lines += [f"let reset_neighbour_bits = reset_neighbour_bits + ((v(dout{bit})[index] gt $&half) eq {(expected >> bit) & 1})"
+              for bit in range(BITS)]
+    lines += ["print reset_neighbour_bits", ".endc", "", ".end"]
+    return lines
+
+
+def standby():
+    cycles = [Cycle("idle") for _ in range(20)]
+    lines = header("standby", "idle current with the clock stopped")
+    lines += ["* The clock is held low and cs low, so every strobe rests and the cells keep",
+              "* whatever they settled to. The current of the analog macro is averaged over",
+              "* the second 100 ns, after the start-up transient.", ""]
+    lines += macro(cycles, clock=False)
+    lines += ["", BANNER[:2] + "-" * 78, "* Analysis and figures", BANNER[:2] + "-" * 78,
+              ".save i(vmacro)", ".control", XSPICE_TRTOL, "tran 1n 200n", ".endc",
+              ".meas tran i_macro avg i(vmacro) from=100n to=200n",
+              ".meas tran i_standby_ua param='i_macro * 1e6'", "", ".end"]
+    return lines
+
+
+def main(root="."):
+    for name, lines in (("macro_rw", macro_rw()), ("rw_power", rw_power()),
+                        ("read_access", read_access()), ("standby", standby())):
+        Path(root, "benches", f"{name}.sp").write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])

@@ -1,0 +1,91 @@
+# ==============================================================================
+# test_generated.py  -  generated netlists and benches match their generators
+# ==============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from kemram import benches, netlists
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.mark.parametrize("name, lines", [
+    ("column", netlists.column()),
+    ("array", netlists.array()),
+    ("kemram_analog", netlists.analog()),
+])
+def test_committed_netlist_is_current(name, lines):
+    assert (ROOT / "cells" / f"{name}.sp").read_text() == "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("name, make", [
+    ("macro_rw", benches.macro_rw),
+    ("rw_power", benches.rw_power),
+    ("read_access", benches.read_access),
+    ("standby", benches.standby),
+])
+def test_committed_bench_is_current(name, make):
+    assert (ROOT / "benches" / f"{name}.sp").read_text() == "\n".join(make()) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Patterns
+# ------------------------------------------------------------------------------
+
+def cell_value(word, data, bit):
+    """The value that word's data leaves in its bitcell of bit."""
+    return (data >> bit) & 1
+
+
+def test_checkerboard_differs_from_every_neighbour():
+    grid = {}
+    for word in range(benches.WORDS):
+        row, column = word >> 1, word & 1
+        for bit in range(benches.BITS):
+            grid[row, 2 * bit + column] = cell_value(word, benches.checkerboard(row, column), bit)
+    for (row, column), value in grid.items():
+        for other in ((row + 1, column), (row, column + 1)):
+            if other in grid:
+                assert grid[other] != value
+
+
+def test_writes_fill_column_zero_before_column_one():
+    order = benches.write_order()
+    assert sorted(order) == list(range(benches.WORDS))
+    assert all(word & 1 == 0 for word in order[:16]) and all(word & 1 == 1 for word in order[16:])
+
+
+def test_consecutive_reads_differ_in_data_and_row():
+    data = {word: benches.checkerboard(word >> 1, word & 1) for word in range(benches.WORDS)}
+    order = benches.read_order(data)
+    assert sorted(order) == list(range(benches.WORDS))
+    for first, second in zip(order, order[1:]):
+        assert data[first] != data[second]
+        assert first >> 1 != second >> 1
+
+
+def test_each_word_gets_its_own_byte():
+    assert len({benches.own_byte(word) for word in range(benches.WORDS)}) == benches.WORDS
+
+
+def test_macro_rw_reads_512_bits():
+    cycles = benches.macro_rw_cycles()
+    assert sum(cycle.kind == "read" for cycle in cycles) * benches.BITS == 512
+    assert sum(cycle.kind == "write" for cycle in cycles) == 64
+
+
+def test_rw_power_reads_the_word_written_before():
+    cycles = [cycle for cycle in benches.rw_power_cycles() if cycle.kind != "idle"]
+    assert [cycle.kind for cycle in cycles[:4]] == ["write", "write", "read", "write"]
+    assert cycles[2].address == cycles[0].address
+    assert sum(cycle.kind == "read" for cycle in cycles) == benches.WORDS
+
+
+def test_inputs_change_while_clock_is_high():
+    cycles = benches.macro_rw_cycles()
+    lines = benches.stimulus(cycles)
+    address = next(line for line in lines if line.startswith("Vaddr0"))
+    first_change = float(address.split("pwl(")[1].split()[2].rstrip("n"))
+    assert (first_change - benches.FIRST_EDGE_NS) % benches.PERIOD_NS == pytest.approx(benches.INPUT_CHANGE_NS)

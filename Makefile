@@ -40,7 +40,9 @@ typical: cosim
 
 test: cosim
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/kemram.toml
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	    signoff run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -35,17 +35,11 @@ Actrl [ctrl_clk ctrl_rst_n ctrl_cs ctrl_we
 .model kemram_ctrl_logic d_cosim simulation="$ROOT/build/cosim/kemram_ctrl_cosim.so"
 +      delay=10p
 
-* Every input event must end an analog time step of its own, so a dac_bridge,
-* which posts a breakpoint at each input change, watches the same nodes. When
-* two input events fall inside one analog step, d_cosim handles both in one
-* call and drops the output changes of the first.
-Actrl_pace [ctrl_clk ctrl_rst_n ctrl_cs ctrl_we
-+           ctrl_addr4 ctrl_addr3 ctrl_addr2 ctrl_addr1 ctrl_addr0
-+           ctrl_din7 ctrl_din6 ctrl_din5 ctrl_din4 ctrl_din3 ctrl_din2 ctrl_din1 ctrl_din0]
-+          [ctrl_pace16 ctrl_pace15 ctrl_pace14 ctrl_pace13 ctrl_pace12 ctrl_pace11
-+           ctrl_pace10 ctrl_pace9 ctrl_pace8 ctrl_pace7 ctrl_pace6 ctrl_pace5
-+           ctrl_pace4 ctrl_pace3 ctrl_pace2 ctrl_pace1 ctrl_pace0]
-+          kemram_ctrl_dac
+* d_cosim loses the output changes of the first of two input events that land
+* in one analog time step. The whole-macro benches therefore change their pins
+* only while clk is high, when every latch is closed and no input event can move
+* an output. A dac_bridge that put a breakpoint at every input event cured the
+* loss but stopped the macro's transient with 'timestep too small'.
 
 * ------------------------------------------------------------------------------
 * Output cell delays

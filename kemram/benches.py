@@ -205,7 +205,7 @@ def header(name, description, options=LONG_RUN, corner="tt"):
 def macro(cycles, clock=True):
     data = " ".join(f"wdata{bit}_c" for bit in reversed(range(BITS)))
     outputs = " ".join(f"dout{bit}" for bit in reversed(range(BITS)))
-    lines = [BANNER[:2] + "-" * 78, "* Stimulus and macro", BANNER[:2] + "-" * 78]
+    lines = rule("Stimulus and macro")
     lines += stimulus(cycles, clock)
     lines += ["", f"XDUT pre_n_c row3_c row2_c row1_c row0_c col_c wl_en_c we_en_c {data}",
               f"+ se_launch_c {outputs} vdd_macro 0 kemram_analog", "", "* dout loads: 20 fF, a kit buffer and its wire"]
@@ -220,89 +220,46 @@ def stop_ns(cycles):
     return edge(len(cycles))
 
 
-def read_check(cycles):
-    """Control lines that count the correct dout bits at the end of every read cycle."""
-    reads = [(edge(index) + PERIOD_NS - 0.5, cycle.data) for index, cycle in enumerate(cycles) if cycle.kind == "read"]
-    lines = [f"compose read_times values {' '.join(f'{time:g}n' for time, _ in reads)}",
-             f"compose read_words values {' '.join(str(word) for _, word in reads)}",
-             "let bits_correct = 0", "let read = 0", f"repeat {len(reads)}",
-             f"  let index = floor(read_times[read] / {STEP_NS:g}n + 0.5)",
-             "  let word = read_words[read]"]
-    for bit in range(BITS):
-        lines += [f"  let expected = floor(word / {2 ** bit}) - 2 * floor(word / {2 ** (bit + 1)})",
-                  f"  let bits_correct = bits_correct + ((v(dout{bit})[index] gt $&half) eq expected)"]
-    lines += ["  let read = read + 1", "end"]
-    return lines
+def word_lines():
+    return [f"v(xdut.wl{row})" for row in range(ROWS)]
 
 
-def save_outputs():
-    return " ".join(f"v(dout{bit})" for bit in range(BITS))
+def half_selected_lines():
+    """Both bit lines of both columns of every slice: the post script picks the half-selected pair."""
+    return [f"v(xdut.xarray.xs{bit}.{line})" for bit in range(BITS) for line in ("obl", "oblb", "xcore.bl", "xcore.blb")]
+
+
+def outputs():
+    return [f"v(dout{bit})" for bit in range(BITS)]
+
+
+def rule(title):
+    return [BANNER[:2] + "-" * 78, f"* {title}", BANNER[:2] + "-" * 78]
+
+
+def waveform_file(name, vectors):
+    """Control lines that write the measured nodes for the post script, on the simulator's own time points."""
+    return ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(vdd) {' '.join(vectors)}"]
+
+
+def transient(cycles):
+    return [XSPICE_TRTOL, f"tran {STEP_NS:g}n {stop_ns(cycles):g}n 0 {MAX_STEP_NS:g}n"]
 
 
 def macro_rw():
     cycles = macro_rw_cycles()
-    word_lines = [f"v(xdut.wl{row})" for row in range(ROWS)]
-    half_selected = [f"v(xdut.xarray.xs{bit}.{line})" for bit in range(BITS)
-                     for line in ("xcore.bl", "xcore.blb", "obl", "oblb")]
+    vectors = outputs() + word_lines() + half_selected_lines()
     lines = header("macro_rw", "checkerboard written and read at 100 MHz")
     lines += ["* The physical checkerboard and its inverse are written to all 32 words,",
-              "* column 0 of every row before column 1, with the inputs changing 1 ns after",
+              "* column 0 of every row before column 1, with the pins changing 1 ns after",
               "* each rising edge. Words are read in an order where consecutive words and",
-              "* rows differ. Beside the count of correct bits it prints the highest",
-              "* unselected word line within 1 ns of every clock edge, and the lowest",
+              "* rows differ. kemram/macro_post.py counts the correct bits and finds the",
+              "* highest unselected word line near each clock edge and the lowest",
               "* half-selected bit line before its word line is half open.", ""]
     lines += macro(cycles)
-    lines += ["", BANNER[:2] + "-" * 78, "* Analysis and figures", BANNER[:2] + "-" * 78,
-              f".save {save_outputs()} {' '.join(word_lines)} {' '.join(half_selected)}", ".control", XSPICE_TRTOL,
-              f"tran {STEP_NS:g}n {stop_ns(cycles):g}n 0 {MAX_STEP_NS:g}n",
-              f"linearize {save_outputs()} {' '.join(word_lines)} {' '.join(half_selected)}", ""]
-    lines += ["* correct bits"] + read_check(cycles)
-    rows = [cycle.row if cycle.kind != "idle" else -1 for cycle in cycles]
-    columns = [cycle.column if cycle.kind != "idle" else -1 for cycle in cycles]
-    lines += ["", "* highest unselected word line within 1 ns of each edge",
-              f"compose cycle_rows values {' '.join(map(str, rows))}",
-              "let highest = 0", "let cycle = 0", f"repeat {len(cycles)}",
-              f"  let rising = floor(({FIRST_EDGE_NS:g}n + cycle * {PERIOD_NS:g}n) / {STEP_NS:g}n + 0.5)",
-              f"  let window = floor(1n / {STEP_NS:g}n + 0.5)",
-              f"  let falling = rising + floor({PERIOD_NS / 2:g}n / {STEP_NS:g}n + 0.5)"]
-    for row in range(ROWS):
-        lines += [f"  if cycle_rows[cycle] ne {row}",
-                  f"    let around = vecmax(v(xdut.wl{row})[rising - window, rising + window])",
-                  "    if around gt highest",
-                  "      let highest = around",
-                  "    end",
-                  f"    let around = vecmax(v(xdut.wl{row})[falling - window, falling + window])",
-                  "    if around gt highest",
-                  "      let highest = around",
-                  "    end",
-                  "  end"]
-    lines += ["  let cycle = cycle + 1", "end", "let wl_unselected_pct = 100 * highest / (2 * $&half)", ""]
-    lines += ["* lowest half-selected bit line until its word line is half open",
-              f"compose cycle_columns values {' '.join(map(str, columns))}",
-              "let lowest = 2 * $&half", "let cycle = 0", f"repeat {len(cycles)}",
-              "  if cycle_rows[cycle] ge 0",
-              f"    let rising = floor(({FIRST_EDGE_NS:g}n + cycle * {PERIOD_NS:g}n) / {STEP_NS:g}n + 0.5)",
-              "    let opened = rising",
-              f"    let last = rising + floor({PERIOD_NS / 2:g}n / {STEP_NS:g}n)"]
-    for row in range(ROWS):
-        lines += [f"    if cycle_rows[cycle] eq {row}",
-                  f"      let line = v(xdut.wl{row})",
-                  "    end"]
-    lines += ["    while (opened lt last) and (line[opened] lt $&half)",
-              "      let opened = opened + 1",
-              "    end"]
-    for bit in range(BITS):
-        for core, other in (("xcore.bl", "obl"), ("xcore.blb", "oblb")):
-            lines += ["    if cycle_columns[cycle] eq 1",
-                      f"      let floor_seen = vecmin(v(xdut.xarray.xs{bit}.{other})[rising, opened])",
-                      "    else",
-                      f"      let floor_seen = vecmin(v(xdut.xarray.xs{bit}.{core})[rising, opened])",
-                      "    end",
-                      "    if floor_seen lt lowest",
-                      "      let lowest = floor_seen",
-                      "    end"]
-    lines += ["  end", "  let cycle = cycle + 1", "end", "let bl_half_drop_mv = 1000 * (2 * $&half - lowest)", "",
-              "print bits_correct", "print wl_unselected_pct", "print bl_half_drop_mv", ".endc", "", ".end"]
+    lines += [""] + rule("Analysis")
+    lines += [f".save v(vdd) {' '.join(vectors)}", ".control"] + transient(cycles)
+    lines += waveform_file("macro_rw", vectors) + [".endc", "", ".end"]
     return lines
 
 
@@ -312,37 +269,36 @@ def rw_power():
     lines = header("rw_power", "supply power at 100 MHz, writes and reads alternating")
     lines += ["* Every word gets its own byte. Writes alternate with reads of the word",
               "* written before. The power of the analog macro alone (the controller and",
-              "* the pin drivers are on another supply) is averaged over the steady cycles.", ""]
+              "* the pin drivers are on another supply) is averaged over the steady cycles.",
+              "* kemram/macro_post.py counts the correct bits.", ""]
     lines += macro(cycles)
-    lines += ["", BANNER[:2] + "-" * 78, "* Analysis and figures", BANNER[:2] + "-" * 78,
-              f".save {save_outputs()} i(vmacro)", ".control", XSPICE_TRTOL,
-              f"tran {STEP_NS:g}n {stop_ns(cycles):g}n 0 {MAX_STEP_NS:g}n",
-              f"meas tran i_macro avg i(vmacro) from={steady[0]:g}n to={steady[1]:g}n",
-              "let p_avg_uw = 1e6 * 2 * $&half * i_macro",
-              "print p_avg_uw",
-              f"linearize {save_outputs()}"]
-    lines += read_check(cycles)
-    lines += ["print bits_correct", ".endc", "", ".end"]
+    lines += [""] + rule("Analysis and figures")
+    lines += [f".save v(vdd) {' '.join(outputs())} i(vmacro)", ".control"] + transient(cycles)
+    lines += [f"meas tran i_macro avg i(vmacro) from={steady[0]:g}n to={steady[1]:g}n",
+              f"meas tran v_supply avg v(vdd) from={steady[0]:g}n to={steady[1]:g}n",
+              "let p_avg_uw = 1e6 * v_supply * i_macro",
+              "print p_avg_uw"]
+    lines += waveform_file("rw_power", outputs()) + [".endc", "", ".end"]
     return lines
 
 
 def read_access():
     cycles = read_access_cycles()
     reads = [index for index, cycle in enumerate(cycles) if cycle.kind == "read"]
-    far_reads, neighbour_read = reads[:2], reads[2]
     data_line = "v(xdut.xarray.xs7.xcore.dl)"
     data_line_bar = "v(xdut.xarray.xs7.xcore.dlb)"
     lines = header("read_access", "clock to data out on the far column", TIMING_RUN)
     lines += ["* Row 15 of column 15 (bit 7 of word 31) is written 0 and 1 and read, with",
               "* the opposite data in the half-selected word 30. The access time is clk to",
-              "* dout7 at vdd/2, the differential is that of the data lines at se. Then a",
-              "* write of word 1 is cut by reset 2.5 ns after its edge, and word 0, in the",
-              "* same row, is read back.", ""]
+              "* dout7 at vdd/2, the differential is that of the data lines at se, and the",
+              "* worse of the two reads is kept. Then a write of word 1 is cut by reset",
+              "* 2.5 ns after its edge, and word 0, in the same row, is read back and its",
+              "* bits counted by kemram/macro_post.py.", ""]
     lines += macro(cycles)
-    lines += ["", BANNER[:2] + "-" * 78, "* Analysis and figures", BANNER[:2] + "-" * 78,
-              f".save v(clk_i) {save_outputs()} {data_line} {data_line_bar} v(xdut.se)"]
-    for number, index in enumerate(far_reads):
-        start, end = edge(index), edge(index) + PERIOD_NS
+    lines += [""] + rule("Analysis and figures")
+    lines += [f".save v(vdd) v(clk_i) {' '.join(outputs())} {data_line} {data_line_bar} v(xdut.se)"]
+    for number, index in enumerate(reads[:2]):
+        start = edge(index)
         direction = "fall" if cycles[index].data == 0 else "rise"
         lines += [f".meas tran t_read{number} trig v(clk_i) val='vdd/2' rise=1 td={start - 1:g}n "
                   f"targ v(dout7) val='vdd/2' {direction}=1 td={start:g}n",
@@ -350,16 +306,7 @@ def read_access():
                   f"when v(xdut.se)='vdd/2' rise=1 td={start:g}n"]
     lines += [".meas tran t_access_ns param='max(t_read0, t_read1) * 1e9'",
               ".meas tran bl_diff_mv param='min(diff_read0, diff_read1) * 1000'"]
-    sample = edge(neighbour_read) + PERIOD_NS - 0.5
-    expected = cycles[neighbour_read].data
-    terms = [f"(v(dout{bit}) gt $&half) eq {(expected >> bit) & 1}" for bit in range(BITS)]
-    lines += [".control", XSPICE_TRTOL, f"tran {STEP_NS:g}n {stop_ns(cycles):g}n 0 {MAX_STEP_NS:g}n",
-              f"linearize {save_outputs()}",
-              f"let index = floor({sample:g}n / {STEP_NS:g}n + 0.5)",
-              "let reset_neighbour_bits = 0"]
-    lines += [f"let reset_neighbour_bits = reset_neighbour_bits + ((v(dout{bit})[index] gt $&half) eq {(expected >> bit) & 1})"
-              for bit in range(BITS)]
-    lines += ["print reset_neighbour_bits", ".endc", "", ".end"]
+    lines += [".control"] + transient(cycles) + waveform_file("read_access", outputs()) + [".endc", "", ".end"]
     return lines
 
 
@@ -370,8 +317,8 @@ def standby():
               "* whatever they settled to. The current of the analog macro is averaged over",
               "* the second 100 ns, after the start-up transient.", ""]
     lines += macro(cycles, clock=False)
-    lines += ["", BANNER[:2] + "-" * 78, "* Analysis and figures", BANNER[:2] + "-" * 78,
-              ".save i(vmacro)", ".control", XSPICE_TRTOL, "tran 1n 200n", ".endc",
+    lines += [""] + rule("Analysis and figures")
+    lines += [".save i(vmacro)", ".control", XSPICE_TRTOL, "tran 1n 200n", ".endc",
               ".meas tran i_macro avg i(vmacro) from=100n to=200n",
               ".meas tran i_standby_ua param='i_macro * 1e6'", "", ".end"]
     return lines

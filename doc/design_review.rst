@@ -1,0 +1,126 @@
+=============================
+kemram design review findings
+=============================
+
+1. Findings and their cover
+===========================
+
+The plan was reviewed before design work by readers who had no part in it.
+They worked concrete cases through it by reading and calculation and reported
+only faults that they could show. A second reading of the plan added the last
+three rows (R1 to R3). The table gives each failing case, its severity, the fix
+and the test or run that covers it. A cover marked *pending* names the part
+that brings it, and that part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The strobes from clock gates lead flip-flop outputs by about 0.15 ns,
+       so a write pulls the old column's bit line low and flips a
+       half-selected cell, and the decoder foot turns on against the old row
+       rails.
+     - high
+     - row, col, wdata, we and cs are held in latches transparent while clk
+       is low. Write drivers need we_en and the decoder's done. Each
+       co-simulated output has its own kit cell delay.
+     - macro_rw prints the lowest half-selected bit line before its word line
+       is half open (project row ``half_selected_bitline``, at most 100 mV
+       below vdd).
+   * - 2
+     - The decoder precharges before the word line has closed, opening every
+       word line at the end of a write, or the foot fights the precharge for
+       0.3 ns.
+     - high
+     - The foot is pre_n AND its delayed copy. The decoder precharge PMOS turn
+       on only while pre_n is low and wle has fallen.
+     - macro_rw prints the highest unselected word line within 1 ns of each
+       clock edge (project row ``unselected_wordline``, at most 10% of vdd).
+       rw_power at tt gives the energy.
+   * - 3
+     - The offset budget took a device sigma as a pair sigma, so a 40-sample
+       sigma reads above 10 mV on 15 to 30% of seeds.
+     - high
+     - Each pair is budgeted by root-sum-square. The input pair is 2 um² per
+       device at L = 0.5 um and the latch PMOS 1 um².
+     - sa_offset at 40 samples in CI. The 300-sample run outside CI is
+       *pending*.
+   * - 4
+     - macro_rw takes 20 to 40 minutes a corner, over the default 30-minute
+       limit of a bench run.
+     - high
+     - The bench was timed on 16 cycles at tt and extrapolated, its
+       ``minutes`` set from that, and the simulator options chosen to halve
+       the time (README, section 4).
+     - The timed 16-cycle run and the timed whole CI run in the README.
+   * - 5
+     - The model left out the controller and buffer delays and came out 36%
+       low at ss_cold.
+     - high
+     - The model sums every stage of the cycle, including the deck's own
+       controller delay and the buffers.
+     - model_access_agreement at ff_hot and ss_cold. The model is *pending*.
+   * - 6
+     - The physical checkerboard written in address order hides swapped data
+       bits, a stuck row rail and a read that leaves dout unchanged.
+     - medium
+     - Column 0 of every row is written before column 1, reads go in an order
+       where consecutive words and rows differ, and rw_power gives each word
+       its own byte and counts its bits.
+     - macro_rw and rw_power (project row ``rw_power_bits``). The planted
+       swap of two wdata bits and the stuck row rail are *pending* with the
+       faults.
+   * - 7
+     - An SNM extractor that returns the larger lobe raises mean minus
+       4 sigma by 17 to 32 mV.
+     - medium
+     - The extractor returns the smaller lobe's square.
+     - tests/test_snm.py feeds lobes of 100 and 60 mV in both orders and
+       expects 60 mV. read_snm prints both lobes.
+   * - 8
+     - Reset released in the clock-high half lets the decoder evaluate row 0
+       with the strobes back on, so word 0 is overwritten.
+     - medium
+     - Reset is asserted asynchronously and released through a two-flop
+       synchroniser, so strobes start again only at a rising edge.
+     - controller_bench and controller_reset in Icarus.
+   * - 9
+     - The sense-enable instant gave 0.3 V, not 120 mV, at ss_cold and up to
+       0.8 V at ff_hot.
+     - low
+     - Sense enable is placed C_DL × 120 mV / I_cell after the word line, with
+       the cell current of the slowest corner.
+     - read_access's bitline_differential at all five corners, and rw_power.
+   * - R1
+     - The column and data latches open at clk fall while a word line may
+       still be open, so a new col or wdata reaches the mux or the write
+       driver before the line closes and overwrites the neighbouring word.
+     - high
+     - col and wdata pass through a transistor latch (ctrl_hold) that holds
+       them while wle or its delayed copy is high, so they change only after
+       every word line has closed.
+     - macro_rw changes every pin 1 ns after the rising edge and alternates
+       addr[0] between the two halves of the pattern.
+   * - R2
+     - Reset during a write clears col and wdata while the row stays, so the
+       open word line writes 0x00 into the neighbouring word.
+     - high
+     - The row, col and wdata latches have no reset and hold through it.
+       rst_n forces the strobes low after the clock gates.
+     - read_access cuts a write of word 1 by reset 2.5 ns after its edge and
+       reads word 0 back (project row ``reset_neighbour``).
+   * - R3
+     - ngspice's reset redraws the mismatch at each bisection step, so the
+       offset sigma reads low (about 8 mV for a true 12 mV).
+     - medium
+     - Already handled: the seed stands in the deck as ``.option seed``,
+       which reset applies again, so one sample keeps its draw.
+     - sa_offset repeats its first step after the search and prints the
+       difference of an analog node (project row ``sa_offset_same_draw``, at
+       most 1 uV).

@@ -114,13 +114,48 @@ FAR_WORD = ROWS * 2 - 1  # row 15, column 1: bit 7 of it is column 15
 
 def read_access_cycles():
     cycles = start()
-    cycles += [Cycle("write", FAR_WORD - 1, 0xFF), Cycle("write", FAR_WORD, 0x00), Cycle("read", FAR_WORD, 0x00),
-               Cycle("write", FAR_WORD, 0xFF), Cycle("write", FAR_WORD - 1, 0x00), Cycle("read", FAR_WORD, 0xFF)]
+    # dout starts at 0, so the 1 is read first and each read moves dout7
+    cycles += [Cycle("write", FAR_WORD - 1, 0x00), Cycle("write", FAR_WORD, 0xFF), Cycle("read", FAR_WORD, 0xFF),
+               Cycle("write", FAR_WORD, 0x00), Cycle("write", FAR_WORD - 1, 0xFF), Cycle("read", FAR_WORD, 0x00)]
     # reset 2.5 ns into a write of word 1; word 0 of the same row must keep its data
     cycles += [Cycle("write", 0, 0xA5), Cycle("write", 1, 0x00, reset_at_ns=2.5, release_at_ns=7.0)]
     cycles += [Cycle("idle") for _ in range(SYNC_CYCLES)]
     cycles += [Cycle("read", 0, 0xA5)]
     return cycles
+
+
+# ------------------------------------------------------------------------------
+# Power-up state
+# ------------------------------------------------------------------------------
+# A symmetric cell solves to its metastable point in the operating point and
+# stays there in a transient with no noise, drawing crowbar current. Every cell
+# and output latch therefore gets an initial condition. High nodes start at 1.0 V,
+# below the lowest supply, and settle to the rail in the first nanosecond.
+
+IC_HIGH_V = 1.0
+
+
+def cell_node(word, bit):
+    row, column = word >> 1, word & 1
+    place = "xcore.xcol" if column == 1 else "xother"
+    return f"xdut.xarray.xs{bit}.{place}.xb{row}"
+
+
+def initial_state(words):
+    """.ic lines that store words[word] in every cell and 0 in every output latch."""
+    settings = []
+    for word in range(WORDS):
+        for bit in range(BITS):
+            value = (words[word] >> bit) & 1
+            node = cell_node(word, bit)
+            settings += [f"v({node}.q)={IC_HIGH_V if value else 0}", f"v({node}.qb)={0 if value else IC_HIGH_V}"]
+    for bit in range(BITS):
+        settings += [f"v(xdut.xarray.xs{bit}.xol.q)=0", f"v(xdut.xarray.xs{bit}.xol.qb)={IC_HIGH_V}"]
+    return [".ic " + " ".join(settings[start:start + 4]) for start in range(0, len(settings), 4)]
+
+
+def inverse_checkerboard():
+    return {word: checkerboard(word >> 1, word & 1) ^ 0xFF for word in range(WORDS)}
 
 
 # ------------------------------------------------------------------------------
@@ -182,11 +217,11 @@ def stimulus(cycles, clock=True):
 # Decks
 # ------------------------------------------------------------------------------
 
-# Options. KLU and reltol 1e-3 halve the time of the long runs. XSPICE drops
+# Options. KLU and reltol 1e-3 halve the time of the long runs, and reltol
+# 1e-4 failed the operating point of the whole macro. XSPICE drops
 # trtol to 1 for the whole circuit when any code model is present, which
 # doubled the time points with no change of figure, so it is set back to 7.
 LONG_RUN = "method=gear reltol=1e-3 klu"
-TIMING_RUN = "method=gear reltol=1e-4 klu"
 XSPICE_TRTOL = "set xtrtol=7"
 
 
@@ -202,7 +237,7 @@ def header(name, description, options=LONG_RUN, corner="tt"):
     return lines
 
 
-def macro(cycles, clock=True):
+def macro(cycles, words, clock=True):
     data = " ".join(f"wdata{bit}_c" for bit in reversed(range(BITS)))
     outputs = " ".join(f"dout{bit}" for bit in reversed(range(BITS)))
     lines = rule("Stimulus and macro")
@@ -213,6 +248,7 @@ def macro(cycles, clock=True):
         lines += [f"CDOUT{bit}   dout{bit} 0 20f",
                   f"XCWDOUT{bit} dout{bit} 0 cparasitic c=5f",
                   f"XBOUT{bit}   dout{bit}_load dout{bit} vdd 0 sg13g2_buf_2"]
+    lines += ["", "* power-up state"] + initial_state(words)
     return lines
 
 
@@ -256,7 +292,7 @@ def macro_rw():
               "* rows differ. kemram/macro_post.py counts the correct bits and finds the",
               "* highest unselected word line near each clock edge and the lowest",
               "* half-selected bit line before its word line is half open.", ""]
-    lines += macro(cycles)
+    lines += macro(cycles, inverse_checkerboard())
     lines += [""] + rule("Analysis")
     lines += [f".save v(vdd) {' '.join(vectors)}", ".control"] + transient(cycles)
     lines += waveform_file("macro_rw", vectors) + [".endc", "", ".end"]
@@ -270,8 +306,9 @@ def rw_power():
     lines += ["* Every word gets its own byte. Writes alternate with reads of the word",
               "* written before. The power of the analog macro alone (the controller and",
               "* the pin drivers are on another supply) is averaged over the steady cycles.",
-              "* kemram/macro_post.py counts the correct bits.", ""]
-    lines += macro(cycles)
+              "* kemram/macro_post.py counts the correct bits. Every cell starts with the",
+              "* complement of its word's byte, so each write flips all eight bits.", ""]
+    lines += macro(cycles, {word: own_byte(word) ^ 0xFF for word in range(WORDS)})
     lines += [""] + rule("Analysis and figures")
     lines += [f".save v(vdd) {' '.join(outputs())} i(vmacro)", ".control"] + transient(cycles)
     lines += [f"meas tran i_macro avg i(vmacro) from={steady[0]:g}n to={steady[1]:g}n",
@@ -282,45 +319,61 @@ def rw_power():
     return lines
 
 
+DATA_LINE = "v(xdut.xarray.xs7.dl)"
+DATA_LINE_BAR = "v(xdut.xarray.xs7.dlb)"
+
+
+def access_measures(cycles):
+    """Control lines for clk to dout7 and the data-line split at se, the worse of the first two reads."""
+    reads = [index for index, cycle in enumerate(cycles) if cycle.kind == "read"][:2]
+    lines = [f"let split = abs({DATA_LINE} - {DATA_LINE_BAR})", "let t_access_ns = 0", "let bl_diff_mv = 1e6"]
+    for number, index in enumerate(reads):
+        start = edge(index)
+        direction = "fall" if cycles[index].data & 0x80 == 0 else "rise"
+        lines += [f"meas tran t_read{number} trig v(clk_i) val=$&half rise=1 td={start - 1:g}n "
+                  f"targ v(dout7) val=$&half {direction}=1 td={start:g}n",
+                  f"meas tran diff_read{number} find split when v(xdut.se)=$&half rise=1 td={start:g}n",
+                  f"if t_read{number} * 1e9 gt t_access_ns",
+                  f"  let t_access_ns = t_read{number} * 1e9",
+                  "end",
+                  f"if diff_read{number} * 1000 lt bl_diff_mv",
+                  f"  let bl_diff_mv = diff_read{number} * 1000",
+                  "end"]
+    return lines
+
+
 def read_access():
     cycles = read_access_cycles()
     reads = [index for index, cycle in enumerate(cycles) if cycle.kind == "read"]
-    data_line = "v(xdut.xarray.xs7.xcore.dl)"
-    data_line_bar = "v(xdut.xarray.xs7.xcore.dlb)"
-    lines = header("read_access", "clock to data out on the far column", TIMING_RUN)
-    lines += ["* Row 15 of column 15 (bit 7 of word 31) is written 0 and 1 and read, with",
+    lines = header("read_access", "clock to data out on the far column")
+    lines += ["* Row 15 of column 15 (bit 7 of word 31) is written 1 and 0 and read, with",
               "* the opposite data in the half-selected word 30. The access time is clk to",
               "* dout7 at vdd/2, the differential is that of the data lines at se, and the",
               "* worse of the two reads is kept. Then a write of word 1 is cut by reset",
               "* 2.5 ns after its edge, and word 0, in the same row, is read back and its",
               "* bits counted by kemram/macro_post.py.", ""]
-    lines += macro(cycles)
+    lines += macro(cycles, inverse_checkerboard())
     lines += [""] + rule("Analysis and figures")
-    lines += [f".save v(vdd) v(clk_i) {' '.join(outputs())} {data_line} {data_line_bar} v(xdut.se)"]
-    for number, index in enumerate(reads[:2]):
-        start = edge(index)
-        direction = "fall" if cycles[index].data == 0 else "rise"
-        lines += [f".meas tran t_read{number} trig v(clk_i) val='vdd/2' rise=1 td={start - 1:g}n "
-                  f"targ v(dout7) val='vdd/2' {direction}=1 td={start:g}n",
-                  f".meas tran diff_read{number} find par('abs({data_line}-{data_line_bar})') "
-                  f"when v(xdut.se)='vdd/2' rise=1 td={start:g}n"]
-    lines += [".meas tran t_access_ns param='max(t_read0, t_read1) * 1e9'",
-              ".meas tran bl_diff_mv param='min(diff_read0, diff_read1) * 1000'"]
-    lines += [".control"] + transient(cycles) + waveform_file("read_access", outputs()) + [".endc", "", ".end"]
+    lines += [f".save v(vdd) v(clk_i) {' '.join(outputs())} {DATA_LINE} {DATA_LINE_BAR} v(xdut.se)", ".control"]
+    lines += transient(cycles)
+    lines += access_measures(cycles)
+    lines += ["print t_access_ns", "print bl_diff_mv"]
+    lines += waveform_file("read_access", outputs()) + [".endc", "", ".end"]
     return lines
 
 
 def standby():
     cycles = [Cycle("idle") for _ in range(20)]
+    words = {word: checkerboard(word >> 1, word & 1) for word in range(WORDS)}
     lines = header("standby", "idle current with the clock stopped")
-    lines += ["* The clock is held low and cs low, so every strobe rests and the cells keep",
-              "* whatever they settled to. The current of the analog macro is averaged over",
-              "* the second 100 ns, after the start-up transient.", ""]
-    lines += macro(cycles, clock=False)
+    lines += ["* The clock is held low and cs low, so every strobe rests, and the cells hold",
+              "* the checkerboard. The current of the analog macro is averaged over the",
+              "* second 100 ns, after the start-up transient.", ""]
+    lines += macro(cycles, words, clock=False)
     lines += [""] + rule("Analysis and figures")
-    lines += [".save i(vmacro)", ".control", XSPICE_TRTOL, "tran 1n 200n", ".endc",
-              ".meas tran i_macro avg i(vmacro) from=100n to=200n",
-              ".meas tran i_standby_ua param='i_macro * 1e6'", "", ".end"]
+    lines += [".save i(vmacro)", ".control", XSPICE_TRTOL, "tran 1n 200n",
+              "meas tran i_macro avg i(vmacro) from=100n to=200n",
+              "let i_standby_ua = i_macro * 1e6", "print i_standby_ua", ".endc", "", ".end"]
     return lines
 
 

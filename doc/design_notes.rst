@@ -1,0 +1,108 @@
+=====================
+kemram design notes
+=====================
+
+Each note records a failure met while the macro was built, its cause and the
+fix. Figures name the run that showed them. All are schematic figures.
+
+1. Circuits
+===========
+
+1.1 Sense amplifier kick on the data lines
+------------------------------------------
+
+With the tail and the decoupling PMOS both on se, the tail conducted while the
+decoupling devices were still on, and both data lines fell 0.35 V at the sense
+instant (column_read at tt, by hand). The tail now takes a copy of se delayed
+by two inverters. A common fall of about 0.35 V remains after the latch
+isolates, coupled through the gate capacitance of the 2 um² input pair as its
+sources are pulled down. It is common mode, and the word line closes at se
+through the word-line enable and its driver. macro_rw, which reads every word
+twice after such kicks, is the check that no cell is disturbed.
+
+1.2 Bitcell leakage
+-------------------
+
+The first cell leaked 6.7 nA at ff_hot, over the 6 nA budget, through its
+0.15/0.13 um pull-ups (2.8 nA off current). The pull-ups were lengthened to
+0.5 um and widened to 0.4 um, which gave 5.0 nA per cell and kept the read SNM
+at ff (151 mV against 120 mV at 0.15/0.5 um). Lengthening the NMOS instead
+would have tripled their leakage: in sg13_lv an NMOS of W = 0.3 um leaks
+2.1 nA at L = 0.13 um and 7.0 nA at 0.2 um at ff_hot (reverse short-channel
+effect).
+
+1.3 Narrow access device
+------------------------
+
+A 0.15 um access device (cell ratio 2.0 on paper) lowered the read SNM at ff
+from 125 to 115 mV, because narrow sg13_lv devices are stronger per micron.
+The access device stays at 0.2 um.
+
+1.4 Metastable cells at power-up
+--------------------------------
+
+The standby bench read 4.5 mA at ff_hot and 1.6 mA at tt. Every cell had
+solved to its metastable point in the operating point (both nodes at 0.55 V at
+tt) and stayed there in a transient with no noise, drawing crowbar current.
+The whole-macro benches now give every cell and output latch an initial
+condition, the checkerboard for standby and the complement of the first data
+written for the other benches, so every first write flips every bit.
+
+1.5 Reset pulse in the clock-high half
+--------------------------------------
+
+A short reset pulse inside the clock-high half re-armed the strobes when rst_n
+rose, because each clock gate's latch still held its enable. The strobes are
+now gated by the synchronised reset (ready) as well as by rst_n.
+
+2. Simulation
+=============
+
+2.1 Time of the whole-macro runs
+--------------------------------
+
+A seven-cycle cut of macro_rw took 137 s at tt with reltol 1e-3, of which
+111 s was device evaluation (about 2,300 PSP devices, 17 ms an iteration).
+ngspice lowers trtol from 7 to 1 for the whole circuit when an XSPICE model is
+present, which doubled the time points. ``set xtrtol=7`` before the transient
+and KLU brought it to 60 s with the same figures (16 of 16 bits, highest
+unselected word line 0.8% of vdd).
+
+2.2 d_cosim drops output events
+-------------------------------
+
+With inputs that changed while clk was low, d_cosim lost controller output
+changes at ff_hot (row3 and col missing, and 92 of 120 checks failed in a
+stress deck with skewed input edges). When two input events land in one analog
+step, the output changes of the first are lost. A dac_bridge that placed a
+breakpoint at every input event cured it, but stopped the whole macro with
+'timestep too small' at 25 ns (macro_rw at tt under signoff sim). The benches
+instead change every pin 1 ns after the rising edge, when the controller's
+latches are closed and no input event can move an output.
+
+2.3 Operating point with reltol 1e-4
+------------------------------------
+
+read_access failed its operating point at tt with reltol 1e-4 (singular matrix
+at a data line, then gmin and source stepping failed). The whole-macro benches
+all run at reltol 1e-3 with gear integration.
+
+2.4 Control-language figures
+----------------------------
+
+The first macro_rw counted its figures in the ngspice control language and
+reported an unselected word line at 103% of vdd and a half-selected bit line
+1.2 V low. Read from the same run's waveforms, the real figures were 0.8% and
+under 1 mV: the half-selected bit lines discharge fully while a write holds the
+word line open, and the window ran past the word line's opening. The figures
+now come from kemram/macro_post.py, which has its own tests. In the control
+language, ``>`` in a ``let`` is a redirection (``gt`` compares), and a vector
+made after a ``tran`` belongs to that run's plot, so values that must outlive a
+run are kept in shell variables.
+
+2.5 Offset bisection near the decision point
+--------------------------------------------
+
+sa_offset first required the latch to resolve to at least 0.5 V at each step.
+Near the offset the latch is slow to resolve, and the check stopped the search.
+The bisection now follows the sign of the latch output.

@@ -24,7 +24,7 @@ XMN1   sa   sab  n1   vss  sg13_lv_nmos w=2.0u l=0.5u  ng=1   $ 1 um2, cascoded 
 XMN2   sab  sa   n2   vss  sg13_lv_nmos w=2.0u l=0.5u  ng=1   $ matched to XMN1
 
 * input pair
-XMN3   n1   dlb  tail vss  sg13_lv_nmos w=4.0u l=0.5u  ng=2   $ 2 um2, pair sigma 3.9 mV
+XMN3   n1   dlb  tail vss  sg13_lv_nmos w=4.0u l=0.5u  ng=2   $ 2 um2, pair sigma 3.9 mV; vth 0.22 V at L 0.5 (tables)
 XMN4   n2   dl   tail vss  sg13_lv_nmos w=4.0u l=0.5u  ng=2   $ matched to XMN3
 
 * tail and its delayed enable
@@ -32,6 +32,6 @@ XMP6   se_b se   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN6   se_b se   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMP7   se_d se_b vdd  vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
 XMN7   se_d se_b vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMN5   tail se_d vss  vss  sg13_lv_nmos w=4.0u l=0.13u ng=2   $ keeps the pair's sources near ground
+XMN5   tail se_d vss  vss  sg13_lv_nmos w=4.0u l=0.13u ng=2   $ 230 uA/um at ss_cold (tables), pair sources near ground
 
 .ends sense_amp

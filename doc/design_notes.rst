@@ -48,7 +48,32 @@ The whole-macro benches now give every cell and output latch an initial
 condition, the checkerboard for standby and the complement of the first data
 written for the other benches, so every first write flips every bit.
 
-1.5 Reset pulse in the clock-high half
+1.5 Replica row fell before the last row
+----------------------------------------
+
+With the replica's pull-down as wide as a row's, the replica fell 9 to 17 ps
+before the slowest unselected row (row_path at each corner). The shared foot
+node starts near 0.84 V, so the pull-down width hardly matters early in the
+evaluation. The replica's pull-down is now 0.35 um against 0.5 um in a row,
+and it trails the last row by 16 to 32 ps.
+
+1.6 Periphery leakage
+---------------------
+
+The row path and the buffers first drew 2.5 uA at ff_hot through wide
+minimum-length PMOS that are off in standby. The word-line driver, hold, se and
+ctrl_hold output PMOS moved to L = 0.18 um and the wle, foot, done and buffer
+output PMOS to 0.15 um, which gave 1.5 uA at the cost of about 50 ps on wle
+at ss_cold. The sense-delay chain moved to L = 0.23 um to keep 1.0 ns at tt.
+
+1.7 Word line slow to close after se
+------------------------------------
+
+At ss_cold wle took 0.36 ns to fall after se, and the word line 0.35 ns more.
+A larger se_n inverter and NAND3 PMOS in wordline_enable, and a 0.8 um NAND
+PMOS and 2 um output NMOS in the driver, close the line 0.26 ns after wle.
+
+1.8 Reset pulse in the clock-high half
 --------------------------------------
 
 A short reset pulse inside the clock-high half re-armed the strobes when rst_n
@@ -100,7 +125,15 @@ language, ``>`` in a ``let`` is a redirection (``gt`` compares), and a vector
 made after a ``tran`` belongs to that run's plot, so values that must outlive a
 run are kept in shell variables.
 
-2.5 Offset bisection near the decision point
+2.5 Operating point of the row path at ss_cold
+----------------------------------------------
+
+The dynamic rows, keepers and latches have no unique DC solution, and the
+operating point of row_path failed at ss_cold. The bench ramps its supplies
+from 0 V in 0.2 ns and places the first clock edge at 2 ns, after done has
+settled from power-up.
+
+2.6 Offset bisection near the decision point
 --------------------------------------------
 
 sa_offset first required the latch to resolve to at least 0.5 V at each step.

@@ -71,7 +71,7 @@ def analog():
     lines += [f".subckt kemram_analog pre_n_c row3_c row2_c row1_c row0_c col_c wl_en_c we_en_c {data_in}",
               f"+ se_launch_c {outputs} vdd vss", "",
               "* strobes",
-              "XBPRE   pre_n_c      pre_n      pre_n_x      vdd vss ctrl_buffer fanout=8",
+              "XBPRE   pre_n_c      pre_n      pre_n_x      vdd vss ctrl_buffer fanout=12",
               "XBWLEN  wl_en_c      wl_en      wl_en_x      vdd vss ctrl_buffer fanout=2",
               "XBWEEN  we_en_c      we_en      we_en_x      vdd vss ctrl_buffer fanout=2",
               "XBSEL   se_launch_c  se_launch  se_launch_x  vdd vss ctrl_buffer fanout=2", "",

@@ -73,7 +73,31 @@ At ss_cold wle took 0.36 ns to fall after se, and the word line 0.35 ns more.
 A larger se_n inverter and NAND3 PMOS in wordline_enable, and a 0.8 um NAND
 PMOS and 2 um output NMOS in the driver, close the line 0.26 ns after wle.
 
-1.8 Reset pulse in the clock-high half
+1.8 Supply power over the limit
+-------------------------------
+
+rw_power gave 276 uW at tt against the limit of 250 uW (signoff sim, rw_power
+at tt). A run of 16 cycles with the array on a supply of its own split it into
+134 uW for the array and 138 uW for the row path, buffers and holds. Three
+changes were tried on that cut, each against the same base of 272 uW:
+
+* bit-line and data-line precharge at 0.5/0.5/0.3 um in place of 1/1/0.5 um,
+  260 uW. Kept, since the lines still return to vdd in well under the 5 ns
+  restore half.
+* sense amplifier input pair at 1 um² in place of 2 um², 264 uW. Not kept,
+  because the offset budget of the design review needs 2 um² per device.
+* pre_n buffer at fanout 8 in place of 12, no change. Not kept.
+
+A sense delay shorter by one inverter pair was tried as well. It took the
+data-line split at ss_cold from 177 mV to 94 mV (read_access at ss_cold and
+sf_cold), too close to the 90 mV limit, and was not kept. By estimate from the
+line capacitances, about 0.2 pJ a cycle goes into the data lines and bit lines
+falling about 0.4 V together at the sense instant, through the gate
+capacitance of the input pair, and 0.16 pJ into the half-selected bit lines,
+which a cell empties in every cycle. The row stays in the open items with its
+best figure.
+
+1.9 Reset pulse in the clock-high half
 --------------------------------------
 
 A short reset pulse inside the clock-high half re-armed the strobes when rst_n

@@ -105,8 +105,10 @@ that brings it, and that part stands in ``signoff/pending``.
      - col and wdata pass through a transistor latch (ctrl_hold) that holds
        them while wle or its delayed copy is high, so they change only after
        every word line has closed.
-     - macro_rw changes every pin 1 ns after the rising edge and alternates
-       addr[0] between the two halves of the pattern.
+     - rw_power writes word k and then reads word k-1, so every write is
+       followed by a new addr[0] applied 1 ns after the rising edge, while
+       the written word line is still open; the read catches a neighbour
+       that was overwritten (project row ``rw_power_bits``).
    * - R2
      - Reset during a write clears col and wdata while the row stays, so the
        open word line writes 0x00 into the neighbouring word.

@@ -17,6 +17,7 @@ column_read  -  one column written and read through the sense amplifier
 .include ../cells/column.sp
 
 .param vdd=1.2
+.csparam half={vdd/2}
 .options method=gear reltol=1e-4
 
 * ------------------------------------------------------------------------------
@@ -56,15 +57,23 @@ XBLOAD   dout_buf  dout  vdd 0 sg13g2_buf_2
 * ------------------------------------------------------------------------------
 * Analysis and figures
 * ------------------------------------------------------------------------------
-.save v(dl) v(dlb) v(se) v(dout) v(sa) v(sab) v(bl) v(blb) v(wl5)
 .tran 10p 42n
+.control
+run
+let input = v(dlb) - v(dl)
+meas tran diff_read0 find input when v(se)=$&half rise=1
+let input = v(dl) - v(dlb)
+meas tran diff_read1 find input when v(se)=$&half rise=2
+meas tran dout_read0 find v(dout) at=16.5n
+meas tran dout_read1 find v(dout) at=36.5n
+meas tran t_sense0 trig v(se) val=$&half rise=1 targ v(dout) val=$&half fall=1
+meas tran t_sense1 trig v(se) val=$&half rise=2 targ v(dout) val=$&half rise=1
+let bits_correct = (dout_read0 lt $&half) + (dout_read1 gt $&half)
+print bits_correct
 
-.meas tran diff_read0   find par('v(dlb)-v(dl)') when v(se)='vdd/2' rise=1
-.meas tran diff_read1   find par('v(dl)-v(dlb)') when v(se)='vdd/2' rise=2
-.meas tran dout_read0   find v(dout) at=16.5n
-.meas tran dout_read1   find v(dout) at=36.5n
-.meas tran bits_correct param='(dout_read0 < vdd/2 ? 1 : 0) + (dout_read1 > vdd/2 ? 1 : 0)'
-.meas tran t_sense0     trig v(se) val='vdd/2' rise=1 targ v(dout) val='vdd/2' fall=1
-.meas tran t_sense1     trig v(se) val='vdd/2' rise=2 targ v(dout) val='vdd/2' rise=1
+set wr_singlescale
+set wr_vecnames
+wrdata column_read.txt v(wl5) v(bl) v(blb) v(dl) v(dlb) v(se) v(sa) v(sab) v(dout)
+.endc
 
 .end

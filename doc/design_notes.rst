@@ -144,7 +144,10 @@ reported an unselected word line at 103% of vdd and a half-selected bit line
 1.2 V low. Read from the same run's waveforms, the real figures were 0.8% and
 under 1 mV: the half-selected bit lines discharge fully while a write holds the
 word line open, and the window ran past the word line's opening. The figures
-now come from kemram/macro_post.py, which has its own tests. In the control
+now come from kemram/macro_post.py, which has its own tests. A ``.meas
+param`` line, and a ``par()`` expression in a ``.meas``, failed once the deck
+ran its transient from a control block (standby and column_read), so those
+measures moved into the control block as well. In the control
 language, ``>`` in a ``let`` is a redirection (``gt`` compares), and a vector
 made after a ``tran`` belongs to that run's plot, so values that must outlive a
 run are kept in shell variables.

@@ -41,7 +41,43 @@ figure comes from the model, which is not built yet. Each figure names the run
 that made it: `sim` is `signoff sim signoff/kemram.toml BENCH --corner CORNER`,
 `run` is the whole `signoff run signoff/kemram.toml`.
 
-RESULTS_TABLE
+The table gives each row of the specification and of the project, with its
+limit, its worst figure, the corner of that figure and the run that made it.
+Run W is the whole `signoff run signoff/kemram.toml` of the tree at commit
+240fac4 (36 minutes on 8 cores). Runs S1 to S3 are `signoff sim` runs of one
+bench: S1 macro_rw at tt (25.8 minutes), S2 read_access at tt, S3
+read_access at sf_cold, fs_hot and ff_hot. S2 and S3 ran before the precharge
+devices were halved.
+
+| row | limit | figure | where | source | run |
+|---|---|---|---|---|---|
+| function_typical | at least 512 bits | 512 | tt | schematic | W, S1 |
+| function_corners | at least 512 bits | 512 at every corner | all five | schematic | W |
+| read_access | at most 4.5 ns | 2.90 ns | ss_cold | schematic (the specification asks for the extracted column) | W |
+| bitline_differential | at least 90 mV | 197 mV (389 tt, 524 ff_hot, 211 sf_cold, 388 fs_hot) | ss_cold | schematic (extracted column asked for) | W |
+| sense_offset_sigma | at most 10 mV | 4.26 mV, 40 samples | tt | schematic under mismatch | W |
+| read SNM, mean minus 4 sigma, slow | at least 50 mV | 174 mV (mean 210, sigma 8.8, 40 samples) | ss, 1.08 V, 125 °C | schematic under mismatch | W |
+| read SNM, mean minus 4 sigma, fast | at least 50 mV | 107 mV (mean 142, sigma 8.7, 40 samples) | ff, 1.08 V, 125 °C | schematic under mismatch | W |
+| standby_current | at most 4 uA | 3.60 uA | ff_hot | schematic | W |
+| supply_power | at most 250 uW | **264 uW, not met** | tt | schematic | W |
+| retention_supply (stretch) | at most 600 mV | 120 mV, 40 samples | tt, 125 °C | schematic under mismatch | W |
+| model_access_agreement | at most 15% | not built | | model | |
+| model_150mhz (stretch) | at least 150 MHz | not built | | model | |
+| controller_bench | 0 failures | 0 | | Icarus | W |
+| controller_reset | 0 unknown outputs | 0 | | Icarus | W |
+| controller route, slack, period, derate | as locked | not built | | OpenROAD | |
+| rw_power_bits (project) | at least 256 bits | 256 | tt | schematic | W |
+| unselected_wordline (project) | at most 10% of vdd | 0.51% | tt | schematic | W |
+| half_selected_bitline (project) | at most 100 mV | 0.94 mV | tt | schematic | W |
+| reset_neighbour (project) | 8 bits | 8 at every corner | all five | schematic | W |
+| column_read_bits (project) | 2 bits | 2 at every corner | all five | schematic | W |
+| sa_offset_same_draw (project) | at most 1 uV | 0.005 uV, 40 samples | tt | schematic under mismatch | W |
+
+The read access was 2.10 ns at tt (S2), and 2.46 ns at sf_cold, 2.68 ns at
+fs_hot and 1.77 ns at ff_hot (S3). Two plots
+come from these runs: `doc/column_read.png` (column_read at tt) shows the
+column read through the sense amplifier, and `doc/read_butterfly.png` (run W,
+read_snm sample 1 at ss, 1.08 V, 125 °C) a read butterfly with both lobes.
 
 Rows that are not met yet, and parts not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints.
@@ -68,7 +104,16 @@ netlists` and `make benches` retype the generated netlists and decks, and
 
 ## 4. Simulation time
 
-SIM_TIME
+macro_rw has about 2,300 PSP devices and runs 131 cycles. A cut of 16 active
+cycles took 188 s of analysis at tt, which extrapolates to 25 minutes for the
+whole bench, and the whole bench then took 25.8 minutes at tt (run S1, with
+other simulations sharing the machine). Its `minutes` is 40, about 1.5 times
+that. The options behind these times are gear integration, reltol 1e-3, KLU,
+and `set xtrtol=7`, which undoes the drop of trtol to 1 that ngspice makes for
+a circuit with XSPICE models (design notes, section 2.1).
+
+The whole `signoff run` took 36 minutes on 8 cores (run W), with the five
+corners of macro_rw side by side as the longest runs. CI_TIME
 
 ## 5. Contents
 

@@ -75,9 +75,10 @@ devices were halved.
 
 The read access was 2.10 ns at tt (S2), and 2.46 ns at sf_cold, 2.68 ns at
 fs_hot and 1.77 ns at ff_hot (S3). Two plots
-come from these runs: `doc/column_read.png` (column_read at tt) shows the
-column read through the sense amplifier, and `doc/read_butterfly.png` (run W,
-read_snm sample 1 at ss, 1.08 V, 125 °C) a read butterfly with both lobes.
+come from the CI run of commit faa4ccf: `doc/column_read.png` (column_read at
+tt) shows the column read through the sense amplifier, and
+`doc/read_butterfly.png` (read_snm sample 1 at ss, 1.08 V, 125 °C) a read
+butterfly with both lobes.
 
 Rows that are not met yet, and parts not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints.
@@ -113,7 +114,9 @@ and `set xtrtol=7`, which undoes the drop of trtol to 1 that ngspice makes for
 a circuit with XSPICE models (design notes, section 2.1).
 
 The whole `signoff run` took 36 minutes on 8 cores (run W), with the five
-corners of macro_rw side by side as the longest runs. CI_TIME
+corners of macro_rw side by side as the longest runs. The whole of CI (`.ci/run` on a clean clone of commit faa4ccf
+with an empty HOME) took 32 minutes on 8 cores, ended in `SIGNOFF OPEN` with
+only the rows of `signoff/pending` open, and gave the same figures as run W.
 
 ## 5. Contents
 

@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all cosim netlists benches tables test signoff typical clean
+.PHONY: all cosim netlists benches tables test typical clean
 
 all: cosim
 

@@ -111,8 +111,8 @@ def word_line_opens(waves, row, start_ns, stop_ns):
     return waves.time_ns[before] + fraction * (waves.time_ns[after] - waves.time_ns[before])
 
 
-def half_selected(bit, column):
-    """The two bit lines of bit's column that the column select leaves out."""
+def half_selected(column):
+    """The two bit lines of a slice that the column select leaves out."""
     return ("obl", "oblb") if column == 1 else ("xcore.bl", "xcore.blb")
 
 
@@ -130,7 +130,7 @@ def lowest_half_selected_bitline(waves, cycles):
         if opened is None:
             raise WaveformError(f"the word line of row {cycle.row} never opened in cycle {index}")
         for bit in range(benches.BITS):
-            for line in half_selected(bit, cycle.column):
+            for line in half_selected(cycle.column):
                 lowest = waves.window(f"v(xdut.xarray.xs{bit}.{line})", start, opened).min()
                 drop = max(drop, waves.vdd - lowest)
     return drop

@@ -14,6 +14,8 @@ column_read  -  one column written and read through the sense amplifier
 .include ../cells/sense_amp.sp
 .include ../cells/write_driver.sp
 .include ../cells/output_latch.sp
+.include ../cells/column_cells.sp
+.include ../cells/column_wires.sp
 .include ../cells/column.sp
 
 .param vdd=1.2

@@ -18,6 +18,8 @@ sa_offset  -  sense amplifier input offset by bisection
 .include ../cells/sense_amp.sp
 .include ../cells/write_driver.sp
 .include ../cells/output_latch.sp
+.include ../cells/column_cells.sp
+.include ../cells/column_wires.sp
 .include ../cells/column.sp
 
 .param vdd=1.2

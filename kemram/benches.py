@@ -25,7 +25,7 @@ MAX_STEP_NS = 0.5
 
 LEAVES = ["bitcell", "precharge", "column_mux", "write_driver", "sense_amp", "output_latch",
           "row_decoder", "wordline_enable", "wordline_driver", "sense_delay", "ctrl_buffer", "ctrl_hold"]
-LEVELS = ["column", "column_core", "slice", "array", "kemram_analog"]
+LEVELS = ["column_cells", "column_wires", "column", "column_core", "slice", "array", "kemram_analog"]
 PINS = ["rst_n", "cs", "we"] + [f"addr{bit}" for bit in reversed(range(5))] + [f"din{bit}" for bit in reversed(range(BITS))]
 
 BANNER = "* " + "=" * 78
@@ -137,7 +137,7 @@ IC_HIGH_V = 1.0
 
 def cell_node(word, bit):
     row, column = word >> 1, word & 1
-    place = "xcore.xcol" if column == 1 else "xother"
+    place = "xcore.xcol" if column == 1 else "xother.xcells"
     return f"xdut.xarray.xs{bit}.{place}.xb{row}"
 
 
@@ -262,7 +262,7 @@ def word_lines():
 
 def half_selected_lines():
     """Both bit lines of both columns of every slice: the post script picks the half-selected pair."""
-    return [f"v(xdut.xarray.xs{bit}.{line})" for bit in range(BITS) for line in ("obl", "oblb", "xcore.bl", "xcore.blb")]
+    return [f"v(xdut.xarray.xs{bit}.{line})" for bit in range(BITS) for line in ("obl", "oblb", "bl", "blb")]
 
 
 def outputs():

@@ -113,7 +113,7 @@ def word_line_opens(waves, row, start_ns, stop_ns):
 
 def half_selected(column):
     """The two bit lines of a slice that the column select leaves out."""
-    return ("obl", "oblb") if column == 1 else ("xcore.bl", "xcore.blb")
+    return ("obl", "oblb") if column == 1 else ("bl", "blb")
 
 
 def lowest_half_selected_bitline(waves, cycles):

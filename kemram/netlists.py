@@ -1,7 +1,7 @@
 # ==============================================================================
 # netlists.py  -  types out the regular levels of the macro
 # ==============================================================================
-"""Write cells/column.sp, cells/array.sp and cells/kemram_analog.sp, whose instances repeat.
+"""Write the column, array and analog-macro levels, whose instances repeat.
 
 Run as `python3 -m kemram.netlists` from the project root. The leaf blocks and
 the short levels (column_core, slice) are hand-written.
@@ -30,21 +30,37 @@ def word_lines():
     return " ".join(f"wl{row}" for row in range(ROWS))
 
 
-def column():
-    bit_line = WIRE_FF_PER_UM * CELL_HEIGHT_UM * ROWS
-    word_line = WIRE_FF_PER_UM * CELL_WIDTH_UM
-    lines = banner("column.sp", "sixteen bitcells, precharge and column-mux pair")
-    lines += [f"* Wire estimates: {WIRE_FF_PER_UM} fF/um over a cell height of {CELL_HEIGHT_UM} um per row on",
-              f"* each bit line, and over a cell width of {CELL_WIDTH_UM} um on each word line.", ""]
-    lines += [f".subckt column bl blb {word_lines()} pre_n sel sel_n dl dlb vdd vss", "", "* cells"]
+def column_cells():
+    lines = banner("column_cells.sp", "sixteen bitcells, precharge and column-mux pair")
+    lines += ["* Devices only: the drawn core instantiates this column, so its wires come",
+              "* from the extraction. Undrawn columns add column_wires.", ""]
+    lines += [f".subckt column_cells bl blb {word_lines()} pre_n sel sel_n dl dlb vdd vss", "", "* cells"]
     lines += [f"XB{row:<3} bl  blb  wl{row:<3} vdd  vss  bitcell" for row in range(ROWS)]
-    lines += ["", "* bit-line wires",
-              f"XCBL   bl   vss  cparasitic c={bit_line:.2f}f",
-              f"XCBLB  blb  vss  cparasitic c={bit_line:.2f}f", "", "* word-line wires"]
-    lines += [f"XCW{row:<3} wl{row:<3} vss  cparasitic c={word_line:.2f}f" for row in range(ROWS)]
     lines += ["", "* precharge and select",
               "XPRE   bl   blb  pre_n  vdd  precharge",
-              "XMUX   bl   blb  dl  dlb  sel  sel_n  vdd  vss  column_mux", "", ".ends column"]
+              "XMUX   bl   blb  dl  dlb  sel  sel_n  vdd  vss  column_mux", "", ".ends column_cells"]
+    return lines
+
+
+def column_wires():
+    bit_line = WIRE_FF_PER_UM * CELL_HEIGHT_UM * ROWS
+    word_line = WIRE_FF_PER_UM * CELL_WIDTH_UM
+    lines = banner("column_wires.sp", "estimated wire loads of one undrawn column")
+    lines += [f"* {WIRE_FF_PER_UM} fF/um over a cell height of {CELL_HEIGHT_UM} um per row on each bit line,",
+              f"* and over a cell width of {CELL_WIDTH_UM} um on each word line.", ""]
+    lines += [f".subckt column_wires bl blb {word_lines()} vss", "", "* bit lines",
+              f"XCBL   bl   vss  cparasitic c={bit_line:.2f}f",
+              f"XCBLB  blb  vss  cparasitic c={bit_line:.2f}f", "", "* word lines"]
+    lines += [f"XCW{row:<3} wl{row:<3} vss  cparasitic c={word_line:.2f}f" for row in range(ROWS)]
+    lines += ["", ".ends column_wires"]
+    return lines
+
+
+def column():
+    lines = banner("column.sp", "undrawn column: cells with their wire estimates")
+    lines += [f".subckt column bl blb {word_lines()} pre_n sel sel_n dl dlb vdd vss", "",
+              f"XCELLS  bl blb {word_lines()} pre_n sel sel_n dl dlb vdd vss column_cells",
+              f"XWIRES  bl blb {word_lines()} vss column_wires", "", ".ends column"]
     return lines
 
 
@@ -96,7 +112,8 @@ def analog():
 
 
 def main(root="."):
-    for name, text in (("column", column()), ("array", array()), ("kemram_analog", analog())):
+    for name, text in (("column_cells", column_cells()), ("column_wires", column_wires()), ("column", column()),
+                       ("array", array()), ("kemram_analog", analog())):
         Path(root, "cells", f"{name}.sp").write_text("\n".join(text) + "\n")
 
 

@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.mark.parametrize("name, lines", [
+    ("column_cells", netlists.column_cells()),
+    ("column_wires", netlists.column_wires()),
     ("column", netlists.column()),
     ("array", netlists.array()),
     ("kemram_analog", netlists.analog()),

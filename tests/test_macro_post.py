@@ -128,7 +128,7 @@ def bit_lines(drops):
     """Every bit line at vdd, less the drops: (bit, line) -> level function."""
     levels = {}
     for bit in range(benches.BITS):
-        for line in ("obl", "oblb", "xcore.bl", "xcore.blb"):
+        for line in ("obl", "oblb", "bl", "blb"):
             levels[f"v(xdut.xarray.xs{bit}.{line})"] = drops.get((bit, line), high)
     return levels
 
@@ -139,7 +139,7 @@ def dip(start_ns, stop_ns, drop):
 
 def test_half_selected_drop_before_the_word_line_opens(tmp_path):
     rising = benches.edge(1)  # word 6: row 3, column 0, so the core column is half selected
-    levels = word_lines(CYCLES) | bit_lines({(2, "xcore.blb"): dip(rising + 0.1, rising + 0.3, 0.15)})
+    levels = word_lines(CYCLES) | bit_lines({(2, "blb"): dip(rising + 0.1, rising + 0.3, 0.15)})
     waves = write_waves(tmp_path / "w.txt", CYCLES, levels)
     assert macro_post.lowest_half_selected_bitline(waves, CYCLES) == pytest.approx(0.15, abs=1e-6)
 
@@ -147,7 +147,7 @@ def test_half_selected_drop_before_the_word_line_opens(tmp_path):
 def test_selected_column_and_drops_after_opening_do_not_count(tmp_path):
     rising = benches.edge(1)
     levels = word_lines(CYCLES) | bit_lines({(2, "obl"): dip(rising + 0.1, rising + 0.3, 0.5),
-                                            (3, "xcore.bl"): dip(rising + 1.0, rising + 4.0, 1.2)})
+                                            (3, "bl"): dip(rising + 1.0, rising + 4.0, 1.2)})
     waves = write_waves(tmp_path / "w.txt", CYCLES, levels)
     assert macro_post.lowest_half_selected_bitline(waves, CYCLES) == pytest.approx(0.0, abs=1e-6)
 
@@ -155,7 +155,7 @@ def test_selected_column_and_drops_after_opening_do_not_count(tmp_path):
 @pytest.mark.parametrize("first, second", [(0.08, 0.02), (0.02, 0.08)])
 def test_largest_drop_of_two_cycles_in_either_order(tmp_path, first, second):
     levels = word_lines(CYCLES) | bit_lines({
-        (0, "xcore.bl"): dip(benches.edge(1) + 0.1, benches.edge(1) + 0.3, first),
+        (0, "bl"): dip(benches.edge(1) + 0.1, benches.edge(1) + 0.3, first),
         (7, "obl"): dip(benches.edge(2) + 0.1, benches.edge(2) + 0.3, second)})  # word 17: column 1
     waves = write_waves(tmp_path / "w.txt", CYCLES, levels)
     assert macro_post.lowest_half_selected_bitline(waves, CYCLES) == pytest.approx(0.08, abs=1e-6)

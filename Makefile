@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all cosim netlists benches tables test typical clean
+.PHONY: all cosim netlists benches tables test typical rules clean
 
 all: cosim
 
@@ -43,6 +43,9 @@ test: cosim
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	    signoff run $$config || exit 1; \
 	done
+
+rules:
+	$(PYTHON) -m kemram.rules build/layout/column_core.gds column_core
 
 clean:
 	rm -rf build

@@ -242,12 +242,16 @@ def farthest(polygon, ties):
     return tuple(points[index]), float(reach[index])
 
 
-def is_contacted(tie, contacts):
-    (left, bottom), (right, top) = tie.bounding_box()
-    nearby = [contact for contact in contacts
-              if contact.bounding_box()[1][0] > left and contact.bounding_box()[0][0] < right
-              and contact.bounding_box()[1][1] > bottom and contact.bounding_box()[0][1] < top]
-    return bool(nearby) and bool(gdstk.boolean(tie, nearby, "and", precision=GRID))
+def contacted(ties, contacts):
+    boxes = np.array([contact.bounding_box() for contact in contacts]).reshape(-1, 2, 2)
+    kept = []
+    for tie in ties:
+        (left, bottom), (right, top) = tie.bounding_box()
+        near = np.flatnonzero((boxes[:, 1, 0] > left) & (boxes[:, 0, 0] < right)
+                              & (boxes[:, 1, 1] > bottom) & (boxes[:, 0, 1] < top))
+        if len(near) and gdstk.boolean(tie, [contacts[i] for i in near], "and", precision=GRID):
+            kept.append(tie)
+    return kept
 
 
 def latchup(cell, layers):
@@ -261,7 +265,7 @@ def latchup(cell, layers):
     nplus = gdstk.boolean(nactiv, nwell, "not", precision=GRID)
     pactiv = gdstk.boolean(activ, shapes(cell, layers["pSD"]), "and", precision=GRID)
     ptap = gdstk.boolean(pactiv, nwell, "not", precision=GRID)
-    ties = [tie for tie in ptap if is_contacted(tie, contacts)]
+    ties = contacted(ptap, contacts)
 
     # coverage by the grown ties
     reach = gdstk.offset(ties, LU_B_REACH + REACH_SLACK, join="round",

@@ -7,7 +7,7 @@
 .subckt output_latch sa sab se dout vdd vss
 
 * low-threshold detectors
-XMP1  set    sa     vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1   $ weak pull-up puts the trip point near 0.35 V
+XMP1  set    sa     vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1   $ weak pull-up puts the trip point near 0.45 to 0.5 V
 XMN1  set    sa     vss   vss  sg13_lv_nmos w=1.0u  l=0.13u ng=1
 XMP2  reset  sab    vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1   $ matched to XMP1
 XMN2  reset  sab    vss   vss  sg13_lv_nmos w=1.0u  l=0.13u ng=1

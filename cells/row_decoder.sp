@@ -45,7 +45,7 @@ XMN0_3   dec0    ra3      foot    vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1  $ o
 XMN0_2   dec0    ra2      foot    vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1  $ same
 XMN0_1   dec0    ra1      foot    vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1  $ same
 XMN0_0   dec0    ra0      foot    vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1  $ same
-XMI0P    keep0   dec0     vdd     vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1  $ minimum, low threshold releases the keeper early
+XMI0P    keep0   dec0     vdd     vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1  $ minimum; the low trip point holds the keeper on until dec0 is well down
 XMI0N    keep0   dec0     vss     vss  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  $ same
 XMK0     dec0    keep0    vdd     vdd  sg13_lv_pmos  w=0.15u  l=0.5u   ng=1  $ still 800 times the leakage of four off pull-downs at ff_hot
 XCW0     dec0    vss      cparasitic  c=2f                                     $ row wire across eight rails to the driver

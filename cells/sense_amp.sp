@@ -24,8 +24,8 @@ XMN1   sa   sab  n1   vss  sg13_lv_nmos w=2.0u l=0.5u  ng=1   $ 1 um2, cascoded 
 XMN2   sab  sa   n2   vss  sg13_lv_nmos w=2.0u l=0.5u  ng=1   $ matched to XMN1
 
 * input pair
-XMN3   n1   dlb  tail vss  sg13_lv_nmos w=4.0u l=0.5u  ng=2   $ 2 um2, pair sigma 3.9 mV; vth 0.22 V at L 0.5 (tables)
-XMN4   n2   dl   tail vss  sg13_lv_nmos w=4.0u l=0.5u  ng=2   $ matched to XMN3
+XMN3   n1   dlb  tail vss  sg13_lv_nmos w=2.0u l=0.5u  ng=2   $ 1 um2, pair sigma 5.5 mV; half the gate charge kicked into dl at se
+XMN4   n2   dl   tail vss  sg13_lv_nmos w=2.0u l=0.5u  ng=2   $ matched to XMN3
 
 * tail and its delayed enable
 XMP6   se_b se   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1

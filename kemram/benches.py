@@ -61,9 +61,14 @@ def checkerboard(row, column):
     return 0xFF if (row + column) % 2 else 0x00
 
 
-def write_order():
-    """Column 0 of every row before column 1, so no write rewrites a half-selected neighbour."""
-    return [row * 2 + column for column in (0, 1) for row in range(ROWS)]
+def write_order(first_column):
+    """One column of every row before the other, so no write rewrites a half-selected neighbour.
+
+    A write to one column that upsets the other column's cell in its row is
+    then read back, not written over. Each pass of macro_rw starts on another
+    column, so both directions are read.
+    """
+    return [row * 2 + column for column in (first_column, 1 - first_column) for row in range(ROWS)]
 
 
 def read_order(data):
@@ -87,9 +92,9 @@ def start():
 
 def macro_rw_cycles():
     cycles = start()
-    for inverse in (False, True):
+    for first_column, inverse in ((0, False), (1, True)):
         data = {word: checkerboard(word >> 1, word & 1) ^ (0xFF if inverse else 0) for word in range(WORDS)}
-        cycles += [Cycle("write", word, data[word]) for word in write_order()]
+        cycles += [Cycle("write", word, data[word]) for word in write_order(first_column)]
         cycles += [Cycle("read", word, data[word]) for word in read_order(data)]
     return cycles
 
@@ -287,9 +292,11 @@ def macro_rw():
     vectors = outputs() + word_lines() + half_selected_lines()
     lines = header("macro_rw", "checkerboard written and read at 100 MHz")
     lines += ["* The physical checkerboard and its inverse are written to all 32 words,",
-              "* column 0 of every row before column 1, with the pins changing 1 ns after",
-              "* each rising edge. Words are read in an order where consecutive words and",
-              "* rows differ. kemram/macro_post.py counts the correct bits and finds the",
+              "* column 0 of every row before column 1 in the first pass and column 1",
+              "* first in the second, so a half-select upset in either direction is read",
+              "* back. The pins change 1 ns after each rising edge. Words are read in an",
+              "* order where consecutive words and rows differ. kemram/macro_post.py",
+              "* counts the correct bits and finds the",
               "* highest unselected word line near each clock edge and the lowest",
               "* half-selected bit line before its word line is half open.", ""]
     lines += macro(cycles, inverse_checkerboard())
@@ -377,9 +384,36 @@ def standby():
     return lines
 
 
+TOGGLE_PERIOD_NS = 100
+TOGGLED_PINS = ("addr0", "din0")
+
+
+def standby_toggle():
+    cycles = [Cycle("idle") for _ in range(30)]
+    words = {word: checkerboard(word >> 1, word & 1) for word in range(WORDS)}
+    lines = header("standby_toggle", "idle current with two inputs toggling")
+    lines += ["* As standby, but addr0 and din0 toggle at 10 MHz from 100 ns, as a shared",
+              "* bus might while the macro is idle. The input latches are open while clk",
+              "* is low, so the edges reach the column and data holds. Only the analog",
+              "* macro's current is measured; the controller is co-simulated logic.", ""]
+    body = macro(cycles, words, clock=False)
+    for pin in TOGGLED_PINS:
+        source = next(index for index, line in enumerate(body) if line.startswith(f"V{pin} "))
+        half = TOGGLE_PERIOD_NS / 2
+        body[source] = (f"V{pin:<7} {pin}_pin 0 pulse(0 {{vdd}} 100n {EDGE_NS:g}n {EDGE_NS:g}n "
+                        f"{half - EDGE_NS:g}n {TOGGLE_PERIOD_NS:g}n)")
+    lines += body
+    lines += [""] + rule("Analysis and figures")
+    lines += [".save i(vmacro)", ".control", XSPICE_TRTOL, "tran 1n 300n",
+              "meas tran i_macro avg i(vmacro) from=100n to=300n",
+              "let i_toggle_ua = i_macro * 1e6", "print i_toggle_ua", ".endc", "", ".end"]
+    return lines
+
+
 def main(root="."):
     for name, lines in (("macro_rw", macro_rw()), ("rw_power", rw_power()),
-                        ("read_access", read_access()), ("standby", standby())):
+                        ("read_access", read_access()), ("standby", standby()),
+                        ("standby_toggle", standby_toggle())):
         Path(root, "benches", f"{name}.sp").write_text("\n".join(lines) + "\n")
 
 

@@ -86,29 +86,60 @@ def bits_correct(waves, cycles, only=None):
 
 
 def highest_unselected_wordline(waves, cycles):
-    """Highest word line, as a share of vdd, within 1 ns of either edge of a cycle whose row it is not."""
+    """Highest word line, as a share of vdd, in a cycle whose row it is not.
+
+    Each cycle is watched from 1 ns before its rising edge until its selected
+    word line has closed, and within 1 ns of its falling edge. An idle cycle
+    has no selected line and is watched within 1 ns of both edges. A cycle
+    whose word line never opens or never closes fails.
+    """
     highest = 0.0
     for index, cycle in enumerate(cycles):
-        selected = cycle.row if cycle.kind != "idle" else None
-        for edge_ns in (benches.edge(index), benches.edge(index) + benches.PERIOD_NS / 2):
-            for row in range(benches.ROWS):
-                if row != selected:
-                    peak = waves.window(f"v(xdut.wl{row})", edge_ns - EDGE_WINDOW_NS, edge_ns + EDGE_WINDOW_NS).max()
-                    highest = max(highest, peak / waves.vdd)
+        rising = benches.edge(index)
+        falling = rising + benches.PERIOD_NS / 2
+        windows = [(falling - EDGE_WINDOW_NS, falling + EDGE_WINDOW_NS)]
+        if cycle.kind == "idle":
+            windows.append((rising - EDGE_WINDOW_NS, rising + EDGE_WINDOW_NS))
+        else:
+            opened, closed = word_line_pulse(waves, cycle.row, rising, rising + benches.PERIOD_NS, index)
+            windows.append((rising - EDGE_WINDOW_NS, max(closed, rising + EDGE_WINDOW_NS)))
+        for row in range(benches.ROWS):
+            if cycle.kind != "idle" and row == cycle.row:
+                continue
+            for start, stop in windows:
+                peak = waves.window(f"v(xdut.wl{row})", start, stop).max()
+                highest = max(highest, peak / waves.vdd)
     return highest
+
+
+def crossing(waves, name, start_ns, stop_ns, rising):
+    """First time in the window at which a line crosses vdd/2 in the given direction, or None."""
+    inside = np.flatnonzero((waves.time_ns >= start_ns) & (waves.time_ns <= stop_ns))
+    line = waves[name]
+    beyond = inside[(line[inside] > waves.vdd / 2) == rising]
+    beyond = beyond[beyond > 0]
+    if not len(beyond):
+        return None
+    after = beyond[0]
+    before = after - 1
+    fraction = (waves.vdd / 2 - line[before]) / (line[after] - line[before])
+    return waves.time_ns[before] + fraction * (waves.time_ns[after] - waves.time_ns[before])
 
 
 def word_line_opens(waves, row, start_ns, stop_ns):
     """First time after start_ns at which the word line crosses vdd/2, or None."""
-    inside = np.flatnonzero((waves.time_ns >= start_ns) & (waves.time_ns <= stop_ns))
-    line = waves[f"v(xdut.wl{row})"]
-    above = inside[line[inside] > waves.vdd / 2]
-    if not len(above):
-        return None
-    after = above[0]
-    before = after - 1
-    fraction = (waves.vdd / 2 - line[before]) / (line[after] - line[before])
-    return waves.time_ns[before] + fraction * (waves.time_ns[after] - waves.time_ns[before])
+    return crossing(waves, f"v(xdut.wl{row})", start_ns, stop_ns, rising=True)
+
+
+def word_line_pulse(waves, row, start_ns, stop_ns, index):
+    """Times at which the word line opens and closes again, both at vdd/2."""
+    opened = word_line_opens(waves, row, start_ns, stop_ns)
+    if opened is None:
+        raise WaveformError(f"the word line of row {row} never opened in cycle {index}")
+    closed = crossing(waves, f"v(xdut.wl{row})", opened, stop_ns, rising=False)
+    if closed is None:
+        raise WaveformError(f"the word line of row {row} never closed in cycle {index}")
+    return opened, closed
 
 
 def half_selected(column):

@@ -53,10 +53,18 @@ def test_checkerboard_differs_from_every_neighbour():
                 assert grid[other] != value
 
 
-def test_writes_fill_column_zero_before_column_one():
-    order = benches.write_order()
+@pytest.mark.parametrize("first_column", [0, 1])
+def test_writes_fill_one_column_before_the_other(first_column):
+    order = benches.write_order(first_column)
     assert sorted(order) == list(range(benches.WORDS))
-    assert all(word & 1 == 0 for word in order[:16]) and all(word & 1 == 1 for word in order[16:])
+    assert all(word & 1 == first_column for word in order[:16])
+    assert all(word & 1 != first_column for word in order[16:])
+
+
+def test_the_two_passes_start_on_different_columns():
+    writes = [cycle.address for cycle in benches.macro_rw_cycles() if cycle.kind == "write"]
+    assert len(writes) == 2 * benches.WORDS
+    assert writes[0] & 1 == 0 and writes[benches.WORDS] & 1 == 1
 
 
 def test_consecutive_reads_differ_in_data_and_row():
@@ -91,3 +99,10 @@ def test_inputs_change_while_clock_is_high():
     address = next(line for line in lines if line.startswith("Vaddr0"))
     first_change = float(address.split("pwl(")[1].split()[2].rstrip("n"))
     assert (first_change - benches.FIRST_EDGE_NS) % benches.PERIOD_NS == pytest.approx(benches.INPUT_CHANGE_NS)
+
+
+def test_standby_toggle_moves_only_addr0_and_din0():
+    sources = [line for line in benches.standby_toggle() if line.startswith("V") and "_pin" in line]
+    moving = sorted(line.split()[0] for line in sources if "pulse(" in line)
+    assert moving == ["Vaddr0", "Vdin0"]
+    assert "pulse(0 {vdd} 100n 0.1n 0.1n 49.9n 100n)" in next(line for line in sources if line.startswith("Vdin0"))

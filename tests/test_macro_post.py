@@ -113,11 +113,36 @@ def test_highest_of_two_unselected_lines_in_either_order(tmp_path, first, second
     assert macro_post.highest_unselected_wordline(waves, CYCLES) == pytest.approx(0.2, abs=1e-6)
 
 
+def test_a_line_that_rises_before_the_selected_line_closes(tmp_path):
+    # 2 ns after the edge, past the old 1 ns window, while row 3 is still open
+    rising = benches.edge(1)
+    extra = {9: pulse(rising + 1.9, rising + 2.1, 0.25 * VDD)}
+    waves = write_waves(tmp_path / "w.txt", CYCLES, word_lines(CYCLES, extra))
+    assert macro_post.highest_unselected_wordline(waves, CYCLES) == pytest.approx(0.25, abs=1e-6)
+
+
 def test_selected_line_and_far_pulses_do_not_count(tmp_path):
-    middle = benches.edge(1) + 2.5
+    # a full pulse in the middle of the idle cycle, and the selected line itself
+    middle = benches.edge(0) + 2.5
     extra = {4: pulse(middle - 0.2, middle + 0.2, VDD)}
     waves = write_waves(tmp_path / "w.txt", CYCLES, word_lines(CYCLES, extra))
     assert macro_post.highest_unselected_wordline(waves, CYCLES) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_pulse_after_the_selected_line_closed_does_not_count(tmp_path):
+    # row 3 closes 4.5 ns after the edge; the falling-edge window starts at 4 ns
+    rising = benches.edge(1)
+    extra = {9: pulse(rising + 7.0, rising + 7.5, VDD)}
+    waves = write_waves(tmp_path / "w.txt", CYCLES, word_lines(CYCLES, extra))
+    assert macro_post.highest_unselected_wordline(waves, CYCLES) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_selected_line_that_never_closes_fails(tmp_path):
+    rising = benches.edge(1)
+    extra = {3: pulse(rising + 4.5, rising + 20.0, VDD)}
+    waves = write_waves(tmp_path / "w.txt", CYCLES, word_lines(CYCLES, extra))
+    with pytest.raises(macro_post.WaveformError):
+        macro_post.highest_unselected_wordline(waves, CYCLES)
 
 
 # ------------------------------------------------------------------------------

@@ -2,15 +2,17 @@
 * ctrl_buffer.sp  -  two-inverter buffer for one controller signal
 * ==============================================================================
 * The fanout parameter scales the second stage to its load: 12 for pre_n
-* (150 fF), 2 for the row rails and the 15 fF strobes.
+* (150 fF), 2 for the row rails and the 15 fF strobes. The first stage is
+* set by first: 2 where out_n is a row rail or feeds the pre_n stage, 1 for
+* the other strobes, whose out_n drives nothing else.
 
-.subckt ctrl_buffer in out out_n vdd vss fanout=2
+.subckt ctrl_buffer in out out_n vdd vss fanout=2 first=2
 
 * ------------------------------------------------------------------------------
 * First stage
 * ------------------------------------------------------------------------------
-XMP1  out_n  in     vdd  vdd  sg13_lv_pmos  w=2u              l=0.13u  ng=2         $ light load on the controller cell
-XMN1  out_n  in     vss  vss  sg13_lv_nmos  w=1u              l=0.13u  ng=1         $ half the PMOS
+XMP1  out_n  in     vdd  vdd  sg13_lv_pmos  w={1u*first}      l=0.13u  ng={first}        $ light load on the controller cell
+XMN1  out_n  in     vss  vss  sg13_lv_nmos  w={0.5u*first}    l=0.13u  ng=1        $ half the PMOS
 
 * ------------------------------------------------------------------------------
 * Second stage

@@ -2,7 +2,7 @@
 * ctrl_hold.sp  -  transparent latch for column select and write data
 * ==============================================================================
 
-.subckt ctrl_hold d hold q q_n vdd vss
+.subckt ctrl_hold d hold q q_n vdd vss drive=3
 
 * ------------------------------------------------------------------------------
 * Clock phase
@@ -34,9 +34,9 @@ XMFN1  fb_n    mem     vss    vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  $ same
 * ------------------------------------------------------------------------------
 * One of the two PMOS is always off, so both are drawn at 0.18 um to cut
 * standby leakage. The column select has the whole restore half to settle.
-XMQP   q       mem_n   vdd    vdd  sg13_lv_pmos  w=1.5u   l=0.18u  ng=1  $ 40 fF of column-mux gates in 0.5 ns at ss_cold
-XMQN   q       mem_n   vss    vss  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1  $ same edge rate as the PMOS
-XMQBP  q_n     mem     vdd    vdd  sg13_lv_pmos  w=1.5u   l=0.18u  ng=1  $ same as q
-XMQBN  q_n     mem     vss    vss  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1  $ same as q
+XMQP   q       mem_n   vdd    vdd  sg13_lv_pmos  w={0.5u*drive}  l=0.18u  ng=1  $ drive 3 for col (30 fF of mux gates in 0.5 ns at ss_cold), 1 for wdata
+XMQN   q       mem_n   vss    vss  sg13_lv_nmos  w={0.2u*drive}  l=0.13u  ng=1  $ same edge rate as the PMOS
+XMQBP  q_n     mem     vdd    vdd  sg13_lv_pmos  w={0.5u*drive}  l=0.18u  ng=1  $ same as q
+XMQBN  q_n     mem     vss    vss  sg13_lv_nmos  w={0.2u*drive}  l=0.13u  ng=1  $ same as q
 
 .ends ctrl_hold

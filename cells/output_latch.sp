@@ -14,9 +14,9 @@ XMN2  reset  sab    vss   vss  sg13_lv_nmos w=1.0u  l=0.13u ng=1
 
 * gated writes into the store
 XMN3  q      set    n1    vss  sg13_lv_nmos w=1.0u  l=0.13u ng=1   $ overpowers the weak store
-XMN4  n1     se     vss   vss  sg13_lv_nmos w=1.0u  l=0.13u ng=1
+XMN4  n1     se     vss   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1   $ small load on se
 XMN5  qb     reset  n2    vss  sg13_lv_nmos w=1.0u  l=0.13u ng=1
-XMN6  n2     se     vss   vss  sg13_lv_nmos w=1.0u  l=0.13u ng=1
+XMN6  n2     se     vss   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 * weak store
 XMP7  qb     q      vdd   vdd  sg13_lv_pmos w=0.3u  l=0.26u ng=1   $ long, so the gated pull-downs win

@@ -10,17 +10,17 @@
 * At the falling clock edge wl_en reaches the NAND three gates before se
 * falls, so wle never opens again after a read.
 XMSP   se_n    se      vdd    vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1   $ rise is not timed
-XMSN   se_n    se      vss    vss  sg13_lv_nmos  w=1.2u   l=0.13u  ng=1   $ speeds the close after se
+XMSN   se_n    se      vss    vss  sg13_lv_nmos  w=2.0u   l=0.13u  ng=1   $ speeds the close after se
 
 XMGP1  wle_n   wl_en   vdd    vdd  sg13_lv_pmos  w=2u     l=0.13u  ng=2   $ any input low closes the line
 XMGP2  wle_n   done    vdd    vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1   $ done falls after wl_en, never first
-XMGP3  wle_n   se_n    vdd    vdd  sg13_lv_pmos  w=2u     l=0.13u  ng=2   $ same as XMGP1
+XMGP3  wle_n   se_n    vdd    vdd  sg13_lv_pmos  w=3u     l=0.13u  ng=3   $ wider than XMGP1, so the line closes sooner after se
 XMGN1  wle_n   done    gate1  vss  sg13_lv_nmos  w=2.4u   l=0.13u  ng=2   $ done arrives last, so it sits next to the output
 XMGN2  gate1   wl_en   gate2  vss  sg13_lv_nmos  w=2.4u   l=0.13u  ng=2   $ stack of three
 XMGN3  gate2   se_n    vss    vss  sg13_lv_nmos  w=2.4u   l=0.13u  ng=2   $ same
 
 XMWP   wle     wle_n   vdd    vdd  sg13_lv_pmos  w=9u     l=0.15u  ng=9   $ 16 driver inputs, 17 precharge gates and wire, about 60 fF
-XMWN   wle     wle_n   vss    vss  sg13_lv_nmos  w=3u     l=0.13u  ng=3   $ closes the lines after se
+XMWN   wle     wle_n   vss    vss  sg13_lv_nmos  w=4u     l=0.13u  ng=4   $ closes the lines after se
 
 * ------------------------------------------------------------------------------
 * Delayed copy of wle

@@ -126,3 +126,75 @@ that brings it, and that part stands in ``signoff/pending``.
      - sa_offset repeats its first step after the search and prints the
        difference of an analog node (project row ``sa_offset_same_draw``, at
        most 1 uV).
+
+2. Findings on the first landing
+================================
+
+The first landing was read again in its netlists, README, design notes and the
+waveforms of one clean-clone CI run, and read_access and standby were run at
+further points. A second reading of the netlists for faults between blocks
+found no high fault. The table lists the findings in the same form as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Supply power is 264 uW at tt against the limit of 250 uW.
+     - high
+     - See the design notes, section 1.8, for the energy split and each
+       attempt with its figure.
+     - rw_power at tt (row ``supply_power``), on the schematic and on the
+       extracted core.
+   * - L2
+     - Both passes of macro_rw write column 0 of every row before column 1,
+       so a write to column 0 that upsets the column-1 cell of its row is
+       always rewritten before it is read.
+     - low
+     - The second pass writes column 1 of every row first, with the cycle
+       count unchanged.
+     - macro_rw at all five corners (rows ``function_typical`` and
+       ``function_corners``). tests/test_generated.py checks the order of
+       both passes.
+   * - L3
+     - highest_unselected_wordline looked within 1 ns of each clock edge,
+       but at ss_cold the selected word line opens about 1.6 ns after the
+       edge, so a glitch while it opens went unseen.
+     - low
+     - Each cycle is watched from 1 ns before its rising edge until its
+       selected word line has closed, and within 1 ns of the falling edge. A
+       cycle whose line never opens or never closes fails.
+     - macro_rw at all five corners (project row ``unselected_wordline``).
+       tests/test_macro_post.py plants a glitch 2 ns after the edge.
+   * - L4
+     - read_access at ss, 1.08 V, 125 °C is slower than at ss_cold, so the
+       datasheet's access row did not give the worst case over the
+       operating range.
+     - medium
+     - The crossing corners outside CI include this point, and the
+       datasheet gives the worst access over the range beside the
+       specification's corner.
+     - The crossing runs recorded in the README.
+   * - L5
+     - The input latches are open while clk is low, and ctrl_hold while hold
+       is low, so a bus that toggles while the macro is idle charges
+       internal nets and raises the idle current.
+     - low
+     - The datasheet states static inputs as the standby condition. The
+       idle current with addr0 and din0 toggling at 10 MHz is printed as a
+       figure that gates nothing.
+     - standby_toggle at ff_hot (stretch row ``standby_toggle_current``).
+   * - L6
+     - The keeper comment in row_decoder said that the low trip point
+       releases the keeper early, and the output latch gave its trip point
+       as 0.35 V.
+     - low
+     - The keeper comment says that the low trip point holds the keeper on
+       until the row is well down. The output latch's trip point is given
+       as 0.45 to 0.5 V.
+     - Read in the netlists.

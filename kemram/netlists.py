@@ -88,14 +88,14 @@ def analog():
               f"+ se_launch_c {outputs} vdd vss", "",
               "* strobes",
               "XBPRE   pre_n_c      pre_n      pre_n_x      vdd vss ctrl_buffer fanout=12",
-              "XBWLEN  wl_en_c      wl_en      wl_en_x      vdd vss ctrl_buffer fanout=2",
-              "XBWEEN  we_en_c      we_en      we_en_x      vdd vss ctrl_buffer fanout=2",
-              "XBSEL   se_launch_c  se_launch  se_launch_x  vdd vss ctrl_buffer fanout=2", "",
+              "XBWLEN  wl_en_c      wl_en      wl_en_x      vdd vss ctrl_buffer fanout=2 first=1",
+              "XBWEEN  we_en_c      we_en      we_en_x      vdd vss ctrl_buffer fanout=2 first=1",
+              "XBSEL   se_launch_c  se_launch  se_launch_x  vdd vss ctrl_buffer fanout=2 first=1", "",
               "* row rails"]
     lines += [f"XBROW{bit}  row{bit}_c  ra{bit}  ra{bit}_n  vdd vss ctrl_buffer fanout=2" for bit in range(4)]
     lines += ["", "* column and data, held while a word line may be open",
               "XHCOL   col_c  hold  col  col_n  vdd vss ctrl_hold"]
-    lines += [f"XHD{bit}    wdata{bit}_c  hold  wdata{bit}  wdata{bit}_n  vdd vss ctrl_hold" for bit in range(BITS)]
+    lines += [f"XHD{bit}    wdata{bit}_c  hold  wdata{bit}  wdata{bit}_n  vdd vss ctrl_hold drive=1" for bit in range(BITS)]
     lines += ["", "* row path",
               f"XDEC    {rails} pre_n wle {decoded} done vdd vss row_decoder",
               "XWLE    wl_en done se wle hold vdd vss wordline_enable",

@@ -94,8 +94,37 @@ sf_cold), too close to the 90 mV limit, and was not kept. By estimate from the
 line capacitances, about 0.2 pJ a cycle goes into the data lines and bit lines
 falling about 0.4 V together at the sense instant, through the gate
 capacitance of the input pair, and 0.16 pJ into the half-selected bit lines,
-which a cell empties in every cycle. The row stays in the open items with its
+which a cell empties in every cycle. The row stayed in the open items with its
 best figure.
+
+A bench-only copy of the macro with each block group on a supply of its own
+(energy_split at tt, schematic) then gave the split of the table in the
+datasheet. After the first attempt below, the decoder took 0.49 pJ a cycle,
+the columns 0.45 pJ, the data-line precharge 0.30 pJ, the strobe buffers
+0.25 pJ, the sense amplifiers 0.23 pJ and the word-line enable 0.22 pJ of a
+total of 2.48 pJ. Four attempts followed, each kept on top of the one before
+it and each measured by rw_power at tt on the schematic with 256 of 256 bits
+correct.
+
+1. Input pair at 1 um² per device (2/0.5 um), write-driver devices at 1 um
+   with one finger, mux NMOS at 0.5 um: 247.9 uW. The kick of the input pair on
+   the data lines halves with its gate area. sa_offset gave a sigma of
+   4.25 mV over 40 samples at tt, inside the 7 mV root-sum-square target of
+   the design review, and read_access at ss_cold 2.92 ns with a split of
+   253 mV.
+2. Word line closed sooner after se (se_n inverter 2 um, NAND3 PMOS on se_n
+   3 um, wle pull-down 4 um, driver NAND PMOS 1.2 um and output NMOS 3 um):
+   247.4 uW. The larger devices on wle cost about what the shorter bit-line
+   discharge saves.
+3. Decoder pull-downs at 0.35 um (replica 0.25 um), the driver's dec NMOS at
+   0.7 um and the output latch's se devices at 0.5 um: 240.9 uW. Fifteen
+   rows discharge in every cycle, so each femtofarad of a row counts fifteen
+   times.
+4. Driver NAND PMOS back at 0.8 um, decoder foot at 6 um with its gate driver
+   at 3.45 um, the data holds' output stage at a third of the column hold's,
+   and the first stage of the wl_en, we_en and se_launch buffers halved:
+   236.6 uW. read_access at ss_cold gave 2.96 ns with a split of 182 mV, as
+   the rows now fall a little later against the fixed sense delay.
 
 1.9 Reset pulse in the clock-high half
 --------------------------------------

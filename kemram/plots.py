@@ -4,9 +4,11 @@
 """Draw the datasheet's plots from the files that the benches left in a run.
 
 Run as `python3 -m kemram.plots RUN_FOLDER [OUT_FOLDER]` after `signoff run`,
-with RUN_FOLDER the spec folder of the run (build/signoff/kemram/spec).
+with RUN_FOLDER the spec folder of the run (build/signoff/kemram/spec), or as
+`python3 -m kemram.plots offset OUT_FOLDER... PNG` after the offset sweeps.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -68,7 +70,61 @@ def butterfly(run, out, folder="ss_cold_temp_125_vdd_1.08_sample_1"):
     plt.close(figure)
 
 
+# ------------------------------------------------------------------------------
+# Offset histogram
+# ------------------------------------------------------------------------------
+
+OFFSET = re.compile(r"^\s*offset_mv\s*=\s*(\S+)\s*$", re.MULTILINE)
+SAMPLE_FOLDER = re.compile(r"^(\w+?)_sample_(\d+)$")
+
+
+def offset_samples(out):
+    """offset_mv of every sample of a `signoff sim` out folder, by corner, in sample order."""
+    corners = {}
+    for folder in sorted(Path(out, "spec", "sa_offset").iterdir()):
+        match = SAMPLE_FOLDER.match(folder.name)
+        if not match:
+            continue
+        log = folder / "run.log"
+        found = OFFSET.findall(log.read_text(errors="replace")) if log.is_file() else []
+        if len(found) != 1:
+            raise ValueError(f"{log}: expected one offset_mv, found {len(found)}")
+        corners.setdefault(match.group(1), []).append((int(match.group(2)), float(found[0])))
+    if not corners:
+        raise ValueError(f"{out}: no sa_offset samples")
+    return {corner: np.array([value for _, value in sorted(pairs)]) for corner, pairs in corners.items()}
+
+
+def offset_histogram(outs, path):
+    """Offset of every sample, one histogram per corner, with mean and sigma in the legend."""
+    corners = {}
+    for out in outs:
+        corners.update(offset_samples(out))
+    figure, axis = plt.subplots(figsize=(6, 3.6), constrained_layout=True)
+    every = np.concatenate(list(corners.values()))
+    edges = np.arange(np.floor(every.min()) - 1, np.ceil(every.max()) + 1.5, 1.0)
+    for corner, values in sorted(corners.items(), key=lambda item: -len(item[1])):
+        axis.hist(values, bins=edges, histtype="step", linewidth=1.4,
+                  label=f"{corner}: {len(values)} samples, mean {values.mean():.2f} mV, "
+                        f"sigma {values.std(ddof=1):.2f} mV")
+    axis.set_title("sense amplifier input offset, schematic under mismatch", fontsize=9)
+    axis.set_xlabel("offset (mV)")
+    axis.set_ylabel("samples")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    return corners
+
+
 def main(argv):
+    if argv and argv[0] == "offset":
+        if len(argv) < 3:
+            print("usage: python3 -m kemram.plots offset OUT_FOLDER... PNG", file=sys.stderr)
+            return 2
+        for corner, values in offset_histogram(argv[1:-1], argv[-1]).items():
+            print(f"{corner}: {len(values)} samples, mean {values.mean():.3f} mV, sigma {values.std(ddof=1):.3f} mV")
+        return 0
     run = argv[0] if argv else "build/signoff/kemram/spec"
     out = argv[1] if len(argv) > 1 else "doc"
     column_read(run, out)

@@ -4,9 +4,9 @@
 
 PYTHON ?= python3
 
-.PHONY: all cosim netlists benches tables layout test typical rules energy offset snm crossings clean
+.PHONY: all cosim netlists benches tables layout extracted test typical rules energy offset snm crossings clean
 
-all: cosim layout
+all: cosim layout extracted
 
 # ------------------------------------------------------------------------------
 # Controller library for d_cosim
@@ -38,6 +38,12 @@ tables:
 layout:
 	$(PYTHON) layout/column_core.py
 
+# The whole-macro benches take the core's extraction with its coupling
+# capacitors split to ground (kemram/grounded.py says why).
+extracted: layout
+	signoff extract signoff/column_core.toml column_core
+	$(PYTHON) -m kemram.grounded build/extracted/column_core.spice build/layout/column_core.grounded.spice
+
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
@@ -45,13 +51,13 @@ layout:
 typical: cosim
 	signoff sim signoff/kemram.toml macro_rw --corner tt
 
-test: cosim
+test: cosim rules
 	$(PYTHON) -m pytest -q tests
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	    signoff run $$config || exit 1; \
 	done
 
-rules:
+rules: layout
 	$(PYTHON) -m kemram.rules build/layout/column_core.gds column_core
 
 # ------------------------------------------------------------------------------

@@ -140,10 +140,18 @@ def read_access_cycles():
 IC_HIGH_V = 1.0
 
 
-def cell_node(word, bit):
+def cell_nodes(word, bit):
+    """Storage nodes q and qb of one cell.
+
+    The core's cells are named as in its extracted netlist, which is flat
+    (xcol/xb3/q becomes xcol_xb3_q); the other column keeps its hierarchy.
+    """
     row, column = word >> 1, word & 1
-    place = "xcore.xcol" if column == 1 else "xother.xcells"
-    return f"xdut.xarray.xs{bit}.{place}.xb{row}"
+    if column == 1:
+        cell = f"xdut.xarray.xs{bit}.xcore.xcol_xb{row}_"
+    else:
+        cell = f"xdut.xarray.xs{bit}.xother.xcells.xb{row}."
+    return cell + "q", cell + "qb"
 
 
 def initial_state(words):
@@ -152,8 +160,8 @@ def initial_state(words):
     for word in range(WORDS):
         for bit in range(BITS):
             value = (words[word] >> bit) & 1
-            node = cell_node(word, bit)
-            settings += [f"v({node}.q)={IC_HIGH_V if value else 0}", f"v({node}.qb)={0 if value else IC_HIGH_V}"]
+            q, qb = cell_nodes(word, bit)
+            settings += [f"v({q})={IC_HIGH_V if value else 0}", f"v({qb})={0 if value else IC_HIGH_V}"]
     for bit in range(BITS):
         settings += [f"v(xdut.xarray.xs{bit}.xol.q)=0", f"v(xdut.xarray.xs{bit}.xol.qb)={IC_HIGH_V}"]
     return [".ic " + " ".join(settings[start:start + 4]) for start in range(0, len(settings), 4)]

@@ -4,9 +4,9 @@
 
 PYTHON ?= python3
 
-.PHONY: all cosim netlists benches tables layout extracted test typical rules energy offset snm crossings clean
+.PHONY: all cosim netlists benches tables layout test typical rules energy offset snm crossings clean
 
-all: cosim layout extracted
+all: cosim layout
 
 # ------------------------------------------------------------------------------
 # Controller library for d_cosim
@@ -37,12 +37,6 @@ tables:
 
 layout:
 	$(PYTHON) layout/column_core.py
-
-# The whole-macro benches take the core's extraction with its coupling
-# capacitors split to ground (kemram/grounded.py says why).
-extracted: layout
-	signoff extract signoff/column_core.toml column_core
-	$(PYTHON) -m kemram.grounded build/extracted/column_core.spice build/layout/column_core.grounded.spice
 
 # ------------------------------------------------------------------------------
 # Checks

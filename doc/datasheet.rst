@@ -78,6 +78,14 @@ sign-off combine them as in the locked limits of the specification.
      - 100 MHz
      - 100 MHz
 
+Standby is specified with clk stopped low, cs low and every other input
+static. The input latches are open while clk is low, so a bus that toggles
+the address or data pins of an idle macro charges internal nets. With addr0
+and din0 toggling at 10 MHz the idle current of the analog macro is 5.2 uA at
+ff_hot (standby_toggle with the extracted core, a figure that gates nothing) against
+3.47 uA with static inputs. The controller is simulated as logic, so its own
+latches are not counted in either figure.
+
 4. Cycle
 ========
 
@@ -132,8 +140,8 @@ its reason.
      - leakage at 125 °C and read SNM at ff; longer NMOS leak more in sg13_lv
    * - Sense amplifier input pair
      - sized for delay and power (thesis, section 5.3)
-     - 4/0.5 um per device, latch devices of 1 um²
-     - 10 mV offset sigma without trim
+     - 2/0.5 um per device, latch devices of 1 um²
+     - 10 mV offset sigma without trim, with half the gate charge kicked into the data lines of a 2 um² pair
    * - Sense amplifier tail
      - on the sense enable (thesis, figure 5.2)
      - on a copy of the sense enable delayed by two inverters

@@ -195,3 +195,61 @@ settled from power-up.
 sa_offset first required the latch to resolve to at least 0.5 V at each step.
 Near the offset the latch is slow to resolve, and the check stopped the search.
 The bisection now follows the sign of the latch output.
+
+2.7 Extracted core in the whole macro
+-------------------------------------
+
+With the drawn core's extraction in all eight slices, read_access at tt had
+not finished after 20 minutes, against 4 minutes on the schematic. A cut of
+the first 1.5 ns took 2,553 Newton iterations over 76 time points, against 42
+over 17 on the schematic. Removing the 322 coupling capacitors of the core
+(Magic's netlist, capacitance only) brought it to 333 iterations, and moving
+each of them to ground at both ends to 129 over 17 points. Over the first
+16 ns the grounded netlist then took 244 iterations against 264 for the
+schematic. A copy of the extraction with its coupling capacitors split to
+ground completed read_access at tt (2.45 ns and a split of 198.6 mV) and at
+sf_cold, where the split was 87.8 mV, under the limit of 90 mV. rw_power at tt
+did not finish within its 30 minutes. A variant with the decoder pull-downs
+back at 0.5 um, tried for more split, stopped at ss_cold on a time step too
+small at the pre_n buffer. The drawn data lines carry about 29 fF each in the extraction,
+where the schematic's estimate was 2 fF of wire. These runs shared the
+machine with up to nine others, so their times are upper bounds.
+
+The whole-macro benches therefore still simulate the core's schematic with
+its estimated wires, and the extracted core is signed off in its own
+configuration (column_core_read at tt, ss_cold and ff_hot). Both the
+extracted core in every slice and the split it needs stand in the open items.
+
+3. Layout
+=========
+
+3.1 Bitcell and column
+----------------------
+
+pSD enclosed the pull-up Activ by only 0.18 um (pSD.c), but pSD.i asks for
+0.30 um beyond the gate ends. The transistor function now draws pSD 0.30 um past
+the gate ends, and the cell grew by 0.08 um so that the well tie keeps pSD.d1.
+Metal1 pads under a lone contact and Via1 on bl, blb and vss were under the
+0.09 um² of M1.d and are now 0.40 by 0.26 um. Near the equalizer the enlarged
+pads came within 0.13 to 0.15 um of pre_n and sel_n (M1.b), so plain Via1
+pads are used there, and the pre_n line moved up 0.03 um, which leaves Cnt.e
+at exactly 0.14 um. A Via1 and Via2 stack on pre_n had no Metal2 of its own
+(M2.d) and got a 0.4 um pad, and a Via2 pad 0.21 um tall on a 0.20 um jog left a
+0.005 um notch (M2.b). The pad height now equals the jog.
+
+3.2 Sense amplifier and write driver
+------------------------------------
+
+The quad of the latch NMOS and the input pair ends on tail. A dummy on
+diffusion with source and drain on tail and its gate on vss is not a shorted
+device, and LVS counted 14 NMOS against 13. Those dummies are poly on field
+oxide tied to vss. The first extracted core read 0 bits at ss_cold, with sa and
+sab at about 40 fF and dl at 35 fF, one-sided coupling of se to sab (1.67 fF
+against 0.43 fF to sa) and se_b and se_d running the full height of the block,
+which put 0.55 ns between se and the tail. The enable inverters moved next to
+each other, the tracks of each pair now lie on neighbouring slots with a
+shield between groups, and every column over the matched rows is on the axis
+or mirrored. The systematic offset of the extracted block went from -7.1 mV to
+-2.6 mV at tt, and sa to sab coupling from 7.3 fF to 2.8 fF with one empty
+track between them. A second substrate tie row under the NWell brought the
+worst LU.b distance from over 20 um to 10.8 um.

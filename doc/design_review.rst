@@ -47,10 +47,12 @@ that brings it, and that part stands in ``signoff/pending``.
      - The offset budget took a device sigma as a pair sigma, so a 40-sample
        sigma reads above 10 mV on 15 to 30% of seeds.
      - high
-     - Each pair is budgeted by root-sum-square. The input pair is 2 um² per
-       device at L = 0.5 um and the latch PMOS 1 um².
-     - sa_offset at 40 samples in CI. The 300-sample run outside CI is
-       *pending*.
+     - Each pair is budgeted by root-sum-square. The input pair was 2 um² per
+       device at L = 0.5 um and the latch PMOS 1 um². After the first landing
+       the input pair went to 1 um² per device to cut its kick on the data
+       lines, and the measured sigma stayed at 4.25 mV at tt.
+     - sa_offset at 40 samples in CI, and at 40 samples at ss_cold and ff_hot
+       outside CI (make offset). The 300-sample run at tt is *pending*.
    * - 4
      - macro_rw takes 20 to 40 minutes a corner, over the default 30-minute
        limit of a bench run.
@@ -73,9 +75,12 @@ that brings it, and that part stands in ``signoff/pending``.
      - Column 0 of every row is written before column 1, reads go in an order
        where consecutive words and rows differ, and rw_power gives each word
        its own byte and counts its bits.
-     - macro_rw and rw_power (project row ``rw_power_bits``). The planted
-       swap of two wdata bits and the stuck row rail are *pending* with the
-       faults.
+     - macro_rw and rw_power (project row ``rw_power_bits``). The fault
+       swapped_wdata_bits transposes wdata3 and wdata4 in the netlist
+       generator, and rw_power_bits catches it (224 of 256 bits at tt). A
+       stuck row rail is not planted: it aliases rows eight apart, which only
+       macro_rw reads back, and a fault there would rerun 40 minutes of
+       macro_rw. It stays in ``signoff/pending``.
    * - 7
      - An SNM extractor that returns the larger lobe raises mean minus
        4 sigma by 17 to 32 mV.
@@ -188,7 +193,10 @@ found no high fault. The table lists the findings in the same form as above.
      - The datasheet states static inputs as the standby condition. The
        idle current with addr0 and din0 toggling at 10 MHz is printed as a
        figure that gates nothing.
-     - standby_toggle at ff_hot (stretch row ``standby_toggle_current``).
+     - standby_toggle at ff_hot (stretch row ``standby_toggle_current``):
+       5.2 uA with the extracted core, against 3.47 uA with static inputs.
+       Gating the latches with cs is not built and stands in
+       ``signoff/pending``.
    * - L6
      - The keeper comment in row_decoder said that the low trip point
        releases the keeper early, and the output latch gave its trip point

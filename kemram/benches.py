@@ -141,17 +141,11 @@ IC_HIGH_V = 1.0
 
 
 def cell_nodes(word, bit):
-    """Storage nodes q and qb of one cell.
-
-    The core's cells are named as in its extracted netlist, which is flat
-    (xcol/xb3/q becomes xcol_xb3_q); the other column keeps its hierarchy.
-    """
+    """Storage nodes q and qb of one cell."""
     row, column = word >> 1, word & 1
-    if column == 1:
-        cell = f"xdut.xarray.xs{bit}.xcore.xcol_xb{row}_"
-    else:
-        cell = f"xdut.xarray.xs{bit}.xother.xcells.xb{row}."
-    return cell + "q", cell + "qb"
+    place = "xcore.xcol" if column == 1 else "xother.xcells"
+    cell = f"xdut.xarray.xs{bit}.{place}.xb{row}"
+    return cell + ".q", cell + ".qb"
 
 
 def initial_state(words):

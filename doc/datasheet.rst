@@ -109,10 +109,83 @@ A write cut short by reset leaves only the word being written undefined.
 ==================
 
 The measured figures, with the corner and the run that made each one, are in
-the table of results of the README. All of them are schematic figures with
-estimated wire loads.
+the table of results of the README. The whole-macro figures are schematic
+figures with estimated wire loads. The drawn core's own figures come from its
+extracted layout.
 
-6. Changes from the published block
+The read access of the specification's slow corner (ss_cold) is 2.96 ns on
+the schematic. Over the whole operating range the slowest point is ss at
+1.08 V and 125 °C, where read_access gave 3.19 ns on the schematic (crossing
+runs of the README, section 2.5). Both are within the limit of 4.5 ns.
+
+6. Power by block group
+=======================
+
+The energy a cycle of each block group in rw_power's pattern (writes and reads
+alternating at 100 MHz, tt) is given below. It was measured on the schematic
+with each group on a supply port of its own (energy_split), before the last
+trim of the decoder, holds and strobe buffers, at a total of 247.9 uW. The
+final cells give 236.6 uW in rw_power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Energy a cycle
+     - Share
+   * - decoder
+     - 0.491 pJ
+     - 19.8%
+   * - columns (cells, bit-line precharge and equalize, mux)
+     - 0.454 pJ
+     - 18.3%
+   * - data-line precharge
+     - 0.298 pJ
+     - 12.0%
+   * - strobe buffers
+     - 0.248 pJ
+     - 10.0%
+   * - sense amplifiers
+     - 0.233 pJ
+     - 9.4%
+   * - word-line enable and hold
+     - 0.216 pJ
+     - 8.7%
+   * - output latches with the dout loads
+     - 0.213 pJ
+     - 8.6%
+   * - column and data holds
+     - 0.118 pJ
+     - 4.8%
+   * - sense delay
+     - 0.105 pJ
+     - 4.2%
+   * - word-line drivers
+     - 0.081 pJ
+     - 3.3%
+   * - row-rail buffers
+     - 0.022 pJ
+     - 0.9%
+   * - total
+     - 2.479 pJ
+     - 100%
+
+7. Drawn core
+=============
+
+The core of one slice (column 15 with its precharge, mux pair, data-line
+precharge, write driver and sense amplifier) is drawn under the kit's ordinary
+logic rules. It passes the kit's DRC deck and LVS, and its extraction reads
+both bits at tt, ss_cold and ff_hot. Its bounding box is 951 um², most of it
+the 9.7 um wide sense and write block beside the 2.72 um column. The
+whole-macro benches do not simulate the extracted core yet, and with it the
+data-line split at sf_cold was 87.8 mV, under the 90 mV limit, so the drawn
+data lines need more split before the macro is signed off on its layout.
+
+.. image:: column_core.png
+   :width: 120px
+
+8. Changes from the published block
 ===================================
 
 kemram carries the 1-kb block of the high-speed 2-kb SRAM thesis (chapter 2

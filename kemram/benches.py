@@ -371,45 +371,42 @@ def read_access():
     return lines
 
 
-def standby():
-    cycles = [Cycle("idle") for _ in range(20)]
-    words = {word: checkerboard(word >> 1, word & 1) for word in range(WORDS)}
-    lines = header("standby", "idle current with the clock stopped")
-    lines += ["* The clock is held low and cs low, so every strobe rests, and the cells hold",
-              "* the checkerboard. The current of the analog macro is averaged over the",
-              "* second 100 ns, after the start-up transient.", ""]
-    lines += macro(cycles, words, clock=False)
-    lines += [""] + rule("Analysis and figures")
-    lines += [".save i(vmacro)", ".control", XSPICE_TRTOL, "tran 1n 200n",
-              "meas tran i_macro avg i(vmacro) from=100n to=200n",
-              "let i_standby_ua = i_macro * 1e6", "print i_standby_ua", ".endc", "", ".end"]
-    return lines
-
-
 TOGGLE_PERIOD_NS = 100
 TOGGLED_PINS = ("addr0", "din0")
 
 
-def standby_toggle():
-    cycles = [Cycle("idle") for _ in range(30)]
+def idle_current(name, description, notes, cycles, figure, stop_ns, toggled=()):
+    """An idle macro with the clock stopped; its current averaged from 100 ns to the end."""
     words = {word: checkerboard(word >> 1, word & 1) for word in range(WORDS)}
-    lines = header("standby_toggle", "idle current with two inputs toggling")
-    lines += ["* As standby, but addr0 and din0 toggle at 10 MHz from 100 ns, as a shared",
-              "* bus might while the macro is idle. The input latches are open while clk",
-              "* is low, so the edges reach the column and data holds. Only the analog",
-              "* macro's current is measured; the controller is co-simulated logic.", ""]
-    body = macro(cycles, words, clock=False)
-    for pin in TOGGLED_PINS:
+    lines = header(name, description) + notes + [""]
+    body = macro([Cycle("idle") for _ in range(cycles)], words, clock=False)
+    for pin in toggled:
         source = next(index for index, line in enumerate(body) if line.startswith(f"V{pin} "))
         half = TOGGLE_PERIOD_NS / 2
         body[source] = (f"V{pin:<7} {pin}_pin 0 pulse(0 {{vdd}} 100n {EDGE_NS:g}n {EDGE_NS:g}n "
                         f"{half - EDGE_NS:g}n {TOGGLE_PERIOD_NS:g}n)")
     lines += body
     lines += [""] + rule("Analysis and figures")
-    lines += [".save i(vmacro)", ".control", XSPICE_TRTOL, "tran 1n 300n",
-              "meas tran i_macro avg i(vmacro) from=100n to=300n",
-              "let i_toggle_ua = i_macro * 1e6", "print i_toggle_ua", ".endc", "", ".end"]
+    lines += [".save i(vmacro)", ".control", XSPICE_TRTOL, f"tran 1n {stop_ns}n",
+              f"meas tran i_macro avg i(vmacro) from=100n to={stop_ns}n",
+              f"let {figure} = i_macro * 1e6", f"print {figure}", ".endc", "", ".end"]
     return lines
+
+
+def standby():
+    notes = ["* The clock is held low and cs low, so every strobe rests, and the cells hold",
+             "* the checkerboard. The current of the analog macro is averaged over the",
+             "* second 100 ns, after the start-up transient."]
+    return idle_current("standby", "idle current with the clock stopped", notes, 20, "i_standby_ua", 200)
+
+
+def standby_toggle():
+    notes = ["* As standby, but addr0 and din0 toggle at 10 MHz from 100 ns, as a shared",
+             "* bus might while the macro is idle. The input latches are open while clk",
+             "* is low, so the edges reach the column and data holds. Only the analog",
+             "* macro's current is measured; the controller is co-simulated logic."]
+    return idle_current("standby_toggle", "idle current with two inputs toggling", notes, 30,
+                        "i_toggle_ua", 300, TOGGLED_PINS)
 
 
 def main(root="."):

@@ -35,53 +35,122 @@ SPICE on the kit's transistors.
 
 ## 2. Results
 
-Every figure below comes from the transistor schematic with estimated wire
-loads. No column is drawn yet, so nothing is from an extracted layout, and no
-figure comes from the model, which is not built yet. Each figure names the run
-that made it: `sim` is `signoff sim signoff/kemram.toml BENCH --corner CORNER`,
-`run` is the whole `signoff run signoff/kemram.toml`.
+The whole-macro figures below come from the transistor schematic with
+estimated wire loads. The column core is drawn (section 2.2), and its own row
+comes from its extracted layout, but the whole-macro benches do not simulate
+that extraction yet (section 2.3). No figure comes from the model, which is
+not built yet. Each figure names the run that made it: `sim` is `signoff sim
+signoff/kemram.toml BENCH --corner CORNER`, `run` is the whole `signoff run`.
+
+### 2.1 Specification and project rows
 
 The table gives each row of the specification and of the project, with its
 limit, its worst figure, the corner of that figure and the run that made it.
-Run W is the whole `signoff run signoff/kemram.toml` of the tree at commit
-240fac4 (36 minutes on 8 cores). Runs S1 to S3 are `signoff sim` runs of one
-bench: S1 macro_rw at tt (25.8 minutes), S2 read_access at tt, S3
-read_access at sf_cold, fs_hot and ff_hot. S2 and S3 ran before the precharge
-devices were halved.
+Run C is the whole of CI (`.ci/run`) on a clean clone of commit 92fa3cb
+(section 4). Run P is `sim rw_power --corner tt` and run A
+`sim read_access --corner ss_cold`, both on the same cells as run C.
 
 | row | limit | figure | where | source | run |
 |---|---|---|---|---|---|
-| function_typical | at least 512 bits | 512 | tt | schematic | W, S1 |
-| function_corners | at least 512 bits | 512 at every corner | all five | schematic | W |
-| read_access | at most 4.5 ns | 2.90 ns | ss_cold | schematic (the specification asks for the extracted column) | W |
-| bitline_differential | at least 90 mV | 197 mV (389 tt, 524 ff_hot, 211 sf_cold, 388 fs_hot) | ss_cold | schematic (extracted column asked for) | W |
-| sense_offset_sigma | at most 10 mV | 4.26 mV, 40 samples | tt | schematic under mismatch | W |
-| read SNM, mean minus 4 sigma, slow | at least 50 mV | 174 mV (mean 210, sigma 8.8, 40 samples) | ss, 1.08 V, 125 °C | schematic under mismatch | W |
-| read SNM, mean minus 4 sigma, fast | at least 50 mV | 107 mV (mean 142, sigma 8.7, 40 samples) | ff, 1.08 V, 125 °C | schematic under mismatch | W |
-| standby_current | at most 4 uA | 3.60 uA | ff_hot | schematic | W |
-| supply_power | at most 250 uW | **264 uW, not met** | tt | schematic | W |
-| retention_supply (stretch) | at most 600 mV | 120 mV, 40 samples | tt, 125 °C | schematic under mismatch | W |
-| model_access_agreement | at most 15% | not built | | model | |
-| model_150mhz (stretch) | at least 150 MHz | not built | | model | |
-| controller_bench | 0 failures | 0 | | Icarus | W |
-| controller_reset | 0 unknown outputs | 0 | | Icarus | W |
-| controller route, slack, period, derate | as locked | not built | | OpenROAD | |
-| rw_power_bits (project) | at least 256 bits | 256 | tt | schematic | W |
-| unselected_wordline (project) | at most 10% of vdd | 0.51% | tt | schematic | W |
-| half_selected_bitline (project) | at most 100 mV | 0.94 mV | tt | schematic | W |
-| reset_neighbour (project) | 8 bits | 8 at every corner | all five | schematic | W |
-| column_read_bits (project) | 2 bits | 2 at every corner | all five | schematic | W |
-| sa_offset_same_draw (project) | at most 1 uV | 0.005 uV, 40 samples | tt | schematic under mismatch | W |
+CI_TABLE
 
-The read access was 2.10 ns at tt (S2), and 2.46 ns at sf_cold, 2.68 ns at
-fs_hot and 1.77 ns at ff_hot (S3). Two plots
-come from the CI run of commit faa4ccf: `doc/column_read.png` (column_read at
-tt) shows the column read through the sense amplifier, and
-`doc/read_butterfly.png` (read_snm sample 1 at ss, 1.08 V, 125 °C) a read
-butterfly with both lobes.
+The supply power was 264 uW in the first landing. The design notes
+(section 1.8) give the four attempts that brought it to 236.6 uW, each with its
+figure.
 
-Rows that are not met yet, and parts not built yet, are listed with their
-reasons in `signoff/pending`, which CI prints.
+### 2.2 Drawn column core
+
+`layout/column_core.py` draws the core of one slice with gdstk: sixteen
+bitcells mirrored in pairs, bit-line precharge and equalize, the mux pair,
+data-line precharge, the write driver and the sense amplifier. The input pair
+and both latch pairs of the sense amplifier are common-centroid with dummies.
+`make layout` writes build/layout/column_core.gds, and `doc/column_core.png`
+shows it. signoff/column_core.toml signs it off on its own.
+
+| item | figure | run |
+|---|---|---|
+| DRC (kit KLayout deck) | 0 errors | C |
+| LVS (Magic and netgen) | match | C |
+| area, bounding box | 951.39 um² (2.72 um column over a 9.7 um sense and write block) | C |
+| extracted wiring | 206.5 fF (dl and dlb 28.9 fF each, bl 11.9 fF, blb 11.6 fF) | C |
+| column_core_bits, extracted | 2 of 2 at tt, ss_cold and ff_hot | C |
+| data-line split at se, extracted | 349.7 mV tt, 199.0 mV ss_cold, 457.0 mV ff_hot | C |
+| same, schematic without wires | 900 mV at tt | `signoff sim signoff/column_core.toml column_core_read --corner tt --schematic` |
+| LU.b, worst distance to a substrate tie | 10.83 um (limit 20 um), nothing uncovered | `make rules` in run C |
+| wide-metal spacing | 0 violations | `make rules` in run C |
+
+### 2.3 Extracted core in the whole macro
+
+The extracted core in every slice is not simulated in CI yet. With Magic's
+netlist in all eight slices read_access at tt had not finished after 20
+minutes, against 4 minutes on the schematic. With the coupling capacitors split to ground, two
+runs of commit 7edb65d gave the figures below, and rw_power at tt did not
+finish within its 30 minutes (design notes, section 2.7). The split at
+sf_cold misses the 90 mV of bitline_differential on the extracted core, so
+both items stand in `signoff/pending`.
+
+| figure | extracted core, couplings to ground | schematic |
+|---|---|---|
+| read access at tt | 2.45 ns | see run C |
+| data-line split at tt | 198.6 mV | see run C |
+| read access at sf_cold | 2.90 ns | see run C |
+| data-line split at sf_cold | 87.8 mV (limit 90 mV) | see run C |
+
+### 2.4 Power by block group
+
+A bench-only copy of the macro with each block group on a supply port of its
+own (`make energy`, configuration sweeps/kemram_sweeps.toml) gave the energy a
+cycle below in rw_power's pattern at tt, on the schematic. The run was made on
+commit dca4754 (247.9 uW), before the fourth attempt of the design notes
+(section 1.8) trimmed the decoder, the holds and the strobe buffers, and it
+was not repeated on the final cells. The total agrees with rw_power's figure of
+the same cells within 0.01%.
+
+| group | energy a cycle | share |
+|---|---|---|
+| decoder | 0.491 pJ | 19.8% |
+| columns (cells, bit-line precharge and equalize, mux) | 0.454 pJ | 18.3% |
+| data-line precharge | 0.298 pJ | 12.0% |
+| strobe buffers | 0.248 pJ | 10.0% |
+| sense amplifiers | 0.233 pJ | 9.4% |
+| word-line enable and hold | 0.216 pJ | 8.7% |
+| output latches with the dout loads | 0.213 pJ | 8.6% |
+| column and data holds | 0.118 pJ | 4.8% |
+| sense delay | 0.105 pJ | 4.2% |
+| word-line drivers | 0.081 pJ | 3.3% |
+| row-rail buffers | 0.022 pJ | 0.9% |
+| total | 2.479 pJ | 100% |
+
+### 2.5 Corners and mismatch outside CI
+
+The make targets `offset`, `snm` and `crossings` run `signoff sim` on
+sweeps/kemram_sweeps.toml, which adds five crossing corners to the sign-off
+configuration. CI never runs them. All runs below are schematic, on commit
+dca4754 unless stated, which has the final core but the periphery before the
+fourth power attempt.
+
+Read SNM with 300 samples at 1.08 V and 125 °C (`make snm`): ss mean
+206.9 mV, sigma 11.0 mV, mean minus 4 sigma 162.7 mV; ff mean 139.5 mV, sigma
+10.9 mV, mean minus 4 sigma 95.9 mV. Both meet 50 mV. Sense amplifier offset
+with 40 samples (`make offset`): sigma 3.48 mV at ss_cold and 4.19 mV at
+ff_hot. The 300-sample run at tt was stopped after 12 samples to free the
+machine for CI, so it stands in `signoff/pending`. `doc/offset_histogram.png`
+shows the two 40-sample runs.
+
+The crossings (`make crossings`) ran each block's shortest bench once at each
+corner below. No bench failed and no row was missed.
+
+| crossing | read access | split | standby | read SNM mean, sigma | offset sigma, 2 samples |
+|---|---|---|---|---|---|
+| ss, 1.08 V, 125 °C | 3.19 ns | 380 mV | 0.12 uA | 205.6, 5.5 mV | 4.50 mV |
+| ff, 1.08 V, 125 °C | 2.27 ns | 460 mV | 3.15 uA | 139.0, 8.7 mV | 4.01 mV |
+| ff, 1.32 V, -40 °C | 1.51 ns | 537 mV | 0.04 uA | 215.8, 9.0 mV | 4.97 mV |
+| ss with bcs passives | 2.46 ns | 460 mV | 0.004 uA | 249.4, 6.0 mV | 4.93 mV |
+| ff with wcs passives | 1.82 ns | 483 mV | 0.12 uA | 184.7, 8.7 mV | 5.29 mV |
+
+The worst read access over the operating range is at ss, 1.08 V and 125 °C
+(3.19 ns), above the 2.96 ns of the specification's ss_cold corner (run A).
+column_read read both bits at every crossing.
 
 ## 3. Use
 
@@ -101,7 +170,11 @@ Two commands set the macro up and run it:
 
 `make tables` rebuilds the device and delay tables in `doc/tables/`, `make
 netlists` and `make benches` retype the generated netlists and decks, and
-`rtl/tb/run.sh` runs the controller's Icarus benches.
+`rtl/tb/run.sh` runs the controller's Icarus benches. `make layout` draws the
+column core and `make rules` measures LU.b and the wide-metal spacing on it
+(both run in CI). `make energy`, `make offset`, `make snm` and `make crossings`
+run the sweeps of sections 2.4 and 2.5 outside CI; the last three take about
+an hour each on two cores.
 
 ## 4. Simulation time
 
@@ -125,7 +198,9 @@ only the rows of `signoff/pending` open, and gave the same figures as run W.
 | `cells/` | one SPICE subcircuit per block; column, array and kemram_analog are typed out by `kemram/netlists.py` |
 | `benches/` | ngspice decks; the whole-macro decks are typed out by `kemram/benches.py` |
 | `rtl/` | the controller, its d_cosim wrapper and build script, and its Icarus benches |
-| `kemram/` | table builder, netlist and bench generators, SNM extractor and the post scripts |
+| `kemram/` | table builder, netlist and bench generators, SNM extractor, post scripts, energy split and the layout rule script |
+| `layout/` | the gdstk script of the drawn column core |
+| `sweeps/` | the configuration of the runs outside CI, with the crossing corners and the energy bench |
 | `signoff/` | the locked limits, the configuration and the open items |
 | `doc/` | design review, design notes and the device tables |
-| `tests/` | Python tests of the project's own measurements and generators |
+| `tests/` | Python tests of the project's own measurements, generators and rule script, with their cases and the planted faults |

@@ -47,12 +47,33 @@ signoff/kemram.toml BENCH --corner CORNER`, `run` is the whole `signoff run`.
 The table gives each row of the specification and of the project, with its
 limit, its worst figure, the corner of that figure and the run that made it.
 Run C is the whole of CI (`.ci/run`) on a clean clone of commit 92fa3cb
-(section 4). Run P is `sim rw_power --corner tt` and run A
-`sim read_access --corner ss_cold`, both on the same cells as run C.
+(section 4). Run A is `sim read_access --corner ss_cold` on the same cells.
 
 | row | limit | figure | where | source | run |
 |---|---|---|---|---|---|
-CI_TABLE
+| function_typical | at least 512 bits | not measured: macro_rw stopped at its 40-minute limit | tt | schematic | C |
+| function_corners | at least 512 bits | not measured, as above | all five | schematic | C |
+| read_access | at most 4.5 ns | 2.96 ns | ss_cold | schematic (the specification asks for the extracted column) | C |
+| bitline_differential | at least 90 mV | 182 mV (419 tt, 555 ff_hot, 193 sf_cold, 426 fs_hot) | ss_cold | schematic (extracted column asked for) | C |
+| sense_offset_sigma | at most 10 mV | 4.31 mV, 40 samples | tt | schematic under mismatch | C |
+| read SNM, mean minus 4 sigma, slow | at least 50 mV | 174 mV (mean 209.6, sigma 8.8, 40 samples) | ss, 1.08 V, 125 °C | schematic under mismatch | C |
+| read SNM, mean minus 4 sigma, fast | at least 50 mV | 107 mV (mean 142.1, sigma 8.7, 40 samples) | ff, 1.08 V, 125 °C | schematic under mismatch | C |
+| standby_current | at most 4 uA | 3.50 uA | ff_hot | schematic | C |
+| supply_power | at most 250 uW | 236.6 uW | tt | schematic; not yet on the extracted core | C |
+| retention_supply (stretch) | at most 600 mV | 120 mV, 40 samples | tt, 125 °C | schematic under mismatch | C |
+| model_access_agreement | at most 15% | not built | | model | |
+| model_150mhz (stretch) | at least 150 MHz | not built | | model | |
+| controller_bench | 0 failures | 0 | | Icarus | C |
+| controller_reset | 0 unknown outputs | 0 | | Icarus | C |
+| controller route, slack, period, derate | as locked | not built | | OpenROAD | |
+| rw_power_bits (project) | at least 256 bits | 256 | tt | schematic | C |
+| unselected_wordline (project) | at most 10% of vdd | not measured, as function_typical | all five | schematic | C |
+| half_selected_bitline (project) | at most 100 mV | not measured, as function_typical | tt | schematic | C |
+| reset_neighbour (project) | 8 bits | 8 at every corner | all five | schematic | C |
+| column_read_bits (project) | 2 bits | 2 at every corner | all five | schematic | C |
+| sa_offset_same_draw (project) | at most 1 uV | 0.005 uV, 40 samples | tt | schematic under mismatch | C |
+| standby_toggle_current (project, stretch) | compared with 4 uA | 5.13 uA with addr0 and din0 toggling at 10 MHz | ff_hot | schematic | C |
+| column_core_bits (column_core) | 2 bits | 2 at tt, ss_cold and ff_hot | three | extracted layout | C |
 
 The supply power was 264 uW in the first landing. The design notes
 (section 1.8) give the four attempts that brought it to 236.6 uW, each with its
@@ -179,17 +200,27 @@ an hour each on two cores.
 ## 4. Simulation time
 
 macro_rw has about 2,300 PSP devices and runs 131 cycles. A cut of 16 active
-cycles took 188 s of analysis at tt, which extrapolates to 25 minutes for the
-whole bench, and the whole bench then took 25.8 minutes at tt (run S1, with
-other simulations sharing the machine). Its `minutes` is 40, about 1.5 times
-that. The options behind these times are gear integration, reltol 1e-3, KLU,
-and `set xtrtol=7`, which undoes the drop of trtol to 1 that ngspice makes for
-a circuit with XSPICE models (design notes, section 2.1).
+cycles took 188 s of analysis at tt in the first landing, and 191 s on the
+cells of commit 92fa3cb with the machine otherwise idle, which extrapolates to
+26 minutes for the whole bench. The options behind these times are gear
+integration, reltol 1e-3, KLU, and `set xtrtol=7`, which undoes the drop of
+trtol to 1 that ngspice makes for a circuit with XSPICE models (design notes,
+section 2.1).
 
-The whole `signoff run` took 36 minutes on 8 cores (run W), with the five
-corners of macro_rw side by side as the longest runs. The whole of CI (`.ci/run` on a clean clone of commit faa4ccf
-with an empty HOME) took 32 minutes on 8 cores, ended in `SIGNOFF OPEN` with
-only the rows of `signoff/pending` open, and gave the same figures as run W.
+The whole of CI (`.ci/run` on a clean clone of commit 92fa3cb with an empty
+HOME, run C) took 64 minutes of wall time and 322 minutes of CPU (user) on 8
+cores and ended in `SIGNOFF FAIL`. That is over the target of 180 CPU
+minutes, most of it in the five macro_rw runs, each of which used its whole
+40 minutes of CPU on the shared machine against 26 alone. The column
+core's configuration passed (`SIGNOFF PASS`, planted layout fault caught), and
+in the macro's configuration every row not listed in `signoff/pending` was
+met except those of macro_rw. All five macro_rw runs stopped at their
+40-minute limit, because they shared the 8 cores with the other benches of
+the run and the planted fault's rw_power. Its `minutes` is now 60, about 1.4
+times the 42 minutes that the 26 minutes of the idle machine become with the
+machine shared as in run C. That setting has not yet been through a whole CI
+run. The planted swap of data bits was caught by rw_power_bits (224 of 256
+bits in a separate run of the patched tree) and was caught in run C as well.
 
 ## 5. Contents
 

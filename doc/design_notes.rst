@@ -220,6 +220,17 @@ its estimated wires, and the extracted core is signed off in its own
 configuration (column_core_read at tt, ss_cold and ff_hot). Both the
 extracted core in every slice and the split it needs stand in the open items.
 
+2.8 macro_rw over its limit in CI
+---------------------------------
+
+In the clean-clone CI run of commit 92fa3cb all five macro_rw runs stopped at
+their 40-minute limit, while a 16-cycle cut of the same deck took 191 s with
+the machine idle (188 s in the first landing), about 26 minutes for the whole
+bench. The run shared 8 cores with the other benches and the planted fault's
+rw_power, and each macro_rw used its whole 40 minutes of CPU. Its ``minutes``
+is now 60. That setting has not yet been through a whole CI run, and the CI
+time of 322 CPU minutes is over its target of 180.
+
 3. Layout
 =========
 

@@ -20,6 +20,8 @@ LAYER = {
     "via1":   (19, 0),
     "via2":   (29, 0),
     "m3":     (30, 0),
+    "via3":   (49, 0),
+    "m4":     (50, 0),
     "nwell":  (31, 0),
 }
 
@@ -67,14 +69,14 @@ def contact(cell, x, y, base="activ", metal=(0.0, M1_END)):
 
 
 def via(cell, x, y, level=1, lower=(M1_END, 0.01), upper=(M1_END, 0.005)):
-    """Draw Via1 (level 1, Metal1 to Metal2) or Via2 (level 2, Metal2 to
-    Metal3) centred at (x, y) with both metal pads; lower and upper give the
-    enclosures (x, y) of the metal below and above."""
+    """Draw Via1, Via2 or Via3 (level 1 to 3, joining Metal(level) to
+    Metal(level + 1)) centred at (x, y) with both metal pads; lower and upper
+    give the enclosures (x, y) of the metal below and above."""
     half = VIA / 2
-    below, above = ("m1", "m2") if level == 1 else ("m2", "m3")
+    below, above = "m%d" % level, "m%d" % (level + 1)
     rect(cell, "via%d" % level, x - half, y - half, x + half, y + half)
     for layer, (ex, ey) in ((below, lower), (above, upper)):
-        if level == 2 and layer == "m2":
+        if level >= 2 and layer != "m1":
             ex, ey = max(ex, 0.005), max(ey, 0.005)
         rect(cell, layer, x - half - ex, y - half - ey, x + half + ex, y + half + ey)
 
@@ -397,10 +399,16 @@ def label_column(cell):
 # drain nets with gate nets; None is a diffusion shared by two series gates.
 # Gates are tied on Metal2 tracks above their row, sources and drains on
 # tracks below it (each list top down), and nets pass between rows on Metal3
-# columns. The two nets of a pair (sa and sab, dl and dlb, n1 and n2) lie one
-# empty track apart between supply tracks, so the strips and gates of both
-# cross the same tracks, both see the same coupling, and little couples one to
-# the other.
+# columns. The two nets of a pair (sa and sab, n1 and n2) lie one empty track
+# apart between supply tracks, so the strips and gates of both cross the same
+# tracks, both see the same coupling, and little couples one to the other.
+#
+# The data lines carry the read signal, so their wiring is kept short. A tuple
+# puts dl and dlb on one track, each on its own side of the axis, where their
+# vias allow it. Each data-line track has an empty track on both sides and
+# reaches only from its vias to its riser. Under the input quad dl lies
+# farther from its row in one channel and dlb in the other, so both gates
+# carry the same length of poly.
 
 SENSE_ROWS = [
     # decoupling and data-line precharge
@@ -409,7 +417,7 @@ SENSE_ROWS = [
                   (0.5, ["dl", "pre_n", "vdd", "pre_n", "dlb"]),
                   (1.0, ["dlb", "se", "sab"])],
          gates=["pre_n", "se"],
-         diffs=["vdd", "dl", None, "dlb", "vdd", None, "sa", None, "sab", None, "vdd"]),
+         diffs=["vdd", None, ("dl", "dlb"), None, "vdd", None, "sa", None, "sab", None, "vdd"]),
     # latch PMOS in ABBA, dummies at the ends
     dict(kind="p", l=0.50,
          islands=[(0.5, ["vdd", "vdd", "vdd", "sab", "sa", "sab", "vdd", "sa", "sab", "sa", "vdd",
@@ -423,7 +431,7 @@ SENSE_ROWS = [
                   (0.3, ["dl", "pre_n", "dlb"])],
          left=[-4.10, -2.80, -0.405],
          gates=[None, "pre_n", "se", "se_b"],
-         diffs=["vdd", "dl", None, "dlb", "vdd", "se_b", "se_d"]),
+         diffs=["se_d", "vdd", None, ("dl", "dlb"), None, "vdd", "se_b"]),
     # substrate tie under the well, for LU.b
     dict(tap="p"),
     # tail and enable inverter
@@ -440,9 +448,9 @@ SENSE_ROWS = [
     dict(kind="n", l=0.50, dummy="vss", share=True,
          islands=[(0.5, ["tail", "dlb", "n1", "sab", "sa", "sab", "n1", "dlb", "tail",
                          "dl", "n2", "sa", "sab", "sa", "n2", "dl", "tail"])],
-         gates=["vss", "dl", None, "dlb", "vss", None, "sa", None, "sab", None, "vss"],
-         diffs=["tail", "vss", "n1", None, "n2", "vss", None, "sa", None, "sab", None, "vss", "dl", None, "dlb",
-                "vss"]),
+         gates=["vss", None, "dl", None, "dlb", None, "vss", None, "sa", None, "sab", None, "vss"],
+         diffs=["tail", "vss", "n1", None, "n2", "vss", None, "sa", None, "sab", None, "vss", None, "dlb", None,
+                "dl", None, "vss"]),
     dict(kind="n", l=0.50, dummy="vss",
          islands=[(0.5, ["tail", "dl", "n2", "sa", "sab", "sa", "n2", "dl", "tail",
                          "dlb", "n1", "sab", "sa", "sab", "n1", "dlb", "tail"])],
@@ -452,21 +460,25 @@ SENSE_ROWS = [
          islands=[(1.0, ["dl", "wdata_n", None, "we_en", None, "done", "vss",
                          "done", None, "we_en", None, "wdata", "dlb"])],
          gates=["wdata_n", "we_en", "done", "wdata"],
-         diffs=["vss", "dl", None, "dlb", "vss"]),
+         diffs=["vss", None, ("dl", "dlb"), None, "vss"]),
 ]
 
 # nets whose tracks reach alike both sides of the axis
-MIRROR = {"sa": "sab", "sab": "sa", "dl": "dlb", "dlb": "dl", "n1": "n2", "n2": "n1",
+MIRROR = {"sa": "sab", "sab": "sa", "n1": "n2", "n2": "n1",
           "se": "se", "pre_n": "pre_n", "se_d": "se_d"}
 
 # Metal3 columns, in pitches from the axis. Every column that crosses the
 # matched rows is on the axis or in a mirrored pair, because 0.1 fF more from
 # se to one latch node alone moves the offset by about 4 mV. se_d and se_b
-# stay between the inverter rows.
+# stay between the inverter rows. The dl and dlb slots hold only the via
+# stacks of their Metal4 risers, and the supply columns sit at the edges, so
+# no long wire runs beside a riser.
 COLUMNS = [("se", 0), ("n1", -1), ("n2", 1), ("sa", -2), ("sab", 2), ("tail", -3), ("tail", 3),
-           ("dl", -4), ("dlb", 4), ("vdd", -5), ("vss", 5), ("pre_n", -6), ("pre_n", 6),
-           ("se_d", -6), ("se_b", -7), ("wdata_n", -8), ("wdata", 8), ("we_en", -9), ("done", 9)]
+           ("dl", -4), ("dlb", 4), ("vdd", -10), ("vss", 10), ("pre_n", -6), ("pre_n", 6),
+           ("se_d", -6), ("se_d", 6), ("se_b", -7), ("wdata_n", -8), ("wdata", 8), ("we_en", -9), ("done", 9)]
 COLUMN_PITCH = 0.41
+DATA_LINES   = ("dl", "dlb")
+DATA_PORT_Y  = -0.50    # Via3 under the data-line port stubs
 TOP_PORTS    = ["dl", "dlb", "pre_n"]
 BOTTOM_PORTS = ["se", "wdata", "wdata_n", "we_en", "done"]
 
@@ -488,9 +500,32 @@ def island_length(sequence, gate_length):
     return 2 * END_DIFF + (fingers - 1) * INNER_DIFF + fingers * gate_length
 
 
+def slots(nets, y):
+    """Tracks (net, y) of a channel from its top track at y down; a tuple
+    puts its nets on one track, each on its own side of the axis."""
+    tracks = []
+    for index, entry in enumerate(nets):
+        for net in entry if isinstance(entry, tuple) else (entry,):
+            tracks.append((net, y - index * TRACK_PITCH))
+    return tracks
+
+
 def nearest(tracks, net, y):
     return min((yt for n, yt in tracks if n == net), key=lambda yt: abs(yt - y))
 
+
+
+def data_line(cell, x, ys):
+    """Riser of a data line: Metal4 from the port stub at the top down to the
+    lowest of its tracks, with a Metal3 pad and stacked Via2 and Via3 at
+    every track."""
+    for yt in ys:
+        via(cell, x, yt, level=2, lower=(M1_END, 0.005), upper=(0.005, M1_END))
+        rect(cell, "m3", x - 0.1, yt - 0.36, x + 0.1, yt + 0.36)      # M3.d
+        via(cell, x, yt, level=3, lower=(0.005, M1_END), upper=(0.005, M1_END))
+    rect(cell, "m3", x - 0.1, -0.72, x + 0.1, 0.0)
+    via(cell, x, DATA_PORT_Y, level=3, lower=(0.005, M1_END), upper=(0.005, M1_END))
+    rect(cell, "m4", x - 0.1, min(ys) - 0.145, x + 0.1, DATA_PORT_Y + 0.145)
 
 
 def draw_sense_write(library):
@@ -520,12 +555,12 @@ def draw_sense_write(library):
         if shared:
             gate_tracks = shared
         else:
-            gate_tracks = [(net, y - index * TRACK_PITCH) for index, net in enumerate(row["gates"])]
+            gate_tracks = slots(row["gates"], y)
             channels.append(gate_tracks)
         width = max(w for w, _ in islands)
         act_bottom = gate_tracks[-1][1] - GATE_TRACK - width
         first = SHARED_TRACK if row.get("share") else DIFF_TRACK
-        diff_tracks = [(net, act_bottom - first - index * TRACK_PITCH) for index, net in enumerate(row["diffs"])]
+        diff_tracks = slots(row["diffs"], act_bottom - first)
         channels.append(diff_tracks)
         shared = diff_tracks if row.get("share") else None
 
@@ -542,7 +577,7 @@ def draw_sense_write(library):
                 rect(cell, "poly", xg, act_bottom - ENDCAP, xg + gate_length, yt + 0.15)
                 contact(cell, xg + gate_length / 2, yt, base="poly", metal=(0.05, 0.05))
                 via(cell, xg + gate_length / 2, yt, lower=(0.06, 0.06))
-                reach.setdefault(yt, []).append(xg + gate_length / 2)
+                reach.setdefault((row["dummy"], yt), []).append(xg + gate_length / 2)
 
         for (w, sequence), x in zip(islands, lefts):
             contacts = [n is not None for n in sequence[0::2]]
@@ -556,7 +591,7 @@ def draw_sense_write(library):
                 rect(cell, "poly", gate[0], gate[3] - 0.01, gate[2], yt + 0.15)
                 contact(cell, xc, yt, base="poly", metal=(0.05, 0.05))
                 via(cell, xc, yt, lower=(0.06, 0.06))
-                reach.setdefault(yt, []).append(xc)
+                reach.setdefault((net, yt), []).append(xc)
 
             # sources and drains down to theirs
             for xc, net in zip(device["sd"], sequence[0::2]):
@@ -565,7 +600,7 @@ def draw_sense_write(library):
                 yt = nearest(diff_tracks, net, act_bottom)
                 rect(cell, "m1", xc - CONT / 2, yt, xc + CONT / 2, act_bottom + w / 2)
                 via(cell, xc, yt, lower=(0.01, M1_END))
-                reach.setdefault(yt, []).append(xc)
+                reach.setdefault((net, yt), []).append(xc)
 
         row_x0, row_x1 = min(lefts), max(left + length for left, length in zip(lefts, lengths))
         if kind == "p":
@@ -577,22 +612,22 @@ def draw_sense_write(library):
 
     # Paired tracks reach symmetrically as far as their own or their
     # partner's farthest via, shields as far as the widest track of the
-    # channel, and the others from via to via.
+    # channel, and the others, data lines included, from via to via.
     for group in channels:
         ends, net_ends = {}, {}
         group = [(net, yt) for net, yt in group if net]
         for net, yt in group:
-            xs = reach.get(yt, []) + column_x.get(net, [])
-            ends[yt] = net_ends[net] = (min(xs), max(xs))
+            xs = reach.get((net, yt), []) + column_x.get(net, [])
+            ends[net, yt] = net_ends[net] = (min(xs), max(xs))
         widest = max(max(-a, b) for a, b in ends.values())
         for net, yt in group:
             if net in ("vdd", "vss"):
                 extent = (-widest, widest)
             elif net in MIRROR:
-                far = max(-ends[yt][0], ends[yt][1], -net_ends[MIRROR[net]][0], net_ends[MIRROR[net]][1])
+                far = max(-ends[net, yt][0], ends[net, yt][1], -net_ends[MIRROR[net]][0], net_ends[MIRROR[net]][1])
                 extent = (-far, far)
             else:
-                extent = ends[yt]
+                extent = ends[net, yt]
             middle, half = (extent[0] + extent[1]) / 2, max((extent[1] - extent[0]) / 2 + 0.145, 0.4)
             tracks.append((net, yt, (middle - half, middle + half)))   # M2.d
 
@@ -627,6 +662,10 @@ def draw_sense_write(library):
             ys = [yt for n, yt, _ in tracks if n == net]
             for yt in ys:
                 via(cell, xc, yt, level=2, lower=(M1_END, 0.005), upper=(0.005, M1_END))
+            if net in DATA_LINES:
+                data_line(cell, xc, ys)
+                label(cell, net, xc, -0.1, metal=3)
+                continue
             span = ys + [yt for n, yt, _ in tracks if n == MIRROR.get(net)]
             y0, y1 = min(span) - 0.145, max(span) + 0.145
             if net in TOP_PORTS or net in ("vdd", "vss"):
@@ -656,7 +695,7 @@ def draw_sense_write(library):
 
 SENSE_TOP  = -7.40           # top edge of the sense and write block
 DATA_JOG   = -6.60           # Metal2 jogs of the data lines to the block's columns
-GROUND_JOG = -7.05
+GROUND_JOG = -6.15
 SENSE_PORTS = ("se", "sa", "sab", "wdata", "wdata_n", "we_en", "done")
 
 
@@ -688,13 +727,23 @@ def column_core(lib, sense):
     for text in sense.labels:
         ports[text.text] = (snap(text.origin[0] + origin[0]), snap(text.origin[1] + origin[1]))
 
-    # data lines and ground
-    for x, y, net in ((DL_X, DATA_JOG, "dl"), (DLB_X, DATA_JOG, "dlb"), (CENTRE, GROUND_JOG, "vss")):
+    # data lines
+    for x, y, net in ((DL_X, DATA_JOG, "dl"), (DLB_X, DATA_JOG, "dlb")):
         xs = ports[net][0]
         rect(top, "m2", x - M2_WIDTH / 2, y, x + M2_WIDTH / 2, BOTTOM)
         rect(top, "m2", min(x, xs) - M2_WIDTH / 2, y - M2_WIDTH / 2, max(x, xs) + M2_WIDTH / 2, y + M2_WIDTH / 2)
         via(top, xs, y, level=2, lower=(M1_END, 0.005), upper=(0.005, M1_END))
         rect(top, "m3", xs - 0.1, entry(sense, origin, ports, net) - 0.3, xs + 0.1, y)
+
+    # Ground crosses over the data-line jogs on Metal4, so that no ground
+    # wire runs beside dlb alone.
+    xs = ports["vss"][0]
+    via(top, CENTRE, GROUND_JOG, level=2, lower=(0.005, M1_END), upper=(0.005, M1_END))
+    via(top, CENTRE, GROUND_JOG, level=3, lower=(0.005, M1_END), upper=(M1_END, 0.005))
+    rect(top, "m3", CENTRE - 0.1, GROUND_JOG - 0.36, CENTRE + 0.1, GROUND_JOG + 0.36)      # M3.d
+    rect(top, "m4", CENTRE - 0.145, GROUND_JOG - 0.1, xs + 0.145, GROUND_JOG + 0.1)
+    via(top, xs, GROUND_JOG, level=3, lower=(0.005, M1_END), upper=(M1_END, 0.005))
+    rect(top, "m3", xs - 0.1, entry(sense, origin, ports, "vss") - 0.3, xs + 0.1, GROUND_JOG + 0.145)
 
     # supply from the precharge rail
     xs = ports["vdd"][0]
@@ -703,13 +752,16 @@ def column_core(lib, sense):
     rect(top, "m3", low - 0.145, NTAP_Y - 0.105, high + 0.145, NTAP_Y + 0.105)
     rect(top, "m3", xs - 0.1, entry(sense, origin, ports, "vdd") - 0.3, xs + 0.1, NTAP_Y)
 
-    # precharge enable, down to the block's own column
-    xs = ports["pre_n"][0]
-    rect(top, "m1", xs - 0.145, PRE_N_Y - HALF, 0.0, PRE_N_Y + HALF)
-    via(top, xs, PRE_N_Y)
-    via(top, xs, PRE_N_Y, level=2, upper=(0.005, M1_END))
-    rect(top, "m2", xs - 0.2, PRE_N_Y - 0.2, xs + 0.2, PRE_N_Y + 0.2)      # M2.d
-    rect(top, "m3", xs - 0.1, entry(sense, origin, ports, "pre_n") - 0.3, xs + 0.1, PRE_N_Y)
+    # Precharge enable drops into both of the block's columns, so that it
+    # passes dl and dlb alike.
+    axis = (ports["dl"][0] + ports["dlb"][0]) / 2
+    xs, ys = ports["pre_n"]
+    for x in (xs, snap(2 * axis - xs)):
+        rect(top, "m1", min(x - 0.145, CELL_W), PRE_N_Y - HALF, max(x + 0.145, 0.0), PRE_N_Y + HALF)
+        via(top, x, PRE_N_Y)
+        via(top, x, PRE_N_Y, level=2, upper=(0.005, M1_END))
+        rect(top, "m2", x - 0.2, PRE_N_Y - 0.2, x + 0.2, PRE_N_Y + 0.2)      # M2.d
+        rect(top, "m3", x - 0.1, entry(sense, origin, {"pre_n": (x, ys)}, "pre_n") - 0.3, x + 0.1, PRE_N_Y)
 
     # ports
     label_column(top)

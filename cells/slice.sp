@@ -2,16 +2,13 @@
 * slice.sp  -  one bit: two columns, sense path and output latch
 * ==============================================================================
 * col high selects the column of the core (column 2b+1), col low the other.
+* The core is drawn, so its wiring comes from its extraction; the other
+* column carries the wire estimates.
 
 .subckt slice wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n col col_n se wdata wdata_n we_en done dout vdd vss
 
 XCORE  bl  blb  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n col col_n dl dlb se sa sab wdata wdata_n we_en done vdd vss column_core
 XOTHER obl oblb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n col_n col dl dlb vdd vss column
 XOL    sa  sab  se  dout  vdd  vss  output_latch
-
-* wire estimates of the core while it is not drawn
-XCOREW bl  blb  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vss column_wires
-XCDL   dl   vss  cparasitic c=2f
-XCDLB  dlb  vss  cparasitic c=2f
 
 .ends slice

@@ -215,10 +215,17 @@ small at the pre_n buffer. The drawn data lines carry about 29 fF each in the ex
 where the schematic's estimate was 2 fF of wire. These runs shared the
 machine with up to nine others, so their times are upper bounds.
 
-The whole-macro benches therefore still simulate the core's schematic with
-its estimated wires, and the extracted core is signed off in its own
-configuration (column_core_read at tt, ss_cold and ff_hot). Both the
-extracted core in every slice and the split it needs stand in the open items.
+The slowness was the linear solver, not the circuit. With the coupling
+capacitors KLU kept the pivot order of its first factorisation, lost accuracy,
+and Newton needed about 30 iterations a time point. With ``pivrel=1`` it
+pivots on the largest entry again, and a 2.5 ns cut of read_access with
+Magic's netlist took 91 iterations over 32 time points, as the schematic did
+(the Sparse 1.3 solver gave the same count, at twice the time a point). The
+option costs nothing on the schematic (macro_rw cut to 170 ns: 8,362
+iterations against 8,735 without it). read_access at tt then took 4.9 minutes
+on Magic's netlist in all eight slices, against 3.4 on the schematic, with the
+machine lightly loaded. The split at sf_cold was mended in the layout
+(section 3.3), and the whole-macro benches now simulate the extracted core.
 
 2.8 macro_rw over its limit in CI
 ---------------------------------
@@ -264,3 +271,30 @@ or mirrored. The systematic offset of the extracted block went from -7.1 mV to
 -2.6 mV at tt, and sa to sab coupling from 7.3 fF to 2.8 fF with one empty
 track between them. A second substrate tie row under the NWell brought the
 worst LU.b distance from over 20 um to 10.8 um.
+
+3.3 Data-line wiring
+--------------------
+
+The extraction gave each data line 28.9 fF of wire against the 2 fF that the
+schematic estimated, so the read path carried about 76 fF against the
+architecture's 60 fF and the split at sf_cold fell to 87.8 mV with the
+extracted core (section 2.7). Most of it was the Metal3 column of each line,
+0.21 um beside the full-height vdd or vss column (about 0.23 fF/um over 48
+um), and the rest the five Metal2 tracks of each line, stretched across the
+whole block to mirror the other line's. Shortening the tracks alone saved 4
+fF. The long run of each line is now a Metal4 riser with nothing beside it but
+the other riser 3.1 um away, the tracks reach only from their vias to the
+riser, dl and dlb share one track (left and right half) in the precharge,
+equalizer and write-driver channels, and the two quad channels have an empty
+track on each side of the data lines. The vdd and vss columns moved out to
+slots 10, se_d got a mirrored column, pre_n enters both of the block's pre_n
+columns, and the ground jog crosses on Metal4. Each line now carries 11.3 fF
+(dl and dlb within 0.1%), sa and sab 20.2 and 19.9 fF with 2.049 and 2.035 fF
+to se, and the core is 967 um², 1.64 um taller.
+
+On the way the first Metal4 version gave dl 0.4 fF more than dlb, because dl's
+track lay farther from both quad rows and its gate poly was longer. dlb now
+comes first in the shared channel. Moving the supply columns let the sa column
+see the one-sided se_d column (0.200 against 0.076 fF), which the mirrored
+se_d column mended, and the ground via stack's Metal3 pad under 0.144 um²
+failed M3.d until it was 0.2 by 0.72 um.

@@ -141,11 +141,17 @@ IC_HIGH_V = 1.0
 
 
 def cell_nodes(word, bit):
-    """Storage nodes q and qb of one cell."""
+    """Storage nodes q and qb of one cell.
+
+    The core's cells are named as in its extracted netlist, which is flat
+    (xcol/xb3/q becomes xcol_xb3_q); the other column keeps its hierarchy.
+    """
     row, column = word >> 1, word & 1
-    place = "xcore.xcol" if column == 1 else "xother.xcells"
-    cell = f"xdut.xarray.xs{bit}.{place}.xb{row}"
-    return cell + ".q", cell + ".qb"
+    if column == 1:
+        cell = f"xdut.xarray.xs{bit}.xcore.xcol_xb{row}_"
+    else:
+        cell = f"xdut.xarray.xs{bit}.xother.xcells.xb{row}."
+    return cell + "q", cell + "qb"
 
 
 def initial_state(words):
@@ -228,7 +234,10 @@ def stimulus(cycles, clock=True):
 # 1e-4 failed the operating point of the whole macro. XSPICE drops
 # trtol to 1 for the whole circuit when any code model is present, which
 # doubled the time points with no change of figure, so it is set back to 7.
-LONG_RUN = "method=gear reltol=1e-3 klu"
+# With the extracted core's coupling capacitors, KLU kept its first pivots
+# and lost accuracy, so Newton took about 30 iterations a time point against
+# 3 on the schematic; pivrel=1 makes it pivot on the largest entry again.
+LONG_RUN = "method=gear reltol=1e-3 klu pivrel=1"
 XSPICE_TRTOL = "set xtrtol=7"
 
 

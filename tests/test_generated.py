@@ -106,3 +106,23 @@ def test_standby_toggle_moves_only_addr0_and_din0():
     moving = sorted(line.split()[0] for line in sources if "pulse(" in line)
     assert moving == ["Vaddr0", "Vdin0"]
     assert "pulse(0 {vdd} 100n 0.1n 0.1n 49.9n 100n)" in next(line for line in sources if line.startswith("Vdin0"))
+
+
+# ------------------------------------------------------------------------------
+# Power-up state
+# ------------------------------------------------------------------------------
+
+def test_core_cells_take_the_extracted_names():
+    # word 31 is row 15, column 1: the drawn core of every slice
+    assert benches.cell_nodes(31, 7) == ("xdut.xarray.xs7.xcore.xcol_xb15_q", "xdut.xarray.xs7.xcore.xcol_xb15_qb")
+
+
+def test_other_column_keeps_its_hierarchy():
+    assert benches.cell_nodes(30, 0) == ("xdut.xarray.xs0.xother.xcells.xb15.q", "xdut.xarray.xs0.xother.xcells.xb15.qb")
+
+
+def test_initial_state_stores_each_bit_of_a_word():
+    text = " ".join(benches.initial_state({word: 0x01 if word == 3 else 0x00 for word in range(benches.WORDS)}))
+    assert "v(xdut.xarray.xs0.xcore.xcol_xb1_q)=1.0" in text
+    assert "v(xdut.xarray.xs1.xcore.xcol_xb1_q)=0" in text
+    assert "v(xdut.xarray.xs0.xother.xcells.xb1.q)=0" in text

@@ -123,9 +123,10 @@ runs of the README, section 2.5). Both are within the limit of 4.5 ns.
 
 The energy a cycle of each block group in rw_power's pattern (writes and reads
 alternating at 100 MHz, tt) is given below. It was measured on the schematic
-with each group on a supply port of its own (energy_split), before the last
-trim of the decoder, holds and strobe buffers, at a total of 247.9 uW. The
-final cells give 236.6 uW in rw_power.
+with each group on a supply port of its own (energy_split, commit d6fa6a3),
+with estimated wires in the core, at a total of 236.6 uW. The extracted core
+adds the wiring of the sense and write block, which brings the macro to the
+figure of section 5.
 
 .. list-table::
    :header-rows: 1
@@ -133,41 +134,41 @@ final cells give 236.6 uW in rw_power.
    * - Group
      - Energy a cycle
      - Share
-   * - decoder
-     - 0.491 pJ
-     - 19.8%
    * - columns (cells, bit-line precharge and equalize, mux)
-     - 0.454 pJ
-     - 18.3%
+     - 0.452 pJ
+     - 19.1%
+   * - decoder
+     - 0.430 pJ
+     - 18.2%
    * - data-line precharge
-     - 0.298 pJ
-     - 12.0%
+     - 0.295 pJ
+     - 12.5%
    * - strobe buffers
-     - 0.248 pJ
-     - 10.0%
+     - 0.245 pJ
+     - 10.3%
    * - sense amplifiers
-     - 0.233 pJ
-     - 9.4%
+     - 0.229 pJ
+     - 9.7%
    * - word-line enable and hold
-     - 0.216 pJ
-     - 8.7%
+     - 0.218 pJ
+     - 9.2%
    * - output latches with the dout loads
      - 0.213 pJ
-     - 8.6%
-   * - column and data holds
-     - 0.118 pJ
-     - 4.8%
+     - 9.0%
    * - sense delay
-     - 0.105 pJ
-     - 4.2%
+     - 0.097 pJ
+     - 4.1%
+   * - column and data holds
+     - 0.089 pJ
+     - 3.8%
    * - word-line drivers
      - 0.081 pJ
-     - 3.3%
+     - 3.4%
    * - row-rail buffers
-     - 0.022 pJ
-     - 0.9%
+     - 0.018 pJ
+     - 0.8%
    * - total
-     - 2.479 pJ
+     - 2.366 pJ
      - 100%
 
 7. Drawn core

@@ -121,26 +121,26 @@ both items stand in `signoff/pending`.
 
 A bench-only copy of the macro with each block group on a supply port of its
 own (`make energy`, configuration sweeps/kemram_sweeps.toml) gave the energy a
-cycle below in rw_power's pattern at tt, on the schematic. The run was made on
-commit dca4754 (247.9 uW), before the fourth attempt of the design notes
-(section 1.8) trimmed the decoder, the holds and the strobe buffers, and it
-was not repeated on the final cells. The total agrees with rw_power's figure of
-the same cells within 0.01%.
+cycle below in rw_power's pattern at tt, on the schematic of commit d6fa6a3,
+with the wire estimates of the core that the slice carried before the core was
+drawn. The total, 236.63 uW, equals rw_power's schematic figure of the same
+cells. The extracted core adds about 68 uW (section 2.3), most of it in the
+wiring of the sense amplifier's nets, which the schematic did not estimate.
 
 | group | energy a cycle | share |
 |---|---|---|
-| decoder | 0.491 pJ | 19.8% |
-| columns (cells, bit-line precharge and equalize, mux) | 0.454 pJ | 18.3% |
-| data-line precharge | 0.298 pJ | 12.0% |
-| strobe buffers | 0.248 pJ | 10.0% |
-| sense amplifiers | 0.233 pJ | 9.4% |
-| word-line enable and hold | 0.216 pJ | 8.7% |
-| output latches with the dout loads | 0.213 pJ | 8.6% |
-| column and data holds | 0.118 pJ | 4.8% |
-| sense delay | 0.105 pJ | 4.2% |
-| word-line drivers | 0.081 pJ | 3.3% |
-| row-rail buffers | 0.022 pJ | 0.9% |
-| total | 2.479 pJ | 100% |
+| columns (cells, bit-line precharge and equalize, mux) | 0.452 pJ | 19.1% |
+| decoder | 0.430 pJ | 18.2% |
+| data-line precharge | 0.295 pJ | 12.5% |
+| strobe buffers | 0.245 pJ | 10.3% |
+| sense amplifiers | 0.229 pJ | 9.7% |
+| word-line enable and hold | 0.218 pJ | 9.2% |
+| output latches with the dout loads | 0.213 pJ | 9.0% |
+| sense delay | 0.097 pJ | 4.1% |
+| column and data holds | 0.089 pJ | 3.8% |
+| word-line drivers | 0.081 pJ | 3.4% |
+| row-rail buffers | 0.018 pJ | 0.8% |
+| total | 2.366 pJ | 100% |
 
 ### 2.5 Corners and mismatch outside CI
 

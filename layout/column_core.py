@@ -22,6 +22,8 @@ LAYER = {
     "m3":     (30, 0),
     "via3":   (49, 0),
     "m4":     (50, 0),
+    "via4":   (66, 0),
+    "m5":     (67, 0),
     "nwell":  (31, 0),
 }
 
@@ -398,8 +400,9 @@ def label_column(cell):
 # cell's axis and aligned at their lower edge. An island alternates source or
 # drain nets with gate nets; None is a diffusion shared by two series gates.
 # Gates are tied on Metal2 tracks above their row, sources and drains on
-# tracks below it (each list top down), and nets pass between rows on Metal3
-# columns. The two nets of a pair (sa and sab, n1 and n2) lie one empty track
+# tracks below it (each list top down), and nets pass between rows on
+# columns. An empty track (None) keeps a switching track off its neighbours.
+# The two nets of a pair (sa and sab, n1 and n2) lie one empty track
 # apart between supply tracks, so the strips and gates of both cross the same
 # tracks, both see the same coupling, and little couples one to the other.
 #
@@ -416,7 +419,7 @@ SENSE_ROWS = [
          islands=[(1.0, ["sa", "se", "dl"]),
                   (0.5, ["dl", "pre_n", "vdd", "pre_n", "dlb"]),
                   (1.0, ["dlb", "se", "sab"])],
-         gates=["pre_n", "se"],
+         gates=["pre_n", None, "se"],
          diffs=["vdd", None, ("dl", "dlb"), None, "vdd", None, "sa", None, "sab", None, "vdd"]),
     # latch PMOS in ABBA, dummies at the ends
     dict(kind="p", l=0.50,
@@ -430,7 +433,7 @@ SENSE_ROWS = [
                   (1.0, ["vdd", "se_b", "se_d"]),
                   (0.3, ["dl", "pre_n", "dlb"])],
          left=[-4.10, -2.80, -0.405],
-         gates=[None, "pre_n", "se", "se_b"],
+         gates=[None, "pre_n", None, "se", None, "se_b"],
          diffs=["se_d", "vdd", None, ("dl", "dlb"), None, "vdd", "se_b"]),
     # substrate tie under the well, for LU.b
     dict(tap="p"),
@@ -441,7 +444,7 @@ SENSE_ROWS = [
                   (1.0, ["vss", "se_d", "tail", "se_d", "vss", "se_d", "tail", "se_d", "vss"])],
          left=[-4.21, -2.90, -1.17],
          gates=["se_d", "se_b", "se"],
-         diffs=["se_b", "se_d", "tail", "vss"]),
+         diffs=["se_b", "se_d", None, "tail", None, "vss"]),
     # Latch NMOS over the input pair, a common-centroid quad over two rows.
     # The rows have their gates aligned, so the drains of the upper one share
     # a channel with the gates of the lower one.
@@ -449,17 +452,17 @@ SENSE_ROWS = [
          islands=[(0.5, ["tail", "dlb", "n1", "sab", "sa", "sab", "n1", "dlb", "tail",
                          "dl", "n2", "sa", "sab", "sa", "n2", "dl", "tail"])],
          gates=["vss", None, "dl", None, "dlb", None, "vss", None, "sa", None, "sab", None, "vss"],
-         diffs=["tail", "vss", "n1", None, "n2", "vss", None, "sa", None, "sab", None, "vss", None, "dlb", None,
+         diffs=["tail", None, "vss", "n1", None, "n2", "vss", None, "sa", None, "sab", None, "vss", None, "dlb", None,
                 "dl", None, "vss"]),
     dict(kind="n", l=0.50, dummy="vss",
          islands=[(0.5, ["tail", "dl", "n2", "sa", "sab", "sa", "n2", "dl", "tail",
                          "dlb", "n1", "sab", "sa", "sab", "n1", "dlb", "tail"])],
-         diffs=["tail", "vss", "n1", None, "n2", "vss", None, "sa", None, "sab", None, "vss"]),
+         diffs=["tail", None, "vss", "n1", None, "n2", "vss", None, "sa", None, "sab", None, "vss"]),
     # write driver stacks
     dict(kind="n", l=0.13,
          islands=[(1.0, ["dl", "wdata_n", None, "we_en", None, "done", "vss",
                          "done", None, "we_en", None, "wdata", "dlb"])],
-         gates=["wdata_n", "we_en", "done", "wdata"],
+         gates=["wdata_n", None, "we_en", None, "done", None, "wdata"],
          diffs=["vss", None, ("dl", "dlb"), None, "vss"]),
 ]
 
@@ -467,18 +470,20 @@ SENSE_ROWS = [
 MIRROR = {"sa": "sab", "sab": "sa", "n1": "n2", "n2": "n1",
           "se": "se", "pre_n": "pre_n", "se_d": "se_d"}
 
-# Metal3 columns, in pitches from the axis. Every column that crosses the
-# matched rows is on the axis or in a mirrored pair, because 0.1 fF more from
-# se to one latch node alone moves the offset by about 4 mV. se_d and se_b
-# stay between the inverter rows. The dl and dlb slots hold only the via
-# stacks of their Metal4 risers, and the supply columns sit at the edges, so
-# no long wire runs beside a riser.
-COLUMNS = [("se", 0), ("n1", -1), ("n2", 1), ("sa", -2), ("sab", 2), ("tail", -3), ("tail", 3),
-           ("dl", -4), ("dlb", 4), ("vdd", -10), ("vss", 10), ("pre_n", -6), ("pre_n", 6),
-           ("se_d", -6), ("se_d", 6), ("se_b", -7), ("wdata_n", -8), ("wdata", 8), ("we_en", -9), ("done", 9)]
+# Columns, in pitches from the axis, on Metal3 unless COLUMN_METAL names
+# another metal. Every column that crosses the matched rows is on the axis or
+# in a mirrored pair, because 0.1 fF more from se to one latch node alone
+# moves the offset by about 4 mV. A switching column has empty slots beside
+# it, or a metal of its own, wherever it runs. Magic still couples two wires
+# 1.6 um apart on one metal by about 0.03 fF/um, so se stays off the metal of
+# the data-line risers, and tail, n1 and n2 sit out beyond the risers.
+COLUMNS = [("se", 0), ("n1", -6), ("n2", 6), ("sa", -2), ("sab", 2), ("tail", -8), ("tail", 8),
+           ("dl", -4), ("dlb", 4), ("vdd", -11), ("vss", 11), ("pre_n", -6), ("pre_n", 6),
+           ("se_d", -6), ("se_d", 6), ("se_b", -8), ("wdata_n", -7), ("wdata", 7), ("we_en", -9), ("done", 9)]
+COLUMN_METAL = {"se": 4, "tail": 4, "dl": 5, "dlb": 5}
 COLUMN_PITCH = 0.41
 DATA_LINES   = ("dl", "dlb")
-DATA_PORT_Y  = -0.50    # Via3 under the data-line port stubs
+DATA_PORT_Y  = -0.50    # via stack under the data-line port stubs
 TOP_PORTS    = ["dl", "dlb", "pre_n"]
 BOTTOM_PORTS = ["se", "wdata", "wdata_n", "we_en", "done"]
 
@@ -515,17 +520,20 @@ def nearest(tracks, net, y):
 
 
 
-def data_line(cell, x, ys):
-    """Riser of a data line: Metal4 from the port stub at the top down to the
-    lowest of its tracks, with a Metal3 pad and stacked Via2 and Via3 at
-    every track."""
-    for yt in ys:
-        via(cell, x, yt, level=2, lower=(M1_END, 0.005), upper=(0.005, M1_END))
-        rect(cell, "m3", x - 0.1, yt - 0.36, x + 0.1, yt + 0.36)      # M3.d
-        via(cell, x, yt, level=3, lower=(0.005, M1_END), upper=(0.005, M1_END))
+def stack(cell, x, y, metal):
+    """Vias from a Metal3 pad at (x, y) up to a column on the given metal,
+    with a pad of M3.d and M4.d area on each metal passed."""
+    for level in range(3, metal):
+        rect(cell, "m%d" % level, x - 0.1, y - 0.36, x + 0.1, y + 0.36)
+        via(cell, x, y, level=level, lower=(0.005, M1_END), upper=(0.005, M1_END))
+
+
+def data_line(cell, x, ys, metal):
+    """Riser of a data line on the given metal, from the port stub at the top
+    down to the lowest of its tracks."""
     rect(cell, "m3", x - 0.1, -0.72, x + 0.1, 0.0)
-    via(cell, x, DATA_PORT_Y, level=3, lower=(0.005, M1_END), upper=(0.005, M1_END))
-    rect(cell, "m4", x - 0.1, min(ys) - 0.145, x + 0.1, DATA_PORT_Y + 0.145)
+    stack(cell, x, DATA_PORT_Y, metal)
+    rect(cell, "m%d" % metal, x - 0.1, min(ys) - 0.145, x + 0.1, DATA_PORT_Y + 0.145)
 
 
 def draw_sense_write(library):
@@ -656,14 +664,16 @@ def draw_sense_write(library):
     for net, yt, (x0, x1) in tracks:
         rect(cell, "m2", x0, yt - half_m2, x1, yt + half_m2)
 
-    # Metal3 columns
+    # columns
     for net, xs in column_x.items():
+        metal = COLUMN_METAL.get(net, 3)
         for xc in xs:
             ys = [yt for n, yt, _ in tracks if n == net]
             for yt in ys:
                 via(cell, xc, yt, level=2, lower=(M1_END, 0.005), upper=(0.005, M1_END))
+                stack(cell, xc, yt, metal)
             if net in DATA_LINES:
-                data_line(cell, xc, ys)
+                data_line(cell, xc, ys, metal)
                 label(cell, net, xc, -0.1, metal=3)
                 continue
             span = ys + [yt for n, yt, _ in tracks if n == MIRROR.get(net)]
@@ -672,7 +682,9 @@ def draw_sense_write(library):
                 y1 = 0.0
             if net in BOTTOM_PORTS or net in ("vdd", "vss"):
                 y0 = bottom
-            rect(cell, "m3", xc - 0.1, y0, xc + 0.1, y1)
+            rect(cell, "m%d" % metal, xc - 0.1, y0, xc + 0.1, y1)
+            if net in BOTTOM_PORTS and metal > 3:
+                stack(cell, xc, bottom + 0.36, metal)
             if net in TOP_PORTS and (net != "pre_n" or xc < 0):
                 label(cell, net, xc, -0.1, metal=3)
             elif net in ("sa", "sab"):

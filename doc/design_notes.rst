@@ -126,6 +126,22 @@ correct.
    236.6 uW. read_access at ss_cold gave 2.96 ns with a split of 182 mV, as
    the rows now fall a little later against the fixed sense delay.
 
+With Magic's extraction of the drawn core in every slice the row is judged on
+the layout, where the sense block's wiring, which the schematic did not
+estimate, adds to every cycle. Two more attempts went into the layout, each
+measured by rw_power at tt on the extracted core with 256 of 256 bits.
+
+5. Data lines on risers of their own with short shared tracks (section 3.3),
+   11.3 fF a line in place of 28.9 fF: 304.4 uW.
+6. Switching columns of the sense block spaced apart, se and tail on Metal4,
+   empty tracks between switching tracks (section 3.4), 82 fF of switching
+   wire a slice in place of 124 fF: 283.8 uW.
+
+The row stays in the open items at 283.8 uW. What is left is the wiring of sa,
+sab and tail to the supply shields and the latch's own diffusions, which only
+a more compact sense block would cut, and the bit-line and data-line swing of
+the read cycle.
+
 1.9 Reset pulse in the clock-high half
 --------------------------------------
 
@@ -298,3 +314,28 @@ comes first in the shared channel. Moving the supply columns let the sa column
 see the one-sided se_d column (0.200 against 0.076 fF), which the mirrored
 se_d column mended, and the ground via stack's Metal3 pad under 0.144 um²
 failed M3.d until it was 0.2 by 0.72 um.
+
+3.4 Switching wiring of the sense block
+---------------------------------------
+
+With the extracted core in every slice rw_power gave 304.4 uW at tt against
+236.6 uW on the schematic, because the nets of the sense block that swing in
+every cycle carried about 124 fF of wire a slice (sa and sab 20 fF each, tail
+17 fF, se 15 fF, n1 and n2 9 fF each, pre_n 9 fF), which the schematic had not
+estimated. Most of it was Metal3 columns at 0.21 um from each other over the
+block's height. n1, n2 and tail moved out beyond the data-line risers, every
+switching column got empty slots beside it, se and tail went up to Metal4, the
+data-line risers to Metal5, and empty tracks were put between the switching
+tracks of the gate and drain channels. The sum fell to 82 fF a slice (sa and
+sab 15 fF, tail 8 fF, se 8 fF), with the data lines at 11.2 fF, and the core
+grew to 1,007 um². sa to sab rose from 2.9 to 4.0 fF, because se no longer runs
+between them. The rest goes mostly to the supply shields and to the latch's
+own diffusions.
+
+Five trials failed on the way. sa on Metal5 lost its port label in LVS, raised
+sa to sab to 4.1 fF with nothing between the columns, and at slot 8 grew every
+paired sa track to 16.5 fF, so sa stayed on Metal3. se on Metal4 between the
+risers raised dl to 12.1 fF, since Magic still couples two wires 1.6 um apart
+by about 0.03 fF/um, and tail on Metal5 beside the risers added 0.7 fF to
+each data line. Each empty track above the write driver lengthens the risers
+by 0.41 um, which the move of the risers to Metal5 paid for.

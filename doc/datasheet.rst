@@ -109,14 +109,24 @@ A write cut short by reset leaves only the word being written undefined.
 ==================
 
 The measured figures, with the corner and the run that made each one, are in
-the table of results of the README. The whole-macro figures are schematic
-figures with estimated wire loads. The drawn core's own figures come from its
-extracted layout.
+the table of results of the README. The whole-macro figures come from the
+transistor netlist with the extraction of the drawn core in every slice (the
+other column of each slice and the periphery carry estimated wire loads). The
+statistical figures come from benches of the sense path and the bitcell,
+which are schematic.
 
-The read access of the specification's slow corner (ss_cold) is 2.96 ns on
-the schematic. Over the whole operating range the slowest point is ss at
-1.08 V and 125 °C, where read_access gave 3.19 ns on the schematic (crossing
-runs of the README, section 2.5). Both are within the limit of 4.5 ns.
+The read access of the specification's slow corner (ss_cold) is 3.29 ns with
+the extracted core, with a data-line split of 115 mV at the sense instant
+(2.96 ns and 182 mV on the schematic with estimated wires). Over the whole
+operating range the slowest point is ss at 1.08 V and 125 °C, where read_access
+gave 3.84 ns with an extracted core whose sense block still carried the
+longer switching wiring of an earlier layout (crossing runs of the README,
+section 2.5). Both are within the limit of 4.5 ns.
+
+The supply power at tt is 283.8 uW with the extracted core, over the limit of
+250 uW, and the row is listed as open in signoff/pending. The schematic with estimated
+wires gives 236.6 uW. The difference is the wiring of the sense and write
+block, which switches in every cycle.
 
 6. Power by block group
 =======================
@@ -177,11 +187,10 @@ figure of section 5.
 The core of one slice (column 15 with its precharge, mux pair, data-line
 precharge, write driver and sense amplifier) is drawn under the kit's ordinary
 logic rules. It passes the kit's DRC deck and LVS, and its extraction reads
-both bits at tt, ss_cold and ff_hot. Its bounding box is 951 um², most of it
-the 9.7 um wide sense and write block beside the 2.72 um column. The
-whole-macro benches do not simulate the extracted core yet, and with it the
-data-line split at sf_cold was 87.8 mV, under the 90 mV limit, so the drawn
-data lines need more split before the macro is signed off on its layout.
+both bits at tt, ss_cold and ff_hot. Its bounding box is 1,007 um², most of
+it the 9.7 um wide sense and write block below the 2.72 um column. Each data
+line carries 11.2 fF of wire and each bit line 11.9 fF. The whole-macro
+benches simulate this extraction in all eight slices.
 
 .. image:: column_core.png
    :width: 120px

@@ -84,21 +84,24 @@ figure.
 `layout/column_core.py` draws the core of one slice with gdstk: sixteen
 bitcells mirrored in pairs, bit-line precharge and equalize, the mux pair,
 data-line precharge, the write driver and the sense amplifier. The input pair
-and both latch pairs of the sense amplifier are common-centroid with dummies.
-`make layout` writes build/layout/column_core.gds, and `doc/column_core.png`
-shows it. signoff/column_core.toml signs it off on its own.
+and both latch pairs of the sense amplifier are common-centroid with dummies,
+and every column over the matched rows is on the axis or mirrored. The data
+lines run on Metal5 risers, se and tail on Metal4, and every column that
+switches in a cycle has empty slots beside it (design notes, sections 3.3 and
+3.4). `make layout` writes build/layout/column_core.gds, and
+`doc/column_core.png` shows it. signoff/column_core.toml signs it off on its
+own, and signoff/kemram.toml simulates its extraction in every slice.
 
 | item | figure | run |
 |---|---|---|
-| DRC (kit KLayout deck) | 0 errors | C |
-| LVS (Magic and netgen) | match | C |
-| area, bounding box | 951.39 um² (2.72 um column over a 9.7 um sense and write block) | C |
-| extracted wiring | 206.5 fF (dl and dlb 28.9 fF each, bl 11.9 fF, blb 11.6 fF) | C |
-| column_core_bits, extracted | 2 of 2 at tt, ss_cold and ff_hot | C |
-| data-line split at se, extracted | 349.7 mV tt, 199.0 mV ss_cold, 457.0 mV ff_hot | C |
-| same, schematic without wires | 900 mV at tt | `signoff sim signoff/column_core.toml column_core_read --corner tt --schematic` |
-| LU.b, worst distance to a substrate tie | 10.83 um (limit 20 um), nothing uncovered | `make rules` in run C |
-| wide-metal spacing | 0 violations | `make rules` in run C |
+| DRC (kit KLayout deck) | 0 errors | D |
+| LVS (Magic and netgen) | match, 125 devices | D |
+| area, bounding box | 1,007.19 um² (9.72 by 103.62 um: the 2.72 um column over the sense and write block) | D |
+| extracted wiring | 152.1 fF (dl and dlb 11.2 fF each, bl 11.9 fF, blb 11.6 fF, sa 15.1 fF, sab 14.9 fF) | D |
+| column_core_bits, extracted | 2 of 2 at tt, ss_cold and ff_hot | D |
+| data-line split at se, extracted | 432.8 mV tt, 250.6 mV ss_cold, 558.0 mV ff_hot | D |
+| LU.b, worst distance to a substrate tie | 12.47 um (limit 20 um), nothing uncovered | `make rules` in run D |
+| wide-metal spacing | 0 violations | `make rules` in run D |
 
 ### 2.3 Extracted core in the whole macro
 
@@ -146,31 +149,38 @@ wiring of the sense amplifier's nets, which the schematic did not estimate.
 
 The make targets `offset`, `snm` and `crossings` run `signoff sim` on
 sweeps/kemram_sweeps.toml, which adds five crossing corners to the sign-off
-configuration. CI never runs them. All runs below are schematic, on commit
-dca4754 unless stated, which has the final core but the periphery before the
-fourth power attempt.
+configuration. CI never runs them.
 
-Read SNM with 300 samples at 1.08 V and 125 °C (`make snm`): ss mean
-206.9 mV, sigma 11.0 mV, mean minus 4 sigma 162.7 mV; ff mean 139.5 mV, sigma
-10.9 mV, mean minus 4 sigma 95.9 mV. Both meet 50 mV. Sense amplifier offset
-with 40 samples (`make offset`): sigma 3.48 mV at ss_cold and 4.19 mV at
-ff_hot. The 300-sample run at tt was stopped after 12 samples to free the
-machine for CI, so it stands in `signoff/pending`. `doc/offset_histogram.png`
-shows the two 40-sample runs.
+The offset and SNM benches hold only the sense path and the bitcell, whose
+devices have not changed since commit dca4754, where these runs were made on
+the schematic. Read SNM with 300 samples at 1.08 V and 125 °C (`make snm`):
+ss mean 206.9 mV, sigma 11.0 mV, mean minus 4 sigma 162.7 mV; ff mean
+139.5 mV, sigma 10.9 mV, mean minus 4 sigma 95.9 mV. Both meet 50 mV. Sense
+amplifier offset with 40 samples (`make offset`): sigma 3.48 mV at ss_cold and
+4.19 mV at ff_hot. `doc/offset_histogram.png` shows the two 40-sample runs.
+The 300-sample run at tt was started again on commit d6fa6a3 and stopped after
+154 samples to free the machine for CI, so it stands in `signoff/pending`.
+Read from the logs of those 154 samples (not a signoff figure), the offset
+has a mean of -0.69 mV and a sigma of 4.58 mV, between -12.9 and 9.3 mV.
 
-The crossings (`make crossings`) ran each block's shortest bench once at each
-corner below. No bench failed and no row was missed.
+The crossings ran each block's shortest bench once at each corner below.
+column_read, sa_offset (two samples) and read_snm ran on commit dca4754 on the
+schematic. read_access ran again on commit d6fa6a3, with the extracted core
+whose data lines are on risers but before the switching wiring of the sense
+block was cut (section 2.2), and standby on commit 40953ca with the final
+extracted core. No bench failed and no row was missed.
 
-| crossing | read access | split | standby | read SNM mean, sigma | offset sigma, 2 samples |
+| crossing | read access, extracted | split, extracted | standby, extracted | read SNM mean, sigma | offset sigma, 2 samples |
 |---|---|---|---|---|---|
-| ss, 1.08 V, 125 °C | 3.19 ns | 380 mV | 0.12 uA | 205.6, 5.5 mV | 4.50 mV |
-| ff, 1.08 V, 125 °C | 2.27 ns | 460 mV | 3.15 uA | 139.0, 8.7 mV | 4.01 mV |
-| ff, 1.32 V, -40 °C | 1.51 ns | 537 mV | 0.04 uA | 215.8, 9.0 mV | 4.97 mV |
-| ss with bcs passives | 2.46 ns | 460 mV | 0.004 uA | 249.4, 6.0 mV | 4.93 mV |
-| ff with wcs passives | 1.82 ns | 483 mV | 0.12 uA | 184.7, 8.7 mV | 5.29 mV |
+| ss, 1.08 V, 125 °C | 3.84 ns | 229 mV | 0.12 uA | 205.6, 5.5 mV | 4.50 mV |
+| ff, 1.08 V, 125 °C | 2.68 ns | 282 mV | 3.05 uA | 139.0, 8.7 mV | 4.01 mV |
+| ff, 1.32 V, -40 °C | 1.74 ns | 308 mV | 0.04 uA | 215.8, 9.0 mV | 4.97 mV |
+| ss with bcs passives | 2.93 ns | 271 mV | 0.004 uA | 249.4, 6.0 mV | 4.93 mV |
+| ff with wcs passives | 2.12 ns | 296 mV | 0.12 uA | 184.7, 8.7 mV | 5.29 mV |
 
 The worst read access over the operating range is at ss, 1.08 V and 125 °C
-(3.19 ns), above the 2.96 ns of the specification's ss_cold corner (run A).
+(3.84 ns on that layout), above the figure of the specification's ss_cold
+corner (section 2.1). On the schematic the same point gave 3.19 ns.
 column_read read both bits at every crossing.
 
 ## 3. Use

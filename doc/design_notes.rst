@@ -250,9 +250,23 @@ In the clean-clone CI run of commit 92fa3cb all five macro_rw runs stopped at
 their 40-minute limit, while a 16-cycle cut of the same deck took 191 s with
 the machine idle (188 s in the first landing), about 26 minutes for the whole
 bench. The run shared 8 cores with the other benches and the planted fault's
-rw_power, and each macro_rw used its whole 40 minutes of CPU. Its ``minutes``
-is now 60. That setting has not yet been through a whole CI run, and the CI
-time of 322 CPU minutes is over its target of 180.
+rw_power, and each macro_rw used its whole 40 minutes of CPU. With the
+extracted core macro_rw at tt took 47 minutes with six other runs on the
+machine, so its ``minutes`` is now 90 and rw_power's 45 (24 minutes at tt).
+
+2.9 CI's CPU time
+-----------------
+
+CI's CPU time is over its target of 180 minutes, most of it in the five
+macro_rw runs. Four solver set-ups were tried on macro_rw cut to 170 ns at tt,
+schematic, four runs side by side: gear with KLU as in every bench, 295 s;
+the same with ``pivrel=1``, 293 s; trapezoidal integration, 264 s; looser
+``vntol`` (10 uV) and ``abstol`` (10 pA), 286 s. None comes near the factor of
+two that the target needs, so the benches keep gear. The cut took 2,085 time
+points, about 16,000 for the whole bench by extrapolation, each with some
+2,300 PSP devices to evaluate, and a run that shares the machine takes about
+1.5 times its idle CPU time (295 s against 191 s for a cut of similar
+length).
 
 3. Layout
 =========

@@ -153,9 +153,10 @@ found no high fault. The table lists the findings in the same form as above.
      - Supply power is 264 uW at tt against the limit of 250 uW.
      - high
      - See the design notes, section 1.8, for the energy split and each
-       attempt with its figure.
-     - rw_power at tt (row ``supply_power``), on the schematic and on the
-       extracted core.
+       attempt with its figure: 236.6 uW on the schematic after four, and
+       283.8 uW on the extracted core after two more in the layout, so the
+       row stays open in ``signoff/pending``.
+     - rw_power at tt (row ``supply_power``) on the extracted core in CI.
    * - L2
      - Both passes of macro_rw write column 0 of every row before column 1,
        so a write to column 0 that upsets the column-1 cell of its row is

@@ -35,49 +35,56 @@ SPICE on the kit's transistors.
 
 ## 2. Results
 
-The whole-macro figures below come from the transistor schematic with
-estimated wire loads. The column core is drawn (section 2.2), and its own row
-comes from its extracted layout, but the whole-macro benches do not simulate
-that extraction yet (section 2.3). No figure comes from the model, which is
-not built yet. Each figure names the run that made it: `sim` is `signoff sim
-signoff/kemram.toml BENCH --corner CORNER`, `run` is the whole `signoff run`.
+The whole-macro figures below come from the transistor netlist with Magic's
+extraction of the drawn column core (section 2.2) in all eight slices; the
+other column of each slice and the periphery keep their estimated wire loads.
+They are labelled extracted. The statistical rows come from benches of the
+sense path and the bitcell alone, which are schematic. No figure comes from
+the model, which is not built yet. Each figure names the run that made it:
+`sim` is `signoff sim signoff/kemram.toml BENCH --corner CORNER`, `run` is the
+whole `signoff run`. signoff's own report calls every run of the macro's
+configuration "on the schematic", because that configuration has no layout
+check of its own, while its runs hold the core's extraction (each run's
+cells.spice), as its note on the cells simulated without a layout shows.
 
 ### 2.1 Specification and project rows
 
 The table gives each row of the specification and of the project, with its
 limit, its worst figure, the corner of that figure and the run that made it.
-Run C is the whole of CI (`.ci/run`) on a clean clone of commit 92fa3cb
-(section 4). Run A is `sim read_access --corner ss_cold` on the same cells.
+Run D is the whole of CI (`.ci/run`) on a clean clone of commit d32c04d
+(section 4). Run C is the earlier CI run of commit 92fa3cb, whose whole-macro
+benches simulated the core's schematic with estimated wires.
 
 | row | limit | figure | where | source | run |
 |---|---|---|---|---|---|
-| function_typical | at least 512 bits | not measured: macro_rw stopped at its 40-minute limit | tt | schematic | C |
-| function_corners | at least 512 bits | not measured, as above | all five | schematic | C |
-| read_access | at most 4.5 ns | 2.96 ns | ss_cold | schematic (the specification asks for the extracted column) | C |
-| bitline_differential | at least 90 mV | 182 mV (419 tt, 555 ff_hot, 193 sf_cold, 426 fs_hot) | ss_cold | schematic (extracted column asked for) | C |
-| sense_offset_sigma | at most 10 mV | 4.31 mV, 40 samples | tt | schematic under mismatch | C |
-| read SNM, mean minus 4 sigma, slow | at least 50 mV | 174 mV (mean 209.6, sigma 8.8, 40 samples) | ss, 1.08 V, 125 °C | schematic under mismatch | C |
-| read SNM, mean minus 4 sigma, fast | at least 50 mV | 107 mV (mean 142.1, sigma 8.7, 40 samples) | ff, 1.08 V, 125 °C | schematic under mismatch | C |
-| standby_current | at most 4 uA | 3.50 uA | ff_hot | schematic | C |
-| supply_power | at most 250 uW | 236.6 uW | tt | schematic; not yet on the extracted core | C |
-| retention_supply (stretch) | at most 600 mV | 120 mV, 40 samples | tt, 125 °C | schematic under mismatch | C |
+| function_typical | at least 512 bits | 512 | tt | extracted core | D |
+| function_corners | at least 512 bits | 512 at every corner | all five | extracted core | D |
+| read_access | at most 4.5 ns | 3.29 ns (2.36 tt, 1.98 ff_hot, 2.77 sf_cold, 3.01 fs_hot) | ss_cold | extracted core | D |
+| bitline_differential | at least 90 mV | 115 mV (272 tt, 378 ff_hot, 121 sf_cold, 279 fs_hot) | ss_cold | extracted core | D |
+| sense_offset_sigma | at most 10 mV | 4.31 mV, 40 samples | tt | schematic under mismatch | D |
+| read SNM, mean minus 4 sigma, slow | at least 50 mV | 174 mV (mean 209.6, sigma 8.8, 40 samples) | ss, 1.08 V, 125 °C | schematic under mismatch | D |
+| read SNM, mean minus 4 sigma, fast | at least 50 mV | 107 mV (mean 142.1, sigma 8.7, 40 samples) | ff, 1.08 V, 125 °C | schematic under mismatch | D |
+| standby_current | at most 4 uA | 3.47 uA | ff_hot | extracted core | D |
+| supply_power | at most 250 uW | 283.8 uW, missed and listed in `signoff/pending` (236.6 uW on the schematic, run C) | tt | extracted core | D |
+| retention_supply (stretch) | at most 600 mV | 120 mV, 40 samples | tt, 125 °C | schematic under mismatch | D |
 | model_access_agreement | at most 15% | not built | | model | |
 | model_150mhz (stretch) | at least 150 MHz | not built | | model | |
-| controller_bench | 0 failures | 0 | | Icarus | C |
-| controller_reset | 0 unknown outputs | 0 | | Icarus | C |
+| controller_bench | 0 failures | 0 | | Icarus | D |
+| controller_reset | 0 unknown outputs | 0 | | Icarus | D |
 | controller route, slack, period, derate | as locked | not built | | OpenROAD | |
-| rw_power_bits (project) | at least 256 bits | 256 | tt | schematic | C |
-| unselected_wordline (project) | at most 10% of vdd | not measured, as function_typical | all five | schematic | C |
-| half_selected_bitline (project) | at most 100 mV | not measured, as function_typical | tt | schematic | C |
-| reset_neighbour (project) | 8 bits | 8 at every corner | all five | schematic | C |
-| column_read_bits (project) | 2 bits | 2 at every corner | all five | schematic | C |
-| sa_offset_same_draw (project) | at most 1 uV | 0.005 uV, 40 samples | tt | schematic under mismatch | C |
-| standby_toggle_current (project, stretch) | compared with 4 uA | 5.13 uA with addr0 and din0 toggling at 10 MHz | ff_hot | schematic | C |
-| column_core_bits (column_core) | 2 bits | 2 at tt, ss_cold and ff_hot | three | extracted layout | C |
+| rw_power_bits (project) | at least 256 bits | 256 | tt | extracted core | D |
+| unselected_wordline (project) | at most 10% of vdd | 0.89% | ff_hot | extracted core | D |
+| half_selected_bitline (project) | at most 100 mV | 0.58 mV | tt | extracted core | D |
+| reset_neighbour (project) | 8 bits | 8 at every corner | all five | extracted core | D |
+| column_read_bits (project) | 2 bits | 2 at every corner | all five | schematic | D |
+| sa_offset_same_draw (project) | at most 1 uV | 0.005 uV, 40 samples | tt | schematic under mismatch | D |
+| standby_toggle_current (project, stretch) | compared with 4 uA | 5.18 uA with addr0 and din0 toggling at 10 MHz | ff_hot | extracted core | D |
+| column_core_bits (column_core) | 2 bits | 2 at tt, ss_cold and ff_hot | three | extracted layout | D |
 
 The supply power was 264 uW in the first landing. The design notes
-(section 1.8) give the four attempts that brought it to 236.6 uW, each with its
-figure.
+(section 1.8) give the four attempts that brought it to 236.6 uW on the
+schematic and the two in the layout that brought the extracted figure from
+304.4 to 283.8 uW.
 
 ### 2.2 Drawn column core
 
@@ -105,20 +112,29 @@ own, and signoff/kemram.toml simulates its extraction in every slice.
 
 ### 2.3 Extracted core in the whole macro
 
-The extracted core in every slice is not simulated in CI yet. With Magic's
-netlist in all eight slices read_access at tt had not finished after 20
-minutes, against 4 minutes on the schematic. With the coupling capacitors split to ground, two
-runs of commit 7edb65d gave the figures below, and rw_power at tt did not
-finish within its 30 minutes (design notes, section 2.7). The split at
-sf_cold misses the 90 mV of bitline_differential on the extracted core, so
-both items stand in `signoff/pending`.
+read_access, macro_rw, rw_power, standby and standby_toggle simulate Magic's
+extraction of the core in every slice (run D). The table sets the read figures
+beside those of the core's schematic with estimated wires (run C, and for the
+access at tt `sim read_access --corner tt` on commit a837ec2). The read access
+of run C was kept at ss_cold only, where the row is judged.
 
-| figure | extracted core, couplings to ground | schematic |
-|---|---|---|
-| read access at tt | 2.45 ns | see run C |
-| data-line split at tt | 198.6 mV | see run C |
-| read access at sf_cold | 2.90 ns | see run C |
-| data-line split at sf_cold | 87.8 mV (limit 90 mV) | see run C |
+| corner | read access, extracted | read access, schematic | split at se, extracted | split at se, schematic |
+|---|---|---|---|---|
+| tt | 2.36 ns | 2.14 ns | 272 mV | 419 mV |
+| ss_cold | 3.29 ns | 2.96 ns | 115 mV | 182 mV |
+| ff_hot | 1.98 ns | not kept | 378 mV | 555 mV |
+| sf_cold | 2.77 ns | not kept | 121 mV | 193 mV |
+| fs_hot | 3.01 ns | not kept | 279 mV | 426 mV |
+
+The drawn read path carries more capacitance than the schematic estimated:
+each data line 11.2 fF of wire against 2 fF, each bit line 11.9 fF against
+5.8 fF. The split at ss_cold is 115 mV against the 90 mV of the row, a little
+under the 120 mV that the architecture budgets for the sense instant. The
+core's wiring also sets the supply power on the layout (283.8 uW against
+236.6 uW, design notes, section 1.8). The first extraction carried 28.9 fF on
+each data line and gave 87.8 mV at sf_cold, and its coupling capacitors made
+the runs several times slower until KLU was told to pivot again (design notes,
+sections 2.7, 3.3 and 3.4).
 
 ### 2.4 Power by block group
 
@@ -210,27 +226,30 @@ an hour each on two cores.
 ## 4. Simulation time
 
 macro_rw has about 2,300 PSP devices and runs 131 cycles. A cut of 16 active
-cycles took 188 s of analysis at tt in the first landing, and 191 s on the
-cells of commit 92fa3cb with the machine otherwise idle, which extrapolates to
-26 minutes for the whole bench. The options behind these times are gear
-integration, reltol 1e-3, KLU, and `set xtrtol=7`, which undoes the drop of
-trtol to 1 that ngspice makes for a circuit with XSPICE models (design notes,
-section 2.1).
+cycles took 191 s of analysis at tt on the schematic with the machine
+otherwise idle, which extrapolates to 26 minutes for the whole bench. With the
+extracted core in every slice the whole bench at tt took 47 minutes with six
+other runs on the machine (`sim macro_rw --corner tt` on commit d6fa6a3), and
+read_access at tt 4.9 minutes against 3.4 on the schematic. The options
+behind these times are gear integration, reltol 1e-3, KLU with `pivrel=1`,
+and `set xtrtol=7`, which undoes the drop of trtol to 1 that ngspice makes for
+a circuit with XSPICE models (design notes, sections 2.1 and 2.7). macro_rw
+has 90 minutes and rw_power 45.
 
-The whole of CI (`.ci/run` on a clean clone of commit 92fa3cb with an empty
-HOME, run C) took 64 minutes of wall time and 322 minutes of CPU (user) on 8
-cores and ended in `SIGNOFF FAIL`. That is over the target of 180 CPU
-minutes, most of it in the five macro_rw runs, each of which used its whole
-40 minutes of CPU on the shared machine against 26 alone. The column
-core's configuration passed (`SIGNOFF PASS`, planted layout fault caught), and
-in the macro's configuration every row not listed in `signoff/pending` was
-met except those of macro_rw. All five macro_rw runs stopped at their
-40-minute limit, because they shared the 8 cores with the other benches of
-the run and the planted fault's rw_power. Its `minutes` is now 60, about 1.4
-times the 42 minutes that the 26 minutes of the idle machine become with the
-machine shared as in run C. That setting has not yet been through a whole CI
-run. The planted swap of data bits was caught by rw_power_bits (224 of 256
-bits in a separate run of the patched tree) and was caught in run C as well.
+The whole of CI (`.ci/run` on a clean clone of commit d32c04d with an empty
+HOME, run D) took 73 minutes of wall time and 341 minutes of CPU (user) on 8
+cores and ended in `SIGNOFF PASS` for the column core and `SIGNOFF OPEN` for
+the macro, every failed row standing in `signoff/pending`. The macro's spec
+check took 47 minutes, most of it the five macro_rw runs side by side, and
+the planted swap of data bits 25 minutes, one rw_power run at tt that read 224
+of 256 bits. For its last 25 minutes the machine also ran the 300-sample
+offset run of section 2.5 on five cores. The CPU time is over the target of
+180 minutes: the extracted core makes every whole-macro run about 1.4 times
+longer, and no solver set-up that was tried cut macro_rw by more than 10%
+(design notes, section 2.9). On a machine with 2 cores the run would take
+about three hours. The earlier run C (commit 92fa3cb, schematic core) took 64
+minutes of wall time and 322 minutes of CPU and ended in `SIGNOFF FAIL` on
+five macro_rw time-outs at 40 minutes.
 
 ## 5. Contents
 

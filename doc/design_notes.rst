@@ -312,7 +312,7 @@ extracted core (section 2.7). Most of it was the Metal3 column of each line,
 0.21 um beside the full-height vdd or vss column (about 0.23 fF/um over 48
 um), and the rest the five Metal2 tracks of each line, stretched across the
 whole block to mirror the other line's. Shortening the tracks alone saved 4
-fF. The long run of each line is now a Metal4 riser with nothing beside it but
+fF. The long run of each line became a Metal4 riser (Metal5 since section 3.4) with nothing beside it but
 the other riser 3.1 um away, the tracks reach only from their vias to the
 riser, dl and dlb share one track (left and right half) in the precharge,
 equalizer and write-driver channels, and the two quad channels have an empty

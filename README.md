@@ -168,16 +168,15 @@ sweeps/kemram_sweeps.toml, which adds five crossing corners to the sign-off
 configuration. CI never runs them.
 
 The offset and SNM benches hold only the sense path and the bitcell, whose
-devices have not changed since commit dca4754, where these runs were made on
-the schematic. Read SNM with 300 samples at 1.08 V and 125 °C (`make snm`):
-ss mean 206.9 mV, sigma 11.0 mV, mean minus 4 sigma 162.7 mV; ff mean
-139.5 mV, sigma 10.9 mV, mean minus 4 sigma 95.9 mV. Both meet 50 mV. Sense
-amplifier offset with 40 samples (`make offset`): sigma 3.48 mV at ss_cold and
-4.19 mV at ff_hot. `doc/offset_histogram.png` shows the two 40-sample runs.
-The 300-sample run at tt was started again on commit d6fa6a3 and stopped after
-154 samples to free the machine for CI, so it stands in `signoff/pending`.
-Read from the logs of those 154 samples (not a signoff figure), the offset
-has a mean of -0.69 mV and a sigma of 4.58 mV, between -12.9 and 9.3 mV.
+devices have not changed since commit dca4754. Read SNM with 300 samples at
+1.08 V and 125 °C (`make snm`, commit dca4754, schematic): ss mean 206.9 mV,
+sigma 11.0 mV, mean minus 4 sigma 162.7 mV; ff mean 139.5 mV, sigma 10.9 mV,
+mean minus 4 sigma 95.9 mV. Both meet 50 mV. Sense amplifier offset (the two
+runs of `make offset`, commit 1925530, schematic under mismatch): sigma
+4.40 mV with 300 samples at tt (mean -0.42 mV, between -13.7 and 13.2 mV),
+3.46 mV with 40 samples at ss_cold and 4.17 mV with 40 samples at ff_hot, all
+under the 10 mV of the row. Redrawing the same sample moved the offset by at
+most 0.005 uV. `doc/offset_histogram.png` shows the three runs.
 
 The crossings ran each block's shortest bench once at each corner below.
 column_read, sa_offset (two samples) and read_snm ran on commit dca4754 on the

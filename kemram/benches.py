@@ -140,27 +140,29 @@ def read_access_cycles():
 IC_HIGH_V = 1.0
 
 
-def cell_nodes(word, bit):
+def cell_nodes(word, bit, extracted_core=True):
     """Storage nodes q and qb of one cell.
 
     The core's cells are named as in its extracted netlist, which is flat
     (xcol/xb3/q becomes xcol_xb3_q); the other column keeps its hierarchy.
     """
     row, column = word >> 1, word & 1
-    if column == 1:
+    if column == 1 and not extracted_core:
+        cell = f"xdut.xarray.xs{bit}.xcore.xcol.xb{row}."
+    elif column == 1:
         cell = f"xdut.xarray.xs{bit}.xcore.xcol_xb{row}_"
     else:
         cell = f"xdut.xarray.xs{bit}.xother.xcells.xb{row}."
     return cell + "q", cell + "qb"
 
 
-def initial_state(words):
+def initial_state(words, extracted_core=True):
     """.ic lines that store words[word] in every cell and 0 in every output latch."""
     settings = []
     for word in range(WORDS):
         for bit in range(BITS):
             value = (words[word] >> bit) & 1
-            q, qb = cell_nodes(word, bit)
+            q, qb = cell_nodes(word, bit, extracted_core)
             settings += [f"v({q})={IC_HIGH_V if value else 0}", f"v({qb})={0 if value else IC_HIGH_V}"]
     for bit in range(BITS):
         settings += [f"v(xdut.xarray.xs{bit}.xol.q)=0", f"v(xdut.xarray.xs{bit}.xol.qb)={IC_HIGH_V}"]
@@ -253,7 +255,7 @@ def header(name, description):
     return lines
 
 
-def macro(cycles, words, clock=True):
+def macro(cycles, words, clock=True, extracted_core=True):
     data = " ".join(f"wdata{bit}_c" for bit in reversed(range(BITS)))
     read_pins = " ".join(f"dout{bit}" for bit in reversed(range(BITS)))
     lines = rule("Stimulus and macro")
@@ -264,7 +266,7 @@ def macro(cycles, words, clock=True):
         lines += [f"CDOUT{bit}   dout{bit} 0 20f",
                   f"XCWDOUT{bit} dout{bit} 0 cparasitic c=5f",
                   f"XBOUT{bit}   dout{bit}_load dout{bit} vdd 0 sg13g2_buf_2"]
-    lines += ["", "* power-up state"] + initial_state(words)
+    lines += ["", "* power-up state"] + initial_state(words, extracted_core)
     return lines
 
 

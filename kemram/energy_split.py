@@ -248,8 +248,7 @@ CORE_ESTIMATES = [f"XCOREW bl blb {' '.join(f'wl{row}' for row in range(benches.
 
 def with_core_estimates(copies):
     ports, lines = copies["slice"]
-    if not any(line.split()[-1] == "column_wires" and line.split()[1:3] == ["bl", "blb"] for line in lines):
-        copies["slice"] = (ports, lines + CORE_ESTIMATES)
+    copies["slice"] = (ports, lines + CORE_ESTIMATES)
     return copies
 
 
@@ -272,12 +271,6 @@ def split_netlist(root=ROOT):
 
 def top_ports(root=ROOT):
     return split_copies(root)[TOP][0]
-
-
-def schematic_core_nodes(lines):
-    """.ic lines with the extracted core's flat names (xcol_xb3_q) back in the copy's hierarchy."""
-    return [re.sub(r"\.xcore\.xcol_xb(\d+)_(qb?)\)", r".xcore.xcol.xb\1.\2)", line) if line.startswith(".ic ")
-            else line for line in lines]
 
 
 def level_includes(lines):
@@ -332,7 +325,7 @@ def bench(root=ROOT):
     lines += ["* rw_power's pattern and steady window. The macro is the copy in",
               "* energy_split/, where each block group draws from vdd through a zero-volt",
               "* source of its own, so the sum of the groups is the current of VMACRO.", ""]
-    lines += schematic_core_nodes(replace_macro(benches.macro(cycles, words), top_ports(root)))
+    lines += replace_macro(benches.macro(cycles, words, extracted_core=False), top_ports(root))
     lines += [""] + benches.rule("Analysis and figures")
     sources = " ".join(f"i(ve_{group})" for group in groups)
     lines += [f".save v(vdd) {outputs} i(vmacro) {sources}", ".control"] + benches.transient(cycles)

@@ -123,6 +123,14 @@ gave 3.84 ns with an extracted core whose sense block still carried the
 longer switching wiring of an earlier layout (crossing runs of the README,
 section 2.5). Both are within the limit of 4.5 ns.
 
+The plot below gives the read access at every sign-off and crossing corner
+against temperature. Filled markers are CI run D on commit d32c04d, and open
+markers are the crossing runs on the layout of commit d6fa6a3, before the
+switching wiring of the sense block was cut in commit 40953ca.
+
+.. image:: access_corners.png
+   :width: 700px
+
 The supply power at tt is 283.8 uW with the extracted core, over the limit of
 250 uW, and the row is listed as open in signoff/pending. The schematic with estimated
 wires gives 236.6 uW. The difference is the wiring of the sense and write

@@ -4,10 +4,13 @@
 """Draw the datasheet's plots from the files that the benches left in a run.
 
 Run as `python3 -m kemram.plots RUN_FOLDER [OUT_FOLDER]` after `signoff run`,
-with RUN_FOLDER the spec folder of the run (build/signoff/kemram/spec), or as
-`python3 -m kemram.plots offset OUT_FOLDER... PNG` after the offset sweeps.
+with RUN_FOLDER the spec folder of the run (build/signoff/kemram/spec), as
+`python3 -m kemram.plots offset OUT_FOLDER... PNG` after the offset sweeps, or as
+`python3 -m kemram.plots access PNG OUT_FOLDER LABEL [OUT_FOLDER LABEL]...` over
+the read_access runs of sign-off and crossing sweeps. OUT_FOLDER holds spec/.
 """
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -117,6 +120,98 @@ def offset_histogram(outs, path):
     return corners
 
 
+# ------------------------------------------------------------------------------
+# Read access over corners
+# ------------------------------------------------------------------------------
+
+ACCESS_LINE  = re.compile(r"^\s*t_access_ns\b(.*)$", re.MULTILINE)
+ACCESS_VALUE = re.compile(r"^\s*=\s*(\S+)\s*$")
+RUN_HEADER   = re.compile(r"^\*\s*run at (\w+), (\S+) V, (\S+) C\b")
+
+PROCESS_MARKERS = {"tt": "o", "ss": "v", "ff": "^", "sf": "s", "fs": "D"}
+SUPPLY_COLOURS  = {1.08: "tab:red", 1.2: "tab:blue", 1.32: "tab:green"}
+RUN_FILLS       = (("full", "filled"), ("none", "open"))
+ACCESS_LIMIT_NS = 4.5
+
+
+def access_time(log):
+    """t_access_ns from one read_access run.log, a positive number printed exactly once."""
+    found = ACCESS_LINE.findall(Path(log).read_text(errors="replace"))
+    if len(found) != 1:
+        raise ValueError(f"{log}: expected one t_access_ns line, found {len(found)}")
+    match = ACCESS_VALUE.match(found[0])
+    try:
+        value = float(match.group(1)) if match else math.nan
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{log}: t_access_ns line is garbled: t_access_ns{found[0]}")
+    return value
+
+
+def run_conditions(deck):
+    """Process, supply in V and temperature in C from the title line of a run.sp."""
+    with open(deck, errors="replace") as stream:
+        title = stream.readline()
+    match = RUN_HEADER.match(title)
+    if not match:
+        raise ValueError(f"{deck}: title line names no process, supply and temperature: {title.strip()}")
+    return match.group(1), float(match.group(2)), float(match.group(3))
+
+
+def access_points(out):
+    """(corner, process, supply, temperature, t_access_ns) of each read_access run in an out folder."""
+    points = []
+    for folder in sorted(Path(out, "spec", "read_access").iterdir()):
+        if not folder.is_dir():
+            continue
+        process, supply, temperature = run_conditions(folder / "run.sp")
+        points.append((folder.name, process, supply, temperature, access_time(folder / "run.log")))
+    if not points:
+        raise ValueError(f"{out}: no read_access runs")
+    return points
+
+
+def access_corners(runs, path):
+    """Clock-to-dout access against temperature; marker by process, colour by supply, fill by run."""
+    if len(runs) > len(RUN_FILLS):
+        raise ValueError(f"at most {len(RUN_FILLS)} runs fit one plot, got {len(runs)}")
+    figure, axis = plt.subplots(figsize=(7.8, 5.0))
+    footnote = []
+    for (out, label), (fill, fill_name) in zip(runs, RUN_FILLS):
+        for corner, process, supply, temperature, access_ns in access_points(out):
+            axis.plot(temperature, access_ns, marker=PROCESS_MARKERS.get(process, "x"), markersize=8,
+                      linestyle="none", color=SUPPLY_COLOURS.get(round(supply, 2), "tab:gray"),
+                      fillstyle=fill)
+            axis.annotate(corner, (temperature, access_ns), xytext=(7, -3), textcoords="offset points",
+                          fontsize=7)
+        footnote.append(f"{fill_name}: {label}")
+    axis.axhline(ACCESS_LIMIT_NS, color="black", linestyle="--", linewidth=1.0)
+    axis.annotate(f"limit {ACCESS_LIMIT_NS} ns", (1.0, ACCESS_LIMIT_NS), xycoords=("axes fraction", "data"),
+                  xytext=(-4, 4), textcoords="offset points", ha="right", fontsize=7)
+
+    # legends
+    processes = [plt.Line2D([], [], marker=marker, linestyle="none", color="dimgray", label=process)
+                 for process, marker in PROCESS_MARKERS.items()]
+    supplies = [plt.Line2D([], [], marker="o", linestyle="none", color=colour, label=f"{supply:.2f} V")
+                for supply, colour in SUPPLY_COLOURS.items()]
+    first = axis.legend(handles=processes, title="process", fontsize=7, title_fontsize=7, ncols=5,
+                        loc="lower left")
+    axis.add_artist(first)
+    axis.legend(handles=supplies, title="supply", fontsize=7, title_fontsize=7, ncols=3, loc="lower right")
+
+    axis.set_title("read_access, clock to dout, extracted column core", fontsize=9)
+    axis.set_xlabel("temperature (°C)")
+    axis.set_ylabel("access time (ns)")
+    axis.set_xlim(-60, 160)
+    axis.set_ylim(0, 5.0)
+    axis.grid(alpha=0.3)
+    figure.text(0.01, 0.01, "\n".join(footnote), fontsize=7, ha="left", va="bottom")
+    figure.subplots_adjust(left=0.08, right=0.98, top=0.94, bottom=0.13 + 0.03 * len(footnote))
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
 def main(argv):
     if argv and argv[0] == "offset":
         if len(argv) < 3:
@@ -124,6 +219,17 @@ def main(argv):
             return 2
         for corner, values in offset_histogram(argv[1:-1], argv[-1]).items():
             print(f"{corner}: {len(values)} samples, mean {values.mean():.3f} mV, sigma {values.std(ddof=1):.3f} mV")
+        return 0
+    if argv and argv[0] == "access":
+        if len(argv) < 4 or len(argv) % 2:
+            print("usage: python3 -m kemram.plots access PNG OUT_FOLDER LABEL [OUT_FOLDER LABEL]...",
+                  file=sys.stderr)
+            return 2
+        runs = list(zip(argv[2::2], argv[3::2]))
+        access_corners(runs, argv[1])
+        for out, label in runs:
+            for corner, process, supply, temperature, access_ns in access_points(out):
+                print(f"{label}: {corner} ({process}, {supply} V, {temperature:g} C) {access_ns:.3f} ns")
         return 0
     run = argv[0] if argv else "build/signoff/kemram/spec"
     out = argv[1] if len(argv) > 1 else "doc"

@@ -198,6 +198,15 @@ The worst read access over the operating range is at ss, 1.08 V and 125 °C
 corner (section 2.1). On the schematic the same point gave 3.19 ns.
 column_read read both bits at every crossing.
 
+`doc/access_corners.png` plots read_access of CI run D and of these crossings
+against temperature. It was drawn with the command below, after run.sp and
+run.log of each read_access run folder of the two runs were copied into
+build/access.
+
+    python3 -m kemram.plots access doc/access_corners.png \
+        build/access/ci_run_d "CI run D on commit d32c04d" \
+        build/access/crossings_d6fa6a3 "crossing corners on the layout of commit d6fa6a3, before the switching-wire change of commit 40953ca"
+
 ## 3. Use
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and

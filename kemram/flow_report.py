@@ -279,8 +279,13 @@ def route_violations(text):
     """The detailed router's count after its last iteration."""
     if "[INFO DRT-0198] Complete detail routing." not in text:
         raise FlowReportError("the router log does not show detailed routing complete")
-    counts = [int(match.group(1)) for line in text.splitlines()
-              if (match := VIOLATIONS.match(line))]
+    counts = []
+    for line in text.splitlines():
+        if "DRT-0199" in line:
+            match = VIOLATIONS.match(line)
+            if not match:
+                raise FlowReportError(f"router line '{line.strip()}' does not read as a count")
+            counts.append(int(match.group(1)))
     if not counts:
         raise FlowReportError("the router log has no violation count")
     return counts[-1]

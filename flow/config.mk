@@ -34,6 +34,8 @@ export HOLD_SLACK_MARGIN = 0.1
 # Floorplan and placement
 # ------------------------------------------------------------------------------
 
+# The stock grid puts TopMetal1 straps 13.6 um in, and a core much narrower
+# than 55 um stops pdngen (PDN-0185), so the core is kept sparse.
 export CORE_UTILIZATION = 20
 export PLACE_DENSITY    = 0.60
 export MAKE_TRACKS      = $(FLOW_DIR)/tracks.tcl
@@ -45,6 +47,8 @@ export MAKE_TRACKS      = $(FLOW_DIR)/tracks.tcl
 # Liberty's fanout limit of 8 also binds the clock tree
 export CTS_CLUSTER_SIZE       = 8
 export CTS_BUF_DISTANCE       = 100
+
+# Timing is repaired in post_cts.tcl, once the port budgets follow the tree
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 
@@ -52,6 +56,9 @@ export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 # Routing and finish
 # ------------------------------------------------------------------------------
 
-export FASTROUTE_TCL      = $(FLOW_DIR)/fastroute.tcl
-export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2
+export FASTROUTE_TCL         = $(FLOW_DIR)/fastroute.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/report.tcl
+
+# Fill goes in after detailed routing. The kit's decap cells are left out
+# because, placed that late, they are not known to be clean.
+export FILL_CELLS            = sg13g2_fill_1 sg13g2_fill_2

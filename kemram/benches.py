@@ -1,7 +1,7 @@
 # ==============================================================================
 # benches.py  -  types out the whole-macro benches
 # ==============================================================================
-"""Write benches/macro_rw.sp, rw_power.sp, read_access.sp and standby.sp.
+"""Write benches/macro_rw.sp, rw_power.sp, read_access.sp, model_access.sp and the standby decks.
 
 Run as `python3 -m kemram.benches` from the project root. Each deck drives the
 macro pins from PWL sources through kit sg13g2_buf_2 cells, runs the controller
@@ -382,6 +382,37 @@ def read_access():
     return lines
 
 
+def model_access_cycles():
+    """The two reads of read_access and the writes before them, without its reset test."""
+    return read_access_cycles()[:SYNC_CYCLES + 6] + [Cycle("idle")]
+
+
+def model_access():
+    cycles = model_access_cycles()
+    reads = [index for index, cycle in enumerate(cycles) if cycle.kind == "read"]
+    lines = header("model_access", "transistor access for the model bench")
+    lines += ["* The reads of read_access, run by the model bench with the corner's header",
+              "* and netlist in place of the model and cell lines. Besides clk to dout7",
+              "* and the split at se it prints when se and the far word line cross vdd/2,",
+              "* for the model's stage sums.", ""]
+    lines += macro(cycles, inverse_checkerboard())
+    lines += [""] + rule("Analysis and figures")
+    lines += [f".save v(clk_i) v(dout7) {DATA_LINE} {DATA_LINE_BAR} v(xdut.se) v(xdut.wl15) v(xdut.wle)", ".control"]
+    lines += transient(cycles)
+    lines += access_measures(cycles)
+    for number, index in enumerate(reads):
+        start = edge(index)
+        for name, node in (("se", "v(xdut.se)"), ("wle", "v(xdut.wle)"), ("wordline", "v(xdut.wl15)")):
+            lines += [f"meas tran t_{name}{number} trig v(clk_i) val=$&half rise=1 td={start - 1:g}n "
+                      f"targ {node} val=$&half rise=1 td={start:g}n",
+                      f"let t_{name}{number}_ns = t_{name}{number} * 1e9",
+                      f"print t_{name}{number}_ns"]
+        lines += [f"let t_read{number}_ns = t_read{number} * 1e9", f"print t_read{number}_ns",
+                  f"let split{number}_mv = diff_read{number} * 1000", f"print split{number}_mv"]
+    lines += ["print t_access_ns", "print bl_diff_mv", ".endc", "", ".end"]
+    return lines
+
+
 TOGGLE_PERIOD_NS = 100
 TOGGLED_PINS = ("addr0", "din0")
 
@@ -422,7 +453,8 @@ def standby_toggle():
 
 def main(root="."):
     for name, lines in (("macro_rw", macro_rw()), ("rw_power", rw_power()),
-                        ("read_access", read_access()), ("standby", standby()),
+                        ("read_access", read_access()), ("model_access", model_access()),
+                        ("standby", standby()),
                         ("standby_toggle", standby_toggle())):
         Path(root, "benches", f"{name}.sp").write_text("\n".join(lines) + "\n")
 

@@ -1,0 +1,441 @@
+# ==============================================================================
+# model.py  -  access-time and read-failure model of the macro
+# ==============================================================================
+"""Access time, data-line split, read failure and f_max of the kemram macro.
+
+The read path has two branches that meet at se. The sense branch sets the
+sense instant, and the access time is the sum of its stages:
+
+    t_se     = t_ctrl + t_buffer_se + t_chain
+    t_access = t_se + t_sense(dV)
+    t_sense  = t_large + tau * ln(dV_large / dV)
+
+with t_ctrl the co-simulated controller's delay, t_buffer_se the control
+buffer, t_chain the sense-enable chain, and t_sense the sense amplifier's
+regeneration (its time constant tau and the logarithm of its swing ratio)
+together with the output latch and driver. The word-line branch sets how
+long the cell current has had to split the data lines by then:
+
+    t_wl  = t_ctrl + t_enable + T_WL
+    T_WL  = t_0 + ln 2 * (R_drv * N * C_wl + R_wl * C_wl * N (N + 1) / 2)
+    dV    = vdd * (1 - exp(-(t_se - t_wl) / tau_BL))
+    tau_BL = (vdd / I_cell) * C_line + R_bl * C_bl * N (N + 1) / 2
+
+with t_enable the control buffer, the decoder's evaluation, its replica and
+the word-line enable, and T_WL (to 50%) and tau_BL the Elmore forms of the
+word line and the bit line (thesis on a high-speed 2-kb SRAM, chapter 4,
+equations 3 to 6), with the cell's on resistance taken as vdd over its read
+current. The read failure probability weighs dV against the sense
+amplifier's offset (kit mismatch coefficients over the drawn pair areas, root
+sum of squares) and its noise (an estimate from .noise). f_max is the highest
+clock at which the access and the restore after a write fit their half
+periods at 50% duty.
+
+Run as `python3 -m kemram.model` by the model bench of signoff, which sets
+SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD. The parameters
+come from the short decks in benches/model, run at the same corner, and the
+line capacitances from the extracted netlist.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from scipy.stats import norm
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ------------------------------------------------------------------------------
+# Array, layout and kit figures
+# ------------------------------------------------------------------------------
+
+ROWS = 16
+COLUMNS = 16
+SLICES = 8
+
+# Word line on Metal1 across a cell, bit line on Metal2 along it, as drawn in
+# layout/column_core.py; sheet resistance from the kit's Magic extraction rules.
+CELL_WIDTH_UM = 2.72
+CELL_HEIGHT_UM = 2.54
+WORDLINE_WIDTH_UM = 0.16
+BITLINE_WIDTH_UM = 0.20
+METAL1_OHM_SQ = 0.135
+METAL2_OHM_SQ = 0.103
+
+# word-line wire estimate of the undrawn column (cells/column_wires.sp)
+OTHER_WORDLINE_FF = 0.50
+
+# threshold mismatch of one lv device, mV um (the plan's kit figures)
+AVT_NMOS_MV_UM = 3.9
+AVT_PMOS_MV_UM = 2.2
+
+# splits of the regeneration runs, V
+SPLIT_SMALL_V = 0.06
+SPLIT_LARGE_V = 0.24
+
+# the restore ends within this much of vdd, V
+RESTORE_SETTLED_V = 0.01
+
+LN2 = math.log(2.0)
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+def require(values, *names):
+    """The named parameters, each a finite number above zero."""
+    found = []
+    for name in names:
+        if name not in values:
+            raise ValueError(f"model: parameter {name} is missing")
+        value = values[name]
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"model: parameter {name} = {value!r} is not a positive number")
+        found.append(float(value))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Equations
+# ------------------------------------------------------------------------------
+
+def elmore_wordline_ns(r_driver_kohm, c_segment_ff, r_segment_ohm, segments, t_intrinsic_ns, fraction=0.5):
+    """Time for the far end of a word line of equal segments to reach fraction of vdd."""
+    require(locals(), "r_driver_kohm", "c_segment_ff", "r_segment_ohm", "segments", "fraction")
+    if not 0 < fraction < 1 or not math.isfinite(t_intrinsic_ns):
+        raise ValueError("model: bad word-line fraction or intrinsic delay")
+    tau_ps = (r_driver_kohm * 1e3 * segments * c_segment_ff * 1e-3
+              + r_segment_ohm * c_segment_ff * 1e-3 * segments * (segments + 1) / 2)
+    return t_intrinsic_ns + tau_ps * 1e-3 * math.log(1 / (1 - fraction))
+
+
+def bitline_tau_ns(vdd, i_cell_ua, c_line_ff, r_segment_ohm, c_segment_ff, segments):
+    """Elmore time constant of a bit line discharged by one cell."""
+    require(locals(), "vdd", "i_cell_ua", "c_line_ff", "r_segment_ohm", "c_segment_ff", "segments")
+    r_cell_ohm = vdd / (i_cell_ua * 1e-6)
+    tau_s = r_cell_ohm * c_line_ff * 1e-15 + r_segment_ohm * c_segment_ff * 1e-15 * segments * (segments + 1) / 2
+    return tau_s * 1e9
+
+
+def split_v(vdd, tau_ns, t_develop_ns):
+    """Data-line split after t_develop_ns of cell current; none if the word line opens after se."""
+    require(locals(), "vdd", "tau_ns")
+    if not math.isfinite(t_develop_ns):
+        raise ValueError("model: bad development time")
+    return vdd * (1 - math.exp(-t_develop_ns / tau_ns)) if t_develop_ns > 0 else 0.0
+
+
+def regeneration_tau_ns(t_small_ns, t_large_ns, split_small_v=SPLIT_SMALL_V, split_large_v=SPLIT_LARGE_V):
+    """Time constant of the latch from its delays at two splits."""
+    require(locals(), "t_small_ns", "t_large_ns", "split_small_v", "split_large_v")
+    if t_small_ns <= t_large_ns or split_small_v >= split_large_v:
+        raise ValueError("model: the smaller split must give the longer delay")
+    return (t_small_ns - t_large_ns) / math.log(split_large_v / split_small_v)
+
+
+def sense_ns(t_large_ns, tau_ns, split, split_large_v=SPLIT_LARGE_V):
+    """se to dout for a split, from the delay at the large split and the time constant."""
+    require(locals(), "t_large_ns", "tau_ns", "split", "split_large_v")
+    return t_large_ns + tau_ns * math.log(split_large_v / split)
+
+
+def pair_sigma_mv(avt_mv_um, width_um, length_um):
+    """Threshold sigma of the difference of a matched pair."""
+    require(locals(), "avt_mv_um", "width_um", "length_um")
+    return math.sqrt(2) * avt_mv_um / math.sqrt(width_um * length_um)
+
+
+def offset_sigma_mv(pair_sigmas_mv):
+    if not pair_sigmas_mv:
+        raise ValueError("model: no matched pair")
+    require({f"pair{index}": sigma for index, sigma in enumerate(pair_sigmas_mv)},
+            *[f"pair{index}" for index in range(len(pair_sigmas_mv))])
+    return math.sqrt(sum(sigma ** 2 for sigma in pair_sigmas_mv))
+
+
+def log10_failure(split_mv, sigma_mv):
+    """Base-10 logarithm of the chance that offset and noise outweigh the split."""
+    require(locals(), "sigma_mv")
+    if not math.isfinite(split_mv):
+        raise ValueError("model: bad split")
+    return norm.logsf(split_mv / sigma_mv) / math.log(10)
+
+
+def restore_ns(vdd, c_line_ff, i_zero_ua, r_linear_kohm, settled_v=RESTORE_SETTLED_V):
+    """Precharge of a line from 0 V to within settled_v of vdd.
+
+    The precharge gives about its full current until the line is within
+    i_zero * r_linear of vdd, and then settles as an RC.
+    """
+    require(locals(), "vdd", "c_line_ff", "i_zero_ua", "r_linear_kohm", "settled_v")
+    knee_v = min(vdd, i_zero_ua * 1e-6 * r_linear_kohm * 1e3)
+    if knee_v <= settled_v:
+        raise ValueError("model: the precharge has no linear region above the settling band")
+    c_f = c_line_ff * 1e-15
+    return (c_f * (vdd - knee_v) / (i_zero_ua * 1e-6) + r_linear_kohm * 1e3 * c_f * math.log(knee_v / settled_v)) * 1e9
+
+
+def f_max_mhz(access_ns, restore_ns_):
+    require(locals(), "access_ns", "restore_ns_")
+    return 1e3 / (2 * max(access_ns, restore_ns_))
+
+
+# ------------------------------------------------------------------------------
+# Netlists and decks
+# ------------------------------------------------------------------------------
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def subcircuit(text, name):
+    """Lines of one .subckt of a netlist, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b", joined, re.M | re.S | re.I)
+    if not match:
+        raise ValueError(f"model: no subcircuit {name} in the netlist")
+    return match.group(0).splitlines()
+
+
+def value(word):
+    match = re.fullmatch(rf"({NUMBER})([fpnum]?)", word.strip().lower())
+    if not match:
+        raise ValueError(f"model: cannot read the value {word!r}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def wire_ff(text, cell, net):
+    """All capacitors of one subcircuit on a net, in fF, coupling ones included."""
+    total, found = 0.0, False
+    for line in subcircuit(text, cell):
+        words = line.split()
+        if words and words[0][0] in "Cc" and net in (words[1], words[2]):
+            total += value(words[3])
+            found = True
+    if not found:
+        raise ValueError(f"model: no capacitor on {net} in {cell}")
+    return total * 1e15
+
+
+def device_sizes(text, cell):
+    """Each MOS of a subcircuit as (drain, gate, source, model, W um, L um)."""
+    devices = []
+    for line in subcircuit(text, cell):
+        words = line.split()
+        if not words or words[0][0] not in "Xx" or len(words) < 6 or "mos" not in words[5]:
+            continue
+        sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        devices.append((words[1], words[2], words[3], words[5],
+                        value(sizes["w"]) * 1e6, value(sizes["l"]) * 1e6))
+    if not devices:
+        raise ValueError(f"model: no device in {cell}")
+    return devices
+
+
+def sense_pairs(text):
+    """Pair sigmas of the sense amplifier: input pair, latch NMOS and latch PMOS."""
+    devices = device_sizes(text, "sense_amp")
+    sigmas = []
+    for gates, kind, avt in ((("dl", "dlb"), "nmos", AVT_NMOS_MV_UM), (("sa", "sab"), "nmos", AVT_NMOS_MV_UM),
+                             (("sa", "sab"), "pmos", AVT_PMOS_MV_UM)):
+        pair = [device for device in devices if device[1] in gates and kind in device[3]]
+        if len(pair) != 2 or pair[0][4:] != pair[1][4:]:
+            raise ValueError(f"model: the {kind} pair on {gates} is not a matched pair")
+        sigmas.append(pair_sigma_mv(avt, pair[0][4], pair[0][5]))
+    return sigmas
+
+
+def controller_delay_ns(edge="rise", path=ROOT / "benches" / "controller.inc"):
+    """clk to a strobe at the macro: input bridge, co-simulation, kit cell delay and half the output edge."""
+    text = Path(path).read_text()
+
+    def field(model, key):
+        match = re.search(rf"\.model\s+{model}\b[^\n]*(?:\n\+[^\n]*)*", text)
+        found = match and re.search(rf"\b{key}=({NUMBER}[fpnum]?)", match.group(0))
+        if not found:
+            raise ValueError(f"model: no {key} of {model} in {path}")
+        return value(found.group(1)) * 1e9
+
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"model: no edge {edge}")
+    return (field("kemram_ctrl_adc", f"{edge}_delay") + field("kemram_ctrl_logic", "delay")
+            + field("kemram_ctrl_strobe", f"{edge}_delay") + field("kemram_ctrl_dac", f"t_{edge}") / 2)
+
+
+def figures(text):
+    """name = number lines of an ngspice log."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(rf"^(\w+)\s*=\s*({NUMBER})\s*$", line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def spiceinit(folder):
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {pdk / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def simulate(folder, name, text, names):
+    """Run one deck in folder and return the named figures; any failure raises."""
+    deck = Path(folder, f"{name}.sp")
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    Path(folder, f"{name}.log").write_text(log)
+    # gmin stepping may fail on the way to an operating point that source
+    # stepping then finds; only errors and aborted analyses void a deck
+    errors = [line for line in log.splitlines()
+              if re.match(r"\s*error", line, re.I) or re.search(r"aborted|analysis failed|no such vector", line, re.I)]
+    if result.returncode != 0 or errors:
+        raise RuntimeError(f"model: deck {name} failed: " + "; ".join(errors[:3] or [f"exit {result.returncode}"]))
+    found = figures(log)
+    missing = [figure for figure in names if figure not in found or not math.isfinite(found[figure])]
+    if missing:
+        raise RuntimeError(f"model: deck {name} printed no {', '.join(missing)}")
+    return {figure: found[figure] for figure in names}
+
+
+def short_deck(name, tokens):
+    text = Path(ROOT, "benches", "model", f"{name}.sp").read_text()
+    for token, setting in tokens.items():
+        text = text.replace(f"@{token}@", str(setting))
+    left = re.findall(r"@\w+@", text)
+    if left:
+        raise ValueError(f"model: deck {name} has no setting for {', '.join(left)}")
+    return text
+
+
+def access_deck(header, netlist, folder):
+    """benches/model_access.sp with the corner's header and netlist in place of its models and cells."""
+    cells = set(re.findall(r"^\.subckt\s+(\w+)", Path(netlist).read_text(), re.M | re.I))
+    controller = Path(folder, "controller.inc")
+    controller.write_text(Path(ROOT, "benches", "controller.inc").read_text().replace("$ROOT", str(ROOT)))
+    lines, placed = [], False
+    for line in Path(ROOT, "benches", "model_access.sp").read_text().splitlines():
+        include = re.match(r"\.include\s+\.\./cells/(\w+)\.sp", line)
+        if line.startswith(".lib ") or line.startswith(".param vdd="):
+            if not placed:
+                lines += [f".include {header}", f".include {netlist}"]
+                placed = True
+        elif include and include.group(1) in cells:
+            continue
+        elif include:
+            lines.append(f".include {ROOT / 'cells' / include.group(1)}.sp")
+        elif line.strip() == ".include controller.inc":
+            lines.append(f".include {controller}")
+        else:
+            lines.append(line)
+    if not placed:
+        raise ValueError("model: benches/model_access.sp has no model lines to replace")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def run(header, netlist, folder, vdd):
+    netlist_text = Path(netlist).read_text()
+    tokens = {"HEADER": header, "NETLIST": netlist, "CELLS": ROOT / "cells",
+              "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk")}
+    spiceinit(folder)
+    out = {}
+
+    # cell current and loads
+    cell = simulate(folder, "cell", short_deck("cell", tokens),
+                    ["i_cell_ua", "c_gate_ff", "c_line_ff", "c_pre_ff", "i_restore_ua", "r_restore_kohm"])
+    wordline_wire_ff = wire_ff(netlist_text, "column_core", "wl15")
+    bitline_wire_ff = wire_ff(netlist_text, "column_core", "bl")
+    c_wordline_segment_ff = (wordline_wire_ff + OTHER_WORDLINE_FF) / 2 + cell["c_gate_ff"]
+    c_wordline_ff = COLUMNS * c_wordline_segment_ff
+    r_wordline_segment = METAL1_OHM_SQ * CELL_WIDTH_UM / WORDLINE_WIDTH_UM
+    r_bitline_segment = METAL2_OHM_SQ * CELL_HEIGHT_UM / BITLINE_WIDTH_UM
+
+    # stage delays
+    tokens.update(C_WORDLINE=f"{c_wordline_ff:.3f}", C_PRECHARGE=f"{SLICES * cell['c_pre_ff']:.3f}",
+                  SPLIT_SMALL=SPLIT_SMALL_V, SPLIT_LARGE=SPLIT_LARGE_V)
+    driver = simulate(folder, "driver", short_deck("driver", tokens), ["r_driver_kohm", "t_intrinsic_ns"])
+    path = simulate(folder, "path", short_deck("path", tokens),
+                    ["t_buffer_se_ns", "t_chain_ns", "t_enable_ns", "t_fall_small_ns", "t_fall_large_ns",
+                     "t_rise_small_ns", "t_rise_large_ns", "t_output_ns", "t_buffer_pre_ns"])
+    t_ctrl = controller_delay_ns()
+
+    # the two branches
+    t_se = t_ctrl + path["t_buffer_se_ns"] + path["t_chain_ns"]
+    t_wordline = elmore_wordline_ns(driver["r_driver_kohm"], c_wordline_segment_ff, r_wordline_segment,
+                                    COLUMNS, driver["t_intrinsic_ns"])
+    t_wl = t_ctrl + path["t_enable_ns"] + t_wordline
+    tau_bl = bitline_tau_ns(vdd, cell["i_cell_ua"], cell["c_line_ff"], r_bitline_segment,
+                            bitline_wire_ff / ROWS, ROWS)
+    split = split_v(vdd, tau_bl, t_se - t_wl)
+    if split <= 0:
+        raise RuntimeError("model: the word line opens after se, so the data lines never split")
+
+    # sense amplifier, worse polarity
+    senses = []
+    for edge in ("fall", "rise"):
+        tau = regeneration_tau_ns(path[f"t_{edge}_small_ns"], path[f"t_{edge}_large_ns"])
+        senses.append((sense_ns(path[f"t_{edge}_large_ns"], tau, split), tau))
+    t_sense, tau_latch = max(senses)
+    access = t_se + t_sense
+
+    # read failure
+    tokens.update(COMMON=f"{split / 2:.4f}", BAND=f"{1 / (4 * tau_latch * 1e-9):.4g}")
+    noise = simulate(folder, "noise", short_deck("noise", tokens), ["noise_uv"])
+    offset = offset_sigma_mv(sense_pairs(netlist_text))
+    sigma = math.hypot(offset, noise["noise_uv"] * 1e-3)
+
+    # restore after a write, and the clock
+    restore = (controller_delay_ns("fall") + path["t_buffer_pre_ns"]
+               + restore_ns(vdd, cell["c_line_ff"], cell["i_restore_ua"], cell["r_restore_kohm"]))
+
+    out.update(access_model_ns=access, f_max_mhz=f_max_mhz(access, restore), split_model_mv=split * 1e3,
+               offset_sigma_mv=offset, noise_estimate_mv=noise["noise_uv"] * 1e-3,
+               read_margin_sigma=split * 1e3 / sigma, log10_read_failure=log10_failure(split * 1e3, sigma),
+               t_ctrl_ns=t_ctrl, t_buffer_se_ns=path["t_buffer_se_ns"], t_chain_ns=path["t_chain_ns"],
+               t_enable_ns=path["t_enable_ns"], t_wordline_ns=t_wordline, t_develop_ns=t_se - t_wl,
+               t_sense_ns=t_sense, t_output_ns=path["t_output_ns"], tau_latch_ps=tau_latch * 1e3,
+               tau_bitline_ns=tau_bl, restore_model_ns=restore,
+               i_cell_ua=cell["i_cell_ua"], c_line_ff=cell["c_line_ff"], c_wordline_ff=c_wordline_ff,
+               wordline_wire_ff=wordline_wire_ff, bitline_wire_ff=bitline_wire_ff,
+               r_driver_kohm=driver["r_driver_kohm"])
+
+    # transistors, for comparison
+    transistor = simulate(folder, "access", access_deck(header, netlist, folder),
+                          ["t_access_ns", "bl_diff_mv", "t_se0_ns", "t_se1_ns", "t_wordline0_ns", "t_wordline1_ns"])
+    out.update(access_transistor_ns=transistor["t_access_ns"], split_transistor_mv=transistor["bl_diff_mv"],
+               t_se_transistor_ns=max(transistor["t_se0_ns"], transistor["t_se1_ns"]),
+               t_wordline_transistor_ns=max(transistor["t_wordline0_ns"], transistor["t_wordline1_ns"]))
+    out["access_error_pct"] = 100 * abs(access - transistor["t_access_ns"]) / transistor["t_access_ns"]
+    return out
+
+
+def main():
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"model: the bench environment is incomplete ({error})", file=sys.stderr)
+        return 1
+    try:
+        results = run(header, netlist, folder, vdd)
+    except (ValueError, RuntimeError, OSError) as error:
+        print(error, file=sys.stderr)
+        return 1
+    print("* model figures; noise_estimate_mv is an estimate from .noise, and so are")
+    print("* read_margin_sigma and log10_read_failure, which use it")
+    for name, number in results.items():
+        print(f"{name} = {number:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

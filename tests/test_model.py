@@ -1,0 +1,132 @@
+# ==============================================================================
+# test_model.py  -  known answers of the access and failure model
+# ==============================================================================
+
+import math
+from pathlib import Path
+
+import pytest
+
+from kemram import model
+
+CASES = Path(__file__).parent / "cases" / "model"
+ROOT = Path(__file__).parent.parent
+
+
+# ------------------------------------------------------------------------------
+# Equations
+# ------------------------------------------------------------------------------
+
+def test_wordline_sums_driver_and_wire_terms():
+    # 1 kOhm into 16 x 2 fF is 32 ps, the wire 2 Ohm x 2 fF x 136 is 0.544 ps
+    assert model.elmore_wordline_ns(1.0, 2.0, 2.0, 16, 0.1) == pytest.approx(0.1 + 32.544e-3 * math.log(2), rel=1e-9)
+
+
+def test_distributed_line_meets_its_closed_form():
+    # many segments of a 1 kOhm, 1 pF line with no driver: RC/2 to the far end
+    tau = model.elmore_wordline_ns(1e-9, 1.0, 1.0, 1000, 0.0, fraction=1 - math.exp(-1))
+    assert tau == pytest.approx(0.5, rel=2e-3)
+
+
+def test_split_follows_cell_current_over_capacitance():
+    # 50 uA into 50 fF for 100 ps is close to 100 mV, a little less on the exponential
+    tau = model.bitline_tau_ns(1.2, 50.0, 50.0, 1e-9, 1e-9, 16)
+    assert tau == pytest.approx(1.2, rel=1e-6)
+    split = model.split_v(1.2, tau, 0.1)
+    assert split == pytest.approx(1.2 * (1 - math.exp(-0.1 / 1.2)), rel=1e-9)
+    assert split == pytest.approx(0.1, rel=0.05)
+
+
+def test_no_split_when_the_word_line_opens_late():
+    assert model.split_v(1.2, 1.0, -0.2) == 0.0
+
+
+def test_regeneration_time_constant_and_sense_delay():
+    tau = model.regeneration_tau_ns(0.8, 0.7)
+    assert tau == pytest.approx(0.1 / math.log(4), rel=1e-9)
+    assert model.sense_ns(0.7, tau, 0.12) == pytest.approx(0.7 + tau * math.log(2), rel=1e-9)
+    with pytest.raises(ValueError):
+        model.regeneration_tau_ns(0.7, 0.8)
+
+
+def test_offset_is_root_sum_square_of_pairs():
+    pair = model.pair_sigma_mv(3.9, 2.0, 0.5)
+    assert pair == pytest.approx(math.sqrt(2) * 3.9, rel=1e-9)
+    assert model.offset_sigma_mv([3.0, 4.0]) == pytest.approx(5.0)
+    assert model.offset_sigma_mv([4.0, 3.0]) == pytest.approx(5.0)
+
+
+def test_failure_probability_matches_the_normal_tail():
+    # 10 mV against 4 mV is 2.5 sigma: 0.5 erfc(2.5 / sqrt 2) = 6.21e-3
+    expected = math.log10(0.5 * math.erfc(2.5 / math.sqrt(2)))
+    assert model.log10_failure(10.0, 4.0) == pytest.approx(expected, rel=1e-6)
+    assert model.log10_failure(10.0, 4.0) == pytest.approx(-2.207, abs=2e-3)
+    assert model.log10_failure(197.0, 4.26) < -400
+
+
+def test_restore_has_a_current_and_an_rc_part():
+    # knee 300 uA x 1.5 kOhm = 0.45 V: 50 fF x 0.75 V / 300 uA, then 75 ps x ln 45
+    expected = 0.125 + 0.075 * math.log(45)
+    assert model.restore_ns(1.2, 50.0, 300.0, 1.5) == pytest.approx(expected, rel=1e-9)
+
+
+def test_f_max_takes_the_longer_half():
+    assert model.f_max_mhz(2.5, 2.0) == pytest.approx(200.0)
+    assert model.f_max_mhz(2.0, 2.5) == pytest.approx(200.0)
+
+
+# ------------------------------------------------------------------------------
+# Missing and garbled parameters
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bad", [None, float("nan"), float("inf"), -1.0, 0.0, "1.2"])
+def test_a_bad_parameter_fails(bad):
+    with pytest.raises(ValueError):
+        model.bitline_tau_ns(1.2, bad, 50.0, 1.0, 1.0, 16)
+
+
+def test_a_missing_parameter_fails():
+    with pytest.raises(ValueError, match="missing"):
+        model.require({"i_cell_ua": 50.0}, "i_cell_ua", "c_line_ff")
+
+
+# ------------------------------------------------------------------------------
+# Netlists and logs
+# ------------------------------------------------------------------------------
+
+def test_wire_capacitance_counts_coupling_to_either_side():
+    text = (CASES / "column_core_wires.spice").read_text()
+    assert model.wire_ff(text, "column_core", "bl") == pytest.approx(3.0)
+    assert model.wire_ff(text, "column_core", "wl15") == pytest.approx(1.75)
+    with pytest.raises(ValueError):
+        model.wire_ff(text, "column_core", "blb")
+    with pytest.raises(ValueError):
+        model.wire_ff(text, "column_mux", "bl")
+
+
+def test_sense_pairs_of_the_drawn_amplifier():
+    sigmas = model.sense_pairs((ROOT / "cells" / "sense_amp.sp").read_text())
+    assert sigmas == pytest.approx([math.sqrt(2) * 3.9, math.sqrt(2) * 3.9, math.sqrt(2) * 2.2])
+
+
+def test_unequal_pair_fails():
+    with pytest.raises(ValueError, match="matched"):
+        model.sense_pairs((CASES / "sense_amp_unmatched.spice").read_text())
+
+
+def test_controller_delay_reads_the_bridges_and_cell():
+    # 10 ps bridge, 10 ps co-simulation, 255.9 ps clock gate, half of 50 ps edge
+    assert model.controller_delay_ns("rise") == pytest.approx(0.3009, abs=1e-6)
+    assert model.controller_delay_ns("fall") == pytest.approx(0.2693, abs=1e-6)
+    with pytest.raises(ValueError):
+        model.controller_delay_ns("rise", CASES / "column_core_wires.spice")
+
+
+def test_log_figures_skip_measure_lines():
+    text = "t_chain_ns = 9.86e-01\nt_one = 1.6e-10 targ= 1.19e-09 trig= 1.03e-09\nnoise_uv = nan\n"
+    assert model.figures(text) == {"t_chain_ns": 0.986}
+
+
+def test_deck_with_an_unset_token_fails():
+    with pytest.raises(ValueError, match="no setting"):
+        model.short_deck("driver", {"HEADER": "h", "NETLIST": "n"})

@@ -353,3 +353,81 @@ risers raised dl to 12.1 fF, since Magic still couples two wires 1.6 um apart
 by about 0.03 fF/um, and tail on Metal5 beside the risers added 0.7 fF to
 each data line. Each empty track above the write driver lengthens the risers
 by 0.41 um, which the move of the risers to Metal5 paid for.
+
+4. Model
+========
+
+4.1 Model access against the extracted core
+-------------------------------------------
+
+kemram/model.py sums the stages of the sense branch (controller, se_launch
+buffer, sense chain, regeneration and output latch) and takes the split at
+se from the word-line branch. Each attempt below was run by hand with the
+model bench's own command at the corner's header and netlist, and the
+transistor access is the bench's cut of read_access on the extracted core.
+
+1. The path deck had the schematic sense amplifier with lumped data-line
+   loads. At tt the model gave 2.07 ns against 2.36 ns (12.2% low). Stage by
+   stage, se came 0.12 ns early and the regeneration and output took
+   0.72 ns against 0.88 ns. The drawn core carries 15 fF of wire on each of
+   sa and sab and 8.3 fF on se, which the schematic cell did not have.
+2. Every slice of the path deck got the drawn core, as extracted, beside the
+   other column, with its column selected. The regeneration then matched,
+   but the sense chain still read 1.036 ns against the transistor run's
+   1.097 ns from se_launch to se, with the same load on se.
+3. The short decks had run with trapezoidal steps of 5 ps, while the
+   whole-macro benches use gear with a 0.5 ns largest step. With the benches'
+   options the chain reads 1.091 ns. The decks of the model now use them, so
+   that the model and the transistor run share the integration error. At tt
+   the model gives 2.31 ns against 2.36 ns (1.9% low).
+
+The model's split at se is larger than the transistor's at the slow corners,
+because it counts the full read current from the moment the far word line
+crosses vdd/2, while at ss the access device conducts little until the line
+is well above its threshold.
+
+4.2 Noise of the sense amplifier
+--------------------------------
+
+The first .noise deck left the latch free, so the operating point settled at
+the latch's balanced point (sa and sab at 0.49 V at tt), where the loop gain
+is far above one and the gain from dl to the latch nodes was 0.016. Referred
+to the input, that read 20 mV. At the sense instant the latch nodes still
+sit at the data-line level. The deck now holds them there and takes the
+difference of their currents as the output, which gives 1.4 to 1.6 mV over
+the band up to 1/(4 tau) of the regeneration.
+
+4.3 Operating point of the path deck
+------------------------------------
+
+The path deck's operating point fails gmin stepping and is then found by
+source stepping. ngspice prints a warning that contains "failed", which the
+first version of the bench took for an error. Only error lines and aborted
+analyses now void a deck.
+
+5. Controller flow
+==================
+
+5.1 Power grid of a small block
+-------------------------------
+
+With the default core utilisation the core was too narrow for the stock
+grid's TopMetal1 straps, and pdngen stopped with PDN-0185. The utilisation is
+20%, which gives a die of about 95 by 95 um for 91 cells.
+
+5.2 Port budgets and the clock tree
+-----------------------------------
+
+The flow clears SDC_FILE before the clock tree is built, so the script after
+the tree reads the SDC under a name of its own (KEMRAM_SDC). The input and
+output delays count from the mean clock arrival at the latches, which exists
+only once the tree is built, so timing repair runs after it
+(SKIP_CTS_REPAIR_TIMING with a repair in POST_CTS_TCL).
+
+5.3 Clock as data
+-----------------
+
+The worst hold path runs from clk through the clock gate of pre_n to the
+output, so the clock is the data. report_checks then folds the clock network
+into one row and shows no cell arc, so the report that reads the applied
+derate expands the clock path.

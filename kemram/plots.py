@@ -31,7 +31,14 @@ def columns(path):
     return {name: values[:, index] for index, name in enumerate(names)}
 
 
-def column_read(run, out):
+def footnote(figure, source):
+    """Name the run that made a plot at its foot."""
+    if not source:
+        raise ValueError("a plot must name the run that made it")
+    figure.text(0.01, 0.005, f"run: {source}", fontsize=6, ha="left", va="bottom")
+
+
+def column_read(run, out, source):
     """The second and fourth cycles of column_read at tt: reading 0 and 1 through the sense amplifier."""
     waves = columns(Path(run, "column_read", "tt", "column_read.txt"))
     time = waves["time"] * 1e9
@@ -49,11 +56,12 @@ def column_read(run, out):
             axis.set_ylabel("V")
             axis.grid(alpha=0.3)
             axis.legend(fontsize=7, loc="lower left")
+    footnote(figure, source)
     figure.savefig(Path(out, "column_read.png"), dpi=90)
     plt.close(figure)
 
 
-def butterfly(run, out, folder="ss_cold_temp_125_vdd_1.08_sample_1"):
+def butterfly(run, out, source, folder="ss_cold_temp_125_vdd_1.08_sample_1"):
     """The read butterfly of one mismatch sample at ss, 1.08 V, 125 C, with both lobes' squares."""
     place = Path(run, "read_snm", folder)
     q_swept, qb_response, _ = read_snm_post.load(place / read_snm_post.CURVE1, "v(xcell.q)", "v(xcell.qb)")
@@ -69,6 +77,7 @@ def butterfly(run, out, folder="ss_cold_temp_125_vdd_1.08_sample_1"):
     axis.set_aspect("equal")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
+    footnote(figure, source)
     figure.savefig(Path(out, "read_butterfly.png"), dpi=90)
     plt.close(figure)
 
@@ -98,7 +107,7 @@ def offset_samples(out):
     return {corner: np.array([value for _, value in sorted(pairs)]) for corner, pairs in corners.items()}
 
 
-def offset_histogram(outs, path):
+def offset_histogram(outs, path, source):
     """Offset of every sample, one histogram per corner, with mean and sigma in the legend."""
     corners = {}
     for out in outs:
@@ -115,6 +124,7 @@ def offset_histogram(outs, path):
     axis.set_ylabel("samples")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
+    footnote(figure, source)
     figure.savefig(path, dpi=90)
     plt.close(figure)
     return corners
@@ -213,11 +223,19 @@ def access_corners(runs, path):
 
 
 def main(argv):
+    source = None
+    if "--run" in argv:
+        at = argv.index("--run")
+        if at + 1 >= len(argv):
+            print("--run needs the name of the run", file=sys.stderr)
+            return 2
+        source = argv[at + 1]
+        argv = argv[:at] + argv[at + 2:]
     if argv and argv[0] == "offset":
         if len(argv) < 3:
             print("usage: python3 -m kemram.plots offset OUT_FOLDER... PNG", file=sys.stderr)
             return 2
-        for corner, values in offset_histogram(argv[1:-1], argv[-1]).items():
+        for corner, values in offset_histogram(argv[1:-1], argv[-1], source).items():
             print(f"{corner}: {len(values)} samples, mean {values.mean():.3f} mV, sigma {values.std(ddof=1):.3f} mV")
         return 0
     if argv and argv[0] == "access":
@@ -233,8 +251,8 @@ def main(argv):
         return 0
     run = argv[0] if argv else "build/signoff/kemram/spec"
     out = argv[1] if len(argv) > 1 else "doc"
-    column_read(run, out)
-    butterfly(run, out)
+    column_read(run, out, source)
+    butterfly(run, out, source)
     return 0
 
 

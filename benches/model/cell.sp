@@ -18,19 +18,21 @@ VDD vdd 0 {vdd}
 * Read current
 * ------------------------------------------------------------------------------
 * The cell holds 0 on bl, both bit lines are clamped at vdd and the word line
-* is on, as at the start of a read.
+* opens at 0.2 ns, as at the start of a read. The state is set by .ic and the
+* current is read in the transient, because an operating point with the word
+* line on found the cell's other state at sf_cold.
 XREAD  bl_read vdd_read wl_read vdd 0 bitcell
 VBLR   bl_read  0 {vdd}
 VBLBR  vdd_read 0 {vdd}
-VWLR   wl_read  0 {vdd}
-.nodeset v(xread.q)=0 v(xread.qb)={vdd}
+VWLR   wl_read  0 pwl(0 0 0.2n 0 0.3n {vdd})
+.ic v(xread.q)=0 v(xread.qb)={vdd}
 
 * ------------------------------------------------------------------------------
 * Word-line gate charge
 * ------------------------------------------------------------------------------
 XGATE  vdd vdd wl_gate vdd 0 bitcell
 VWLG   wl_gate 0 pwl(0 0 1n 0 1.5n {vdd})
-.nodeset v(xgate.q)=0 v(xgate.qb)={vdd}
+.ic v(xgate.q)=0 v(xgate.qb)={vdd}
 
 * ------------------------------------------------------------------------------
 * Data-line load of one slice
@@ -68,10 +70,10 @@ VRESTB rblb 0 {vdd}
 * Figures
 * ------------------------------------------------------------------------------
 .control
-op
-let i_cell_ua = -i(vblr) * 1e6
-print i_cell_ua
 tran 5p 3n
+meas tran i_read find i(vblr) at=0.9n
+let i_cell_ua = -i_read * 1e6
+print i_cell_ua
 meas tran q_gate integ i(vwlg) from=0.5n to=3n
 meas tran q_line integ i(vbl) from=1n to=3n
 meas tran q_pre integ i(vprep) from=0.5n to=3n

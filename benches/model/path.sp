@@ -174,13 +174,14 @@ XBOUT7  dout7_load dout7 vdd 0 sg13g2_buf_2
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-* The options and steps of the whole-macro benches, whose access the model is
-* held to. Gear with their 0.5 ns largest step reads the sense chain about 5%
-* slower than trapezoidal steps of 5 ps.
+* The options of the whole-macro benches, whose access the model is held to.
+* Gear with their steps reads the sense chain about 5% slower than
+* trapezoidal steps of 5 ps. The largest step is 0.2 ns, because 0.5 ns
+* stopped a run at ss_cold with a time step too small near the pre_n fall.
 .options method=gear reltol=1e-3 klu pivrel=1
 
 .control
-tran 0.05n 6n 0 0.5n
+tran 0.05n 6n 0 0.2n
 meas tran t_buffer_se trig v(se_launch_c) val=$&vmid rise=1 targ v(se_launch) val=$&vmid rise=1
 meas tran t_chain trig v(se_launch) val=$&vmid rise=1 targ v(se) val=$&vmid rise=1
 meas tran t_enable trig v(wl_en_c) val=$&vmid rise=1 targ v(wle) val=$&vmid rise=1

@@ -14,7 +14,29 @@ idle cycles never move dout.
 
 The array has 16 rows and 16 columns. Bit b occupies columns 2b and 2b+1, which
 share one sense amplifier and one write driver through a 2:1 column mux.
-addr[4:1] selects the row and addr[0] the column of each pair.
+addr[4:1] selects the row and addr[0] the column of each pair. The cycle
+controller is standard-cell logic (section 9). Everything else is transistors:
+the row decoder with its replica row, the word-line enable and drivers, the
+sense-delay chain, the columns, the decoupled-latch current-controlled sense
+amplifiers and the output latches.
+
+::
+
+  clk rst_n cs we addr din
+    |
+  kemram_ctrl (latches and clock gates, sg13g2_stdcell)
+    |  pre_n, wl_en, we_en, se_launch; row, col, wdata
+  ctrl_buffer, ctrl_hold
+    |                 |                         |
+  row_decoder --> wordline_enable --> 16 wordline_driver --> wl0..wl15
+    |  done           ^ se                                      |
+    |                 |                                         v
+  se_launch --> sense_delay --> se --> 8 slices: two columns, mux, precharge,
+                                       sense_amp, write_driver, output_latch --> dout
+
+The macro has no feedback amplifier and no self-biased block. Every analog
+block is switched by the cycle and has no bias point of its own, so no
+stability or start-up figure applies.
 
 2. Pins
 =======
@@ -86,8 +108,11 @@ ff_hot (standby_toggle with the extracted core, a figure that gates nothing) aga
 3.47 uA with static inputs. The controller is simulated as logic, so its own
 latches are not counted in either figure.
 
-4. Cycle
-========
+4. Cycle and timing
+===================
+
+4.1 Cycle
+---------
 
 At the rising edge the controller's clock gates raise pre_n, wl_en and either
 we_en or se_launch. The decoder evaluates once its delayed foot turns on, and
@@ -98,45 +123,328 @@ the output latch takes the sense amplifier's decision. In a write the driver
 pulls one data line of each bit to 0 while the word line is open for the whole
 access phase. At the falling edge every strobe falls, the word line closes,
 and only then do the decoder precharge and the held column and data inputs
-move.
+move. A write cut short by reset leaves only the word being written undefined.
 
-Pins may change at any time after the hold time that follows a rising edge.
-Their new values pass the controller's latches at the falling edge and reach
-the column mux and the write drivers only after every word line has closed.
-A write cut short by reset leaves only the word being written undefined.
+4.2 Clock to dout
+-----------------
 
-5. Characteristics
-==================
+The table gives the clock-to-dout time of a read of the far column (bit 7 of
+word 31, the worse of reading 1 and 0) at each corner of the sign-off. The
+transistor figure is the whole macro with the extracted core in every slice
+and the controller co-simulated with the kit cells' delays at the slow
+Liberty corner. The model figure is kemram/model.py with parameters from
+short decks at the same corner (section 6.2). Both come from the model bench
+(`python3 -m kemram.model` with the header and netlist that signoff writes for
+the corner, on commit 768e3ce), whose transistor run is the cut of read_access
+that holds its two reads, and they agree with read_access of CI run D.
 
-The measured figures, with the corner and the run that made each one, are in
-the table of results of the README. The whole-macro figures come from the
-transistor netlist with the extraction of the drawn core in every slice (the
-other column of each slice and the periphery carry estimated wire loads). The
-statistical figures come from benches of the sense path and the bitcell,
-which are schematic.
+.. list-table::
+   :header-rows: 1
 
-The read access of the specification's slow corner (ss_cold) is 3.29 ns with
-the extracted core, with a data-line split of 115 mV at the sense instant
-(2.96 ns and 182 mV on the schematic with estimated wires). Over the whole
-operating range the slowest point is ss at 1.08 V and 125 °C, where read_access
-gave 3.84 ns with an extracted core whose sense block still carried the
-longer switching wiring of an earlier layout (crossing runs of the README,
-section 2.5). Both are within the limit of 4.5 ns.
+   * - Corner
+     - Transistors, extracted core
+     - Model
+     - Difference
+     - Split at se, transistors
+     - Split at se, model
+   * - tt (1.20 V, 27 °C)
+     - 2.355 ns
+     - 2.310 ns
+     - 1.9%
+     - 272 mV
+     - 292 mV
+   * - ss_cold (1.08 V, -40 °C)
+     - 3.289 ns
+     - 3.294 ns
+     - 0.1%
+     - 115 mV
+     - 153 mV
+   * - ff_hot (1.32 V, 125 °C)
+     - 1.979 ns
+     - 1.921 ns
+     - 2.9%
+     - 379 mV
+     - 382 mV
+   * - sf_cold (1.08 V, -40 °C)
+     - 2.770 ns
+     - 2.771 ns
+     - 0.04%
+     - 121 mV
+     - 152 mV
+   * - fs_hot (1.08 V, 125 °C)
+     - 3.014 ns
+     - 2.915 ns
+     - 3.3%
+     - 281 mV
+     - 304 mV
 
-The plot below gives the read access at every sign-off and crossing corner
+Over the whole operating range the slowest read found is 3.84 ns at ss,
+1.08 V and 125 °C, on an earlier layout of the sense block (README, section
+2.5). The plot gives the read access at every sign-off and crossing corner
 against temperature. Filled markers are CI run D on commit d32c04d, and open
-markers are the crossing runs on the layout of commit d6fa6a3, before the
-switching wiring of the sense block was cut in commit 40953ca.
+markers are the crossing runs on the layout of commit d6fa6a3.
 
 .. image:: access_corners.png
    :width: 700px
 
-The supply power at tt is 283.8 uW with the extracted core, over the limit of
-250 uW, and the row is listed as open in signoff/pending. The schematic with estimated
-wires gives 236.6 uW. The difference is the wiring of the sense and write
-block, which switches in every cycle.
+4.3 Setup and hold
+------------------
 
-6. Power by block group
+The inputs pass latches that are open while clk is low and close at the
+rising edge, so they are timed against that edge. The figures below come from
+OpenSTA in the controller's flow (section 9) at the slow and fast Liberty
+corners with a 5% derate, as the required arrival window at the pins. OpenSTA
+times a latch input against its opening edge when no time is borrowed, so the
+setup figure is that of data that reach the latch before it opens. Data may
+arrive later by borrowing, which this datasheet does not claim. The transistor
+benches hold the pins still while clk is low and change them 1 ns after each
+rising edge, so they check neither limit, because d_cosim's latches have no
+setup or hold of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Worst corner
+     - Source
+   * - input setup to clk rising
+     - 5.09 ns
+     - fast
+     - controller_flow, OpenSTA
+   * - input hold after clk rising
+     - 0.30 ns
+     - slow
+     - controller_flow, OpenSTA
+
+4.4 Clock high and low
+----------------------
+
+The clock-high time must hold the read access (section 4.2), and the
+clock-low time the restore after a write, when one bit line and one data line
+of each slice start from 0 V. The model gives the restore as the controller's
+falling delay, the pre_n buffer and the precharge of the data-line load,
+first at the precharge's full current and then as an RC, to within 10 mV of
+vdd. Only 5 ns halves (100 MHz) are simulated on transistors. The least times
+below are model figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least clock high (access)
+     - Least clock low (restore)
+     - f_max at 50% duty
+   * - tt
+     - 2.31 ns
+     - 0.85 ns
+     - 216 MHz
+   * - ss_cold
+     - 3.29 ns
+     - 1.05 ns
+     - 152 MHz
+   * - ff_hot
+     - 1.92 ns
+     - 0.74 ns
+     - 260 MHz
+   * - sf_cold
+     - 2.77 ns
+     - 0.87 ns
+     - 180 MHz
+   * - fs_hot
+     - 2.92 ns
+     - 1.02 ns
+     - 172 MHz
+
+5. Electrical characteristics
+=============================
+
+The table gives every row of the specification with its limit, the worst
+figure over the corners at which the row is judged, that corner, the source
+of the figure and the run that made it. Run D is CI on commit d32c04d, and
+the model runs are those of section 4.2. Stretch rows gate nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Corner
+     - Source
+     - Run
+   * - function_typical
+     - at least 512 bits
+     - 512
+     - tt
+     - extracted core
+     - D
+   * - function_corners
+     - at least 512 bits
+     - 512
+     - every corner
+     - extracted core
+     - D
+   * - read_access
+     - at most 4.5 ns
+     - 3.29 ns
+     - ss_cold
+     - extracted core
+     - D
+   * - bitline_differential
+     - at least 90 mV
+     - 115 mV
+     - ss_cold
+     - extracted core
+     - D
+   * - sense_offset_sigma
+     - at most 10 mV
+     - 4.31 mV (40 samples)
+     - tt
+     - schematic under mismatch
+     - D
+   * - read_snm_mean_slow (mean minus 4 sigma)
+     - at least 50 mV
+     - 174 mV
+     - ss, 1.08 V, 125 °C
+     - schematic under mismatch
+     - D
+   * - read_snm_sigma_slow (stretch)
+     - as locked
+     - 8.8 mV
+     - ss, 1.08 V, 125 °C
+     - schematic under mismatch
+     - D
+   * - read_snm_mean_fast (mean minus 4 sigma)
+     - at least 50 mV
+     - 107 mV
+     - ff, 1.08 V, 125 °C
+     - schematic under mismatch
+     - D
+   * - read_snm_sigma_fast (stretch)
+     - as locked
+     - 8.7 mV
+     - ff, 1.08 V, 125 °C
+     - schematic under mismatch
+     - D
+   * - standby_current
+     - at most 4 uA
+     - 3.47 uA
+     - ff_hot
+     - extracted core
+     - D
+   * - supply_power
+     - at most 250 uW
+     - 283.8 uW, not met
+     - tt
+     - extracted core
+     - D
+   * - retention_supply (stretch)
+     - at most 600 mV
+     - 120 mV
+     - tt, 125 °C
+     - schematic under mismatch
+     - D
+   * - model_access_agreement
+     - at most 15%
+     - 3.3%
+     - fs_hot
+     - model against extracted core
+     - model runs
+   * - model_150mhz (stretch)
+     - at least 150 MHz
+     - 152 MHz
+     - ss_cold
+     - model
+     - model runs
+   * - controller_bench
+     - 0 failures
+     - 0
+     - none (logic)
+     - Icarus
+     - D
+   * - controller_reset
+     - 0 unknown outputs
+     - 0
+     - none (logic)
+     - Icarus
+     - D
+   * - controller_route
+     - 0 violations
+     - 0
+     - slow and fast
+     - OpenROAD
+     - controller_flow
+   * - controller_slack
+     - at least 0 ns
+     - 0.052 ns (hold on pre_n)
+     - fast
+     - OpenROAD with OpenSTA
+     - controller_flow
+   * - controller_period
+     - at most 10 ns
+     - 10 ns
+     - slow and fast
+     - OpenROAD
+     - controller_flow
+   * - controller_derate
+     - at least 5%
+     - 5%
+     - slow and fast
+     - OpenROAD with OpenSTA
+     - controller_flow
+
+The controller_flow figures come from `signoff sim signoff/kemram.toml
+controller_flow` on the flow's first commit. The supply power misses its limit
+and stands in signoff/pending (section 11).
+
+6. Read margin
+==============
+
+6.1 Split against offset and noise
+----------------------------------
+
+The sense amplifier decides on the data-line split at se against its offset
+and noise. The offset in the model is the root-sum-square of the threshold
+sigma of its three matched pairs (input pair, latch NMOS and latch PMOS, each
+1 um² per device), from the kit's mismatch coefficients: 8.40 mV. It takes
+every pair at full weight, so it is about twice the 4.40 mV that 300
+mismatch samples gave (section 8). The noise is an estimate from .noise at
+the sense instant and is not a transient noise figure: 0.8 to 2.1 mV over the
+corners. With the model's own split, the margin is at least 18.0 sigma
+and the base-10 logarithm of the read failure probability at most
+-71.9, at sf_cold. The same split taken from the transistors (115 mV at
+ss_cold) gives 13.6 sigma. Such a probability is far below any useful bound
+and gates nothing.
+
+6.2 Model
+---------
+
+kemram/model.py sums the stages of the sense branch and takes the split at
+se from the word-line branch, as below. Every parameter comes from a short
+deck at the corner (benches/model) on the netlist that signoff writes for it,
+with the drawn core as extracted, and the line capacitances of the core from
+that extraction.
+
+- The sense instant is the controller's delay (its bridges and the clock
+  gate's slow Liberty delay), the se_launch buffer and the sense-delay chain.
+- The access adds the sense amplifier's regeneration, a time constant times
+  the logarithm of the swing ratio, measured at two splits on the drawn core,
+  and the output latch and driver into 20 fF.
+- The word line opens after the controller, the buffer, the decoder and its
+  replica and the word-line enable, plus the Elmore delay of the driver and
+  the line (thesis on a high-speed 2-kb SRAM, chapter 4, equations 3 and 4).
+- The split is the cell's read current, as an on resistance, into the
+  data-line load from that moment to the sense instant (equations 5 and 6).
+
+The model counts the full read current from the moment the word line
+crosses vdd/2, so its split is larger than the transistors' at the slow
+corners (153 against 115 mV at ss_cold), where the access device conducts
+little until the line is well above its threshold. The access time depends
+on the split only through the logarithm of the regeneration and stays within
+3.3% at every corner.
+
+7. Power by block group
 =======================
 
 The energy a cycle of each block group in rw_power's pattern (writes and reads
@@ -144,7 +452,7 @@ alternating at 100 MHz, tt) is given below. It was measured on the schematic
 with each group on a supply port of its own (energy_split, commit d6fa6a3),
 with estimated wires in the core, at a total of 236.6 uW. The extracted core
 adds the wiring of the sense and write block, which brings the macro to the
-figure of section 5.
+supply power of section 5.
 
 .. list-table::
    :header-rows: 1
@@ -189,22 +497,70 @@ figure of section 5.
      - 2.366 pJ
      - 100%
 
-7. Drawn core
+8. Statistics
 =============
+
+The sense amplifier's input offset was found by bisection on the schematic of
+the sense path under mismatch, 300 samples at tt and 40 samples each at
+ss_cold and ff_hot (`make offset`, commit 1925530). The sigma is 4.40 mV at
+tt, 3.46 mV at ss_cold and 4.17 mV at ff_hot, against the limit of 10 mV.
+
+.. image:: offset_histogram.png
+   :width: 600px
+
+Read SNM with 300 samples at 1.08 V and 125 °C on the schematic bitcell
+(`make snm`, commit dca4754): ss mean 206.9 mV and sigma 11.0 mV (mean minus
+4 sigma 162.7 mV), ff mean 139.5 mV and sigma 10.9 mV (95.9 mV). The plot shows
+the butterfly of the first sample at ss, 1.08 V and 125 °C in CI run D.
+
+.. image:: read_butterfly.png
+   :width: 420px
+
+The column read below, from CI run D, shows one column of the schematic
+reading 0 and 1 through the sense amplifier at tt.
+
+.. image:: column_read.png
+   :width: 700px
+
+9. Drawn core and controller
+============================
 
 The core of one slice (column 15 with its precharge, mux pair, data-line
 precharge, write driver and sense amplifier) is drawn under the kit's ordinary
-logic rules. It passes the kit's DRC deck and LVS, and its extraction reads
-both bits at tt, ss_cold and ff_hot. Its bounding box is 1,007 um², most of
-it the 9.7 um wide sense and write block below the 2.72 um column. Each data
-line carries 11.2 fF of wire and each bit line 11.9 fF. The whole-macro
-benches simulate this extraction in all eight slices.
+logic rules with gdstk. The input pair and both latch pairs of the sense
+amplifier are common-centroid with dummies. The table gives its sign-off in
+run D.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+   * - DRC, kit KLayout deck
+     - 0 errors
+   * - LVS, Magic and netgen
+     - match, 125 devices
+   * - bounding box
+     - 1,007 um² (9.72 by 103.62 um)
+   * - wire on each data line, bit line, sa and sab
+     - 11.2, 11.9, 15.1 and 14.9 fF
+   * - worst distance to a substrate tie (LU.b)
+     - 12.47 um, limit 20 um
 
 .. image:: column_core.png
    :width: 120px
 
-8. Changes from the published block
-===================================
+The controller is synthesised and laid out by the kit's stock OpenROAD flow
+(flow/run.sh) with sg13g2_stdcell, its latches (sg13g2_dllrq_1) and clock
+gates (sg13g2_lgcp_1), at a 10 ns clock, timed at the slow and fast Liberty
+corners with a 5% derate. It has 91 cells and 1,199 um² of cell area, with a
+die of about 95 by 95 um that the stock power grid sets, and the flow takes
+about 2.3 minutes. Routing ends with no violation. The worst slack is
+0.052 ns, a hold check at the fast corner on pre_n, where the gated clock
+reaches the output as data, and the worst setup slack is 2.28 ns.
+
+10. Changes from the published block
+====================================
 
 kemram carries the 1-kb block of the high-speed 2-kb SRAM thesis (chapter 2
 and chapter 6, section 6.3) to this process. The table lists each change and
@@ -245,3 +601,28 @@ its reason.
      - an address latch and a timing control block
      - latches transparent while clk is low, with col and wdata held again until every word line has closed
      - strobes never lead the address and data, and a new column never reaches an open word line
+
+11. Open items
+==============
+
+The items below are not met or not built. Each stands in signoff/pending with
+its reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - State
+     - Reason
+   * - supply_power
+     - 283.8 uW at tt against 250 uW (extracted core, run D)
+     - the wiring of the drawn sense and write block switches in every cycle;
+       six attempts are in the design notes, section 1.8, the best the last
+   * - stuck row rail fault
+     - not planted
+     - only macro_rw reads rows eight apart, and a fault there would rerun
+       about 50 minutes of it
+   * - idle bus gating
+     - 5.18 uA with addr0 and din0 toggling at 10 MHz (ff_hot)
+     - the input latches are not gated by cs; standby is specified with
+       static inputs (section 3)

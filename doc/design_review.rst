@@ -51,8 +51,8 @@ that brings it, and that part stands in ``signoff/pending``.
        device at L = 0.5 um and the latch PMOS 1 um². After the first landing
        the input pair went to 1 um² per device to cut its kick on the data
        lines, and the measured sigma stayed at 4.25 mV at tt.
-     - sa_offset at 40 samples in CI, and at 40 samples at ss_cold and ff_hot
-       outside CI (make offset). The 300-sample run at tt is *pending*.
+     - sa_offset at 40 samples in CI, and 300 samples at tt with 40 at
+       ss_cold and ff_hot outside CI (make offset, README section 2.5).
    * - 4
      - macro_rw takes 20 to 40 minutes a corner, over the default 30-minute
        limit of a bench run.
@@ -67,7 +67,10 @@ that brings it, and that part stands in ``signoff/pending``.
      - high
      - The model sums every stage of the cycle, including the deck's own
        controller delay and the buffers.
-     - model_access_agreement at ff_hot and ss_cold. The model is *pending*.
+     - The model bench at all five corners in CI (row
+       ``model_access_agreement``). kemram/model.py adds the controller's
+       bridge and cell delays read from the co-simulation's own file, and
+       the buffers and chain from a deck at the corner.
    * - 6
      - The physical checkerboard written in address order hides swapped data
        bits, a stuck row rail and a read that leaves dout unchanged.
@@ -94,7 +97,10 @@ that brings it, and that part stands in ``signoff/pending``.
      - medium
      - Reset is asserted asynchronously and released through a two-flop
        synchroniser, so strobes start again only at a rising edge.
-     - controller_bench and controller_reset in Icarus.
+     - controller_bench and controller_reset in Icarus. The fault
+       strobes_without_ready drops ready from the strobes, and
+       controller_bench catches the strobes that return at a reset release
+       inside the clock-high half.
    * - 9
      - The sense-enable instant gave 0.3 V, not 120 mV, at ss_cold and up to
        0.8 V at ff_hot.
@@ -102,6 +108,9 @@ that brings it, and that part stands in ``signoff/pending``.
      - Sense enable is placed C_DL × 120 mV / I_cell after the word line, with
        the cell current of the slowest corner.
      - read_access's bitline_differential at all five corners, and rw_power.
+       The model's predicted split is held to the same 90 mV (project row
+       ``model_split``), and the fault short_sense_delay, two pairs of the
+       chain at minimum length, makes it miss.
    * - R1
      - The column and data latches open at clk fall while a word line may
        still be open, so a new col or wdata reaches the mux or the write

@@ -39,8 +39,8 @@ The whole-macro figures below come from the transistor netlist with Magic's
 extraction of the drawn column core (section 2.2) in all eight slices; the
 other column of each slice and the periphery keep their estimated wire loads.
 They are labelled extracted. The statistical rows come from benches of the
-sense path and the bitcell alone, which are schematic. No figure comes from
-the model, which is not built yet. Each figure names the run that made it:
+sense path and the bitcell alone, which are schematic. The model's figures
+are labelled model (section 2.6). Each figure names the run that made it:
 `sim` is `signoff sim signoff/kemram.toml BENCH --corner CORNER`, `run` is the
 whole `signoff run`. signoff's own report calls every run of the macro's
 configuration "on the schematic", because that configuration has no layout
@@ -53,7 +53,10 @@ The table gives each row of the specification and of the project, with its
 limit, its worst figure, the corner of that figure and the run that made it.
 Run D is the whole of CI (`.ci/run`) on a clean clone of commit d32c04d
 (section 4). Run C is the earlier CI run of commit 92fa3cb, whose whole-macro
-benches simulated the core's schematic with estimated wires.
+benches simulated the core's schematic with estimated wires. Run M is the
+model bench's command run by hand at each corner on commit 768e3ce, with the
+header and netlist that `signoff sim` writes for the corner (section 2.6), and
+run F is `sim controller_flow` (section 2.7).
 
 | row | limit | figure | where | source | run |
 |---|---|---|---|---|---|
@@ -67,11 +70,14 @@ benches simulated the core's schematic with estimated wires.
 | standby_current | at most 4 uA | 3.47 uA | ff_hot | extracted core | D |
 | supply_power | at most 250 uW | 283.8 uW, missed and listed in `signoff/pending` (236.6 uW on the schematic, run C) | tt | extracted core | D |
 | retention_supply (stretch) | at most 600 mV | 120 mV, 40 samples | tt, 125 °C | schematic under mismatch | D |
-| model_access_agreement | at most 15% | not built | | model | |
-| model_150mhz (stretch) | at least 150 MHz | not built | | model | |
+| model_access_agreement | at most 15% | 3.3% (1.9 tt, 0.1 ss_cold, 2.9 ff_hot, 3.3 fs_hot) | fs_hot | model against extracted core | M |
+| model_150mhz (stretch) | at least 150 MHz | 152 MHz | ss_cold | model | M |
 | controller_bench | 0 failures | 0 | | Icarus | D |
 | controller_reset | 0 unknown outputs | 0 | | Icarus | D |
-| controller route, slack, period, derate | as locked | not built | | OpenROAD | |
+| controller_route | 0 violations | 0 | slow and fast | OpenROAD | F |
+| controller_slack | at least 0 ns | 0.052 ns, hold on pre_n | fast | OpenROAD with OpenSTA | F |
+| controller_period | at most 10 ns | 10 ns | slow and fast | OpenROAD | F |
+| controller_derate | at least 5% | 5% | slow and fast | OpenROAD with OpenSTA | F |
 | rw_power_bits (project) | at least 256 bits | 256 | tt | extracted core | D |
 | unselected_wordline (project) | at most 10% of vdd | 0.89% | ff_hot | extracted core | D |
 | half_selected_bitline (project) | at most 100 mV | 0.58 mV | tt | extracted core | D |
@@ -80,6 +86,7 @@ benches simulated the core's schematic with estimated wires.
 | sa_offset_same_draw (project) | at most 1 uV | 0.005 uV, 40 samples | tt | schematic under mismatch | D |
 | standby_toggle_current (project, stretch) | compared with 4 uA | 5.18 uA with addr0 and din0 toggling at 10 MHz | ff_hot | extracted core | D |
 | column_core_bits (column_core) | 2 bits | 2 at tt, ss_cold and ff_hot | three | extracted layout | D |
+| model_split (project) | at least 90 mV | 153 mV (292 tt, 382 ff_hot, 152 sf_cold, 304 fs_hot) | ss_cold | model | M |
 
 The supply power was 264 uW in the first landing. The design notes
 (section 1.8) give the four attempts that brought it to 236.6 uW on the
@@ -207,10 +214,50 @@ build/access.
         build/access/ci_run_d "CI run D on commit d32c04d" \
         build/access/crossings_d6fa6a3 "crossing corners on the layout of commit d6fa6a3, before the switching-wire change of commit 40953ca"
 
+### 2.6 Model
+
+`kemram/model.py` predicts the read access, the data-line split at se, the
+read failure probability and f_max from parameters that short decks
+(`benches/model`) measure at the corner on the netlist that signoff writes,
+with the drawn core as extracted (datasheet, section 6.2). The model bench
+runs it at each corner together with a cut of read_access that holds its two
+reads, and prints both. Run M ran the bench's command at each corner on
+commit 768e3ce; CI runs the same bench.
+
+| corner | access, transistors | access, model | difference | split, transistors | split, model | f_max, model | log10 of read failure, model |
+|---|---|---|---|---|---|---|---|
+| tt | 2.355 ns | 2.310 ns | 1.9% | 272 mV | 292 mV | 216 MHz | -257 |
+| ss_cold | 3.289 ns | 3.294 ns | 0.1% | 115 mV | 153 mV | 152 MHz | -73 |
+| ff_hot | 1.979 ns | 1.921 ns | 2.9% | 379 mV | 382 mV | 260 MHz | -423 |
+| sf_cold | 2.770 ns | 2.771 ns | 0.04% | 121 mV | 152 mV | 180 MHz | -72 |
+| fs_hot | 3.014 ns | 2.915 ns | 3.3% | 281 mV | 304 mV | 172 MHz | -274 |
+
+The failure probability uses the model's split against an offset of 8.40 mV
+(root-sum-square of the three matched pairs) and noise that is an estimate
+from .noise. The model's first cut was 12.2% low at tt; design notes,
+section 4.1, give its three attempts. The planted fault short_sense_delay
+draws the last two pairs of the sense-delay chain at minimum length. On it
+the model at ss_cold gives a split of 79.9 mV against 153.1 mV (the transistors 38.0 against 114.9 mV), so the row model_split misses; the access moved from 3.294 to 3.257 ns, f_max from 151.8 to 153.5 MHz, the base-10 logarithm of the read failure from -73.1 to -20.8, and the agreement stayed at 2.7%.
+
+### 2.7 Controller flow
+
+`flow/run.sh` runs the kit's stock OpenROAD flow ($FLOW_HOME, or
+/opt/orfs/flow) on the controller with sg13g2_stdcell, a 10 ns clock, the slow
+and fast Liberty corners and a 5% derate, and `kemram/flow_report.py` reads
+the figures from the flow's reports. Run F (`sim controller_flow` on the
+flow's first commit): 91 cells (15 sg13g2_dllrq_1 latches and 4 sg13g2_lgcp_1
+clock gates among them), 1,199.3 um² of cell area on a die of about 95 by
+95 um, 0 routing violations, worst slack 0.052 ns (hold on pre_n at the fast
+corner), worst setup slack 2.28 ns, and 1.95 to 2.33 minutes of wall time on
+three cores over four runs with the same results. Input setup is 5.09 ns
+before the rising clock at the fast corner and hold 0.30 ns after it at the
+slow corner (datasheet, section 4.3).
+
 ## 3. Use
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and
-d_cosim, Verilator, Icarus Verilog, Yosys, GNU make, Python 3 (numpy, scipy,
+d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts in `FLOW_HOME`, GNU make, Python 3 (numpy, scipy,
 gdstk, matplotlib, pytest), the IHP SG13G2 PDK under `PDK_ROOT`, and
 `signoff`, the project's sign-off tool. The last line that `signoff run`
 prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
@@ -264,9 +311,10 @@ five macro_rw time-outs at 40 minutes.
 | path | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block; column, array and kemram_analog are typed out by `kemram/netlists.py` |
-| `benches/` | ngspice decks; the whole-macro decks are typed out by `kemram/benches.py` |
+| `benches/` | ngspice decks; the whole-macro decks are typed out by `kemram/benches.py`; `benches/model` holds the model's short decks |
 | `rtl/` | the controller, its d_cosim wrapper and build script, and its Icarus benches |
-| `kemram/` | table builder, netlist and bench generators, SNM extractor, post scripts, energy split and the layout rule script |
+| `flow/` | the controller's OpenROAD flow script with its configuration, SDC and hooks |
+| `kemram/` | table builder, netlist and bench generators, SNM extractor, post scripts, energy split, the layout rule script, the model, the flow report reader and the plots |
 | `layout/` | the gdstk script of the drawn column core |
 | `sweeps/` | the configuration of the runs outside CI, with the crossing corners and the energy bench |
 | `signoff/` | the locked limits, the configuration and the open items |

@@ -135,7 +135,7 @@ and the controller co-simulated with the kit cells' delays at the slow
 Liberty corner. The model figure is kemram/model.py with parameters from
 short decks at the same corner (section 6.2). Both come from the model bench
 (`python3 -m kemram.model` with the header and netlist that signoff writes for
-the corner, on commit 768e3ce), whose transistor run is the cut of read_access
+the corner, run M of the README), whose transistor run is the cut of read_access
 that holds its two reads, and they agree with read_access of CI run D.
 
 .. list-table::

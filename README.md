@@ -54,7 +54,9 @@ limit, its worst figure, the corner of that figure and the run that made it.
 Run D is the whole of CI (`.ci/run`) on a clean clone of commit d32c04d
 (section 4). Run C is the earlier CI run of commit 92fa3cb, whose whole-macro
 benches simulated the core's schematic with estimated wires. Run M is the
-model bench's command run by hand at each corner on commit 768e3ce, with the
+model bench's command run by hand at each corner (tt, ss_cold, ff_hot and
+fs_hot on the decks of commit 6483631 with the whole-macro benches' solver
+options, sf_cold and the planted fault on commit 768e3ce), with the
 header and netlist that `signoff sim` writes for the corner (section 2.6), and
 run F is `sim controller_flow` (section 2.7).
 
@@ -221,8 +223,7 @@ read failure probability and f_max from parameters that short decks
 (`benches/model`) measure at the corner on the netlist that signoff writes,
 with the drawn core as extracted (datasheet, section 6.2). The model bench
 runs it at each corner together with a cut of read_access that holds its two
-reads, and prints both. Run M ran the bench's command at each corner on
-commit 768e3ce; CI runs the same bench.
+reads, and prints both. Run M ran the bench's command at each corner (section 2.1); CI runs the same bench.
 
 | corner | access, transistors | access, model | difference | split, transistors | split, model | f_max, model | log10 of read failure, model |
 |---|---|---|---|---|---|---|---|

@@ -254,6 +254,12 @@ three cores over four runs with the same results. Input setup is 5.09 ns
 before the rising clock at the fast corner and hold 0.30 ns after it at the
 slow corner (datasheet, section 4.3).
 
+The planted logic fault strobes_without_ready leaves ready out of the four
+strobes, so a reset pulse that ends inside the clock-high half brings pre_n,
+wl_en and we_en back at its release. Applied to a copy, it made
+controller_bench print 6 failures, all at the bench's directed reset pulse
+during a write, and controller_reset still 0 unknown outputs.
+
 ## 3. Use
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and

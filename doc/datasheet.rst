@@ -620,8 +620,10 @@ its reason.
        six attempts are in the design notes, section 1.8, the best the last
    * - stuck row rail fault
      - not planted
-     - only macro_rw reads rows eight apart, and a fault there would rerun
-       about 50 minutes of it
+     - a rail stuck low in bits 1 to 3 opens two rows that macro_rw's
+       checkerboard fills with equal data and that rw_power reads before the
+       alias is written (a reading of the patterns, no run); the check of one
+       open word line for each address is not built
    * - idle bus gating
      - 5.18 uA with addr0 and din0 toggling at 10 MHz (ff_hot)
      - the input latches are not gated by cs; standby is specified with

@@ -81,9 +81,15 @@ that brings it, and that part stands in ``signoff/pending``.
      - macro_rw and rw_power (project row ``rw_power_bits``). The fault
        swapped_wdata_bits transposes wdata3 and wdata4 in the netlist
        generator, and rw_power_bits catches it (224 of 256 bits at tt). A
-       stuck row rail is not planted: it aliases rows eight apart, which only
-       macro_rw reads back, and a fault there would rerun 40 minutes of
-       macro_rw. It stays in ``signoff/pending``.
+       stuck row rail is not planted, and by a reading of both patterns (no
+       run) the fix does not cover all of it: a rail stuck low opens rows r
+       and r+2^k together at the lower address; for bits 1 to 3 the
+       checkerboard gives the two rows equal data, and rw_power reads each
+       word before its alias row is written. Only a rail stuck high (eight
+       rows never open) and a bit-0 rail stuck low (two cells of opposite
+       data on one bit line) show in the data. The test that it needs, one
+       word line open for each address, is not built and stays in
+       ``signoff/pending``.
    * - 7
      - An SNM extractor that returns the larger lobe raises mean minus
        4 sigma by 17 to 32 mV.

@@ -134,9 +134,9 @@ transistor figure is the whole macro with the extracted core in every slice
 and the controller co-simulated with the kit cells' delays at the slow
 Liberty corner. The model figure is kemram/model.py with parameters from
 short decks at the same corner (section 6.2). Both come from the model bench
-(`python3 -m kemram.model` with the header and netlist that signoff writes for
-the corner, run M of the README), whose transistor run is the cut of read_access
-that holds its two reads, and they agree with read_access of CI run D.
+in CI run E of the README (commit e1e8e5f), whose transistor run is the cut
+of read_access that holds its two reads; they agree with read_access of the
+same run to 3 ps.
 
 .. list-table::
    :header-rows: 1
@@ -149,8 +149,8 @@ that holds its two reads, and they agree with read_access of CI run D.
      - Split at se, model
    * - tt (1.20 V, 27 °C)
      - 2.355 ns
-     - 2.310 ns
-     - 1.9%
+     - 2.313 ns
+     - 1.8%
      - 272 mV
      - 292 mV
    * - ss_cold (1.08 V, -40 °C)
@@ -173,8 +173,8 @@ that holds its two reads, and they agree with read_access of CI run D.
      - 152 mV
    * - fs_hot (1.08 V, 125 °C)
      - 3.014 ns
-     - 2.915 ns
-     - 3.3%
+     - 2.917 ns
+     - 3.2%
      - 281 mV
      - 304 mV
 
@@ -226,7 +226,7 @@ of each slice start from 0 V. The model gives the restore as the controller's
 falling delay, the pre_n buffer and the precharge of the data-line load,
 first at the precharge's full current and then as an RC, to within 10 mV of
 vdd. Only 5 ns halves (100 MHz) are simulated on transistors. The least times
-below are model figures.
+below are model figures from the model bench of CI run E.
 
 .. list-table::
    :header-rows: 1
@@ -254,15 +254,15 @@ below are model figures.
    * - fs_hot
      - 2.92 ns
      - 1.02 ns
-     - 172 MHz
+     - 171 MHz
 
 5. Electrical characteristics
 =============================
 
 The table gives every row of the specification with its limit, the worst
 figure over the corners at which the row is judged, that corner, the source
-of the figure and the run that made it. Run D is CI on commit d32c04d, and
-the model runs are those of section 4.2. Stretch rows gate nothing.
+of the figure and the run that made it. Run E is CI on commit e1e8e5f (README,
+section 4), which also ran the model bench and the controller flow. Stretch rows gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -278,121 +278,121 @@ the model runs are those of section 4.2. Stretch rows gate nothing.
      - 512
      - tt
      - extracted core
-     - D
+     - E
    * - function_corners
      - at least 512 bits
      - 512
      - every corner
      - extracted core
-     - D
+     - E
    * - read_access
      - at most 4.5 ns
      - 3.29 ns
      - ss_cold
      - extracted core
-     - D
+     - E
    * - bitline_differential
      - at least 90 mV
      - 115 mV
      - ss_cold
      - extracted core
-     - D
+     - E
    * - sense_offset_sigma
      - at most 10 mV
      - 4.31 mV (40 samples)
      - tt
      - schematic under mismatch
-     - D
+     - E
    * - read_snm_mean_slow (mean minus 4 sigma)
      - at least 50 mV
      - 174 mV
      - ss, 1.08 V, 125 °C
      - schematic under mismatch
-     - D
+     - E
    * - read_snm_sigma_slow (stretch)
      - as locked
      - 8.8 mV
      - ss, 1.08 V, 125 °C
      - schematic under mismatch
-     - D
+     - E
    * - read_snm_mean_fast (mean minus 4 sigma)
      - at least 50 mV
      - 107 mV
      - ff, 1.08 V, 125 °C
      - schematic under mismatch
-     - D
+     - E
    * - read_snm_sigma_fast (stretch)
      - as locked
      - 8.7 mV
      - ff, 1.08 V, 125 °C
      - schematic under mismatch
-     - D
+     - E
    * - standby_current
      - at most 4 uA
      - 3.47 uA
      - ff_hot
      - extracted core
-     - D
+     - E
    * - supply_power
      - at most 250 uW
      - 283.8 uW, not met
      - tt
      - extracted core
-     - D
+     - E
    * - retention_supply (stretch)
      - at most 600 mV
      - 120 mV
      - tt, 125 °C
      - schematic under mismatch
-     - D
+     - E
    * - model_access_agreement
      - at most 15%
-     - 3.3%
+     - 3.2%
      - fs_hot
      - model against extracted core
-     - model runs
+     - E
    * - model_150mhz (stretch)
      - at least 150 MHz
      - 152 MHz
      - ss_cold
      - model
-     - model runs
+     - E
    * - controller_bench
      - 0 failures
      - 0
      - none (logic)
      - Icarus
-     - D
+     - E
    * - controller_reset
      - 0 unknown outputs
      - 0
      - none (logic)
      - Icarus
-     - D
+     - E
    * - controller_route
      - 0 violations
      - 0
      - slow and fast
      - OpenROAD
-     - controller_flow
+     - E
    * - controller_slack
      - at least 0 ns
      - 0.052 ns (hold on pre_n)
      - fast
      - OpenROAD with OpenSTA
-     - controller_flow
+     - E
    * - controller_period
      - at most 10 ns
      - 10 ns
      - slow and fast
      - OpenROAD
-     - controller_flow
+     - E
    * - controller_derate
      - at least 5%
      - 5%
      - slow and fast
      - OpenROAD with OpenSTA
-     - controller_flow
+     - E
 
 The controller_flow figures come from `signoff sim signoff/kemram.toml
 controller_flow` on the flow's first commit. The supply power misses its limit

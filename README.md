@@ -51,44 +51,41 @@ cells.spice), as its note on the cells simulated without a layout shows.
 
 The table gives each row of the specification and of the project, with its
 limit, its worst figure, the corner of that figure and the run that made it.
-Run D is the whole of CI (`.ci/run`) on a clean clone of commit d32c04d
-(section 4). Run C is the earlier CI run of commit 92fa3cb, whose whole-macro
-benches simulated the core's schematic with estimated wires. Run M is the
-model bench's command run by hand at each corner (tt, ss_cold, ff_hot and
-fs_hot on the decks of commit 6483631 with the whole-macro benches' solver
-options, sf_cold and the planted fault on commit 768e3ce), with the
-header and netlist that `signoff sim` writes for the corner (section 2.6), and
-run F is `sim controller_flow` (section 2.7).
+Run E is the whole of CI (`.ci/run`) on a clean clone of commit e1e8e5f
+(section 4); the model bench and the controller flow ran in it too. Run D is
+the earlier CI run of commit d32c04d, on the same circuits and layout, and
+run C the CI run of commit 92fa3cb, whose whole-macro benches simulated the
+core's schematic with estimated wires.
 
 | row | limit | figure | where | source | run |
 |---|---|---|---|---|---|
-| function_typical | at least 512 bits | 512 | tt | extracted core | D |
-| function_corners | at least 512 bits | 512 at every corner | all five | extracted core | D |
-| read_access | at most 4.5 ns | 3.29 ns (2.36 tt, 1.98 ff_hot, 2.77 sf_cold, 3.01 fs_hot) | ss_cold | extracted core | D |
-| bitline_differential | at least 90 mV | 115 mV (272 tt, 378 ff_hot, 121 sf_cold, 279 fs_hot) | ss_cold | extracted core | D |
-| sense_offset_sigma | at most 10 mV | 4.31 mV, 40 samples | tt | schematic under mismatch | D |
-| read SNM, mean minus 4 sigma, slow | at least 50 mV | 174 mV (mean 209.6, sigma 8.8, 40 samples) | ss, 1.08 V, 125 °C | schematic under mismatch | D |
-| read SNM, mean minus 4 sigma, fast | at least 50 mV | 107 mV (mean 142.1, sigma 8.7, 40 samples) | ff, 1.08 V, 125 °C | schematic under mismatch | D |
-| standby_current | at most 4 uA | 3.47 uA | ff_hot | extracted core | D |
-| supply_power | at most 250 uW | 283.8 uW, missed and listed in `signoff/pending` (236.6 uW on the schematic, run C) | tt | extracted core | D |
-| retention_supply (stretch) | at most 600 mV | 120 mV, 40 samples | tt, 125 °C | schematic under mismatch | D |
-| model_access_agreement | at most 15% | 3.3% (1.9 tt, 0.1 ss_cold, 2.9 ff_hot, 3.3 fs_hot) | fs_hot | model against extracted core | M |
-| model_150mhz (stretch) | at least 150 MHz | 152 MHz | ss_cold | model | M |
-| controller_bench | 0 failures | 0 | | Icarus | D |
-| controller_reset | 0 unknown outputs | 0 | | Icarus | D |
-| controller_route | 0 violations | 0 | slow and fast | OpenROAD | F |
-| controller_slack | at least 0 ns | 0.052 ns, hold on pre_n | fast | OpenROAD with OpenSTA | F |
-| controller_period | at most 10 ns | 10 ns | slow and fast | OpenROAD | F |
-| controller_derate | at least 5% | 5% | slow and fast | OpenROAD with OpenSTA | F |
-| rw_power_bits (project) | at least 256 bits | 256 | tt | extracted core | D |
-| unselected_wordline (project) | at most 10% of vdd | 0.89% | ff_hot | extracted core | D |
-| half_selected_bitline (project) | at most 100 mV | 0.58 mV | tt | extracted core | D |
-| reset_neighbour (project) | 8 bits | 8 at every corner | all five | extracted core | D |
-| column_read_bits (project) | 2 bits | 2 at every corner | all five | schematic | D |
-| sa_offset_same_draw (project) | at most 1 uV | 0.005 uV, 40 samples | tt | schematic under mismatch | D |
-| standby_toggle_current (project, stretch) | compared with 4 uA | 5.18 uA with addr0 and din0 toggling at 10 MHz | ff_hot | extracted core | D |
-| column_core_bits (column_core) | 2 bits | 2 at tt, ss_cold and ff_hot | three | extracted layout | D |
-| model_split (project) | at least 90 mV | 153 mV (292 tt, 382 ff_hot, 152 sf_cold, 304 fs_hot) | ss_cold | model | M |
+| function_typical | at least 512 bits | 512 | tt | extracted core | E |
+| function_corners | at least 512 bits | 512 at every corner | all five | extracted core | E |
+| read_access | at most 4.5 ns | 3.29 ns (2.36 tt, 1.98 ff_hot, 2.77 sf_cold, 3.01 fs_hot) | ss_cold | extracted core | E |
+| bitline_differential | at least 90 mV | 115 mV (272 tt, 378 ff_hot, 121 sf_cold, 279 fs_hot) | ss_cold | extracted core | E |
+| sense_offset_sigma | at most 10 mV | 4.31 mV, 40 samples | tt | schematic under mismatch | E |
+| read SNM, mean minus 4 sigma, slow | at least 50 mV | 174 mV (mean 209.6, sigma 8.8, 40 samples) | ss, 1.08 V, 125 °C | schematic under mismatch | E |
+| read SNM, mean minus 4 sigma, fast | at least 50 mV | 107 mV (mean 142.1, sigma 8.7, 40 samples) | ff, 1.08 V, 125 °C | schematic under mismatch | E |
+| standby_current | at most 4 uA | 3.47 uA | ff_hot | extracted core | E |
+| supply_power | at most 250 uW | 283.8 uW, missed and listed in `signoff/pending` (236.6 uW on the schematic, run C; the same 283.8 uW in run D) | tt | extracted core | E |
+| retention_supply (stretch) | at most 600 mV | 120 mV, 40 samples | tt, 125 °C | schematic under mismatch | E |
+| model_access_agreement | at most 15% | 3.2% (1.8 tt, 0.1 ss_cold, 2.9 ff_hot, 0.04 sf_cold) | fs_hot | model against extracted core | E |
+| model_150mhz (stretch) | at least 150 MHz | 151.8 MHz | ss_cold | model | E |
+| controller_bench | 0 failures | 0 | | Icarus | E |
+| controller_reset | 0 unknown outputs | 0 | | Icarus | E |
+| controller_route | 0 violations | 0 | slow and fast | OpenROAD | E |
+| controller_slack | at least 0 ns | 0.052 ns, hold on pre_n | fast | OpenROAD with OpenSTA | E |
+| controller_period | at most 10 ns | 10 ns | slow and fast | OpenROAD | E |
+| controller_derate | at least 5% | 5% | slow and fast | OpenROAD with OpenSTA | E |
+| rw_power_bits (project) | at least 256 bits | 256 | tt | extracted core | E |
+| unselected_wordline (project) | at most 10% of vdd | 0.89% | ff_hot | extracted core | E |
+| half_selected_bitline (project) | at most 100 mV | 0.58 mV | tt | extracted core | E |
+| reset_neighbour (project) | 8 bits | 8 at every corner | all five | extracted core | E |
+| column_read_bits (project) | 2 bits | 2 at every corner | all five | schematic | E |
+| sa_offset_same_draw (project) | at most 1 uV | 0.005 uV, 40 samples | tt | schematic under mismatch | E |
+| standby_toggle_current (project, stretch) | compared with 4 uA | 5.18 uA with addr0 and din0 toggling at 10 MHz | ff_hot | extracted core | E |
+| column_core_bits (column_core) | 2 bits | 2 at tt, ss_cold and ff_hot | three | extracted layout | E |
+| model_split (project) | at least 90 mV | 152 mV (292 tt, 153 ss_cold, 382 ff_hot, 304 fs_hot) | sf_cold | model | E |
 
 The supply power was 264 uW in the first landing. The design notes
 (section 1.8) give the four attempts that brought it to 236.6 uW on the
@@ -223,22 +220,29 @@ read failure probability and f_max from parameters that short decks
 (`benches/model`) measure at the corner on the netlist that signoff writes,
 with the drawn core as extracted (datasheet, section 6.2). The model bench
 runs it at each corner together with a cut of read_access that holds its two
-reads, and prints both. Run M ran the bench's command at each corner (section 2.1); CI runs the same bench.
+reads, and prints both. The table is run E (section 2.1), CI on commit e1e8e5f.
 
 | corner | access, transistors | access, model | difference | split, transistors | split, model | f_max, model | log10 of read failure, model |
 |---|---|---|---|---|---|---|---|
-| tt | 2.355 ns | 2.310 ns | 1.9% | 272 mV | 292 mV | 216 MHz | -257 |
+| tt | 2.355 ns | 2.313 ns | 1.8% | 272 mV | 292 mV | 216 MHz | -255 |
 | ss_cold | 3.289 ns | 3.294 ns | 0.1% | 115 mV | 153 mV | 152 MHz | -73 |
 | ff_hot | 1.979 ns | 1.921 ns | 2.9% | 379 mV | 382 mV | 260 MHz | -423 |
 | sf_cold | 2.770 ns | 2.771 ns | 0.04% | 121 mV | 152 mV | 180 MHz | -72 |
-| fs_hot | 3.014 ns | 2.915 ns | 3.3% | 281 mV | 304 mV | 172 MHz | -274 |
+| fs_hot | 3.014 ns | 2.917 ns | 3.2% | 281 mV | 304 mV | 171 MHz | -277 |
 
 The failure probability uses the model's split against an offset of 8.40 mV
 (root-sum-square of the three matched pairs) and noise that is an estimate
 from .noise. The model's first cut was 12.2% low at tt; design notes,
 section 4.1, give its three attempts. The planted fault short_sense_delay
 draws the last two pairs of the sense-delay chain at minimum length. On it
-the model at ss_cold gives a split of 79.9 mV against 153.1 mV (the transistors 38.0 against 114.9 mV), so the row model_split misses; the access moved from 3.294 to 3.257 ns, f_max from 151.8 to 153.5 MHz, the base-10 logarithm of the read failure from -73.1 to -20.8, and the agreement stayed at 2.7%.
+the model at ss_cold gives a split of 79.9 mV against 153.1 mV (the
+transistors 38.0 against 114.9 mV) and at sf_cold 70.4 against 151.9 mV
+(40.9 against 121.5 mV), so the row model_split misses. At ss_cold the access
+moved from 3.294 to 3.257 ns, f_max from 151.8 to 153.5 MHz and the base-10
+logarithm of the read failure from -73.1 to -20.8, and the agreement was
+2.7%; at tt the split fell from 292 to 182 mV. These are the fault's runs in
+run E; a run of the bench's command by hand on commit 768e3ce gave the same
+figures at ss_cold.
 
 ### 2.7 Controller flow
 
@@ -250,7 +254,8 @@ flow's first commit): 91 cells (15 sg13g2_dllrq_1 latches and 4 sg13g2_lgcp_1
 clock gates among them), 1,199.3 um² of cell area on a die of about 95 by
 95 um, 0 routing violations, worst slack 0.052 ns (hold on pre_n at the fast
 corner), worst setup slack 2.28 ns, and 1.95 to 2.33 minutes of wall time on
-three cores over four runs with the same results. Input setup is 5.09 ns
+three cores over four runs with the same results; in run E (section 2.1) it
+gave the same figures in 1.02 minutes. Input setup is 5.09 ns
 before the rising clock at the fast corner and hold 0.30 ns after it at the
 slow corner (datasheet, section 4.3).
 
@@ -298,20 +303,32 @@ and `set xtrtol=7`, which undoes the drop of trtol to 1 that ngspice makes for
 a circuit with XSPICE models (design notes, sections 2.1 and 2.7). macro_rw
 has 90 minutes and rw_power 45.
 
-The whole of CI (`.ci/run` on a clean clone of commit d32c04d with an empty
-HOME, run D) took 73 minutes of wall time and 341 minutes of CPU (user) on 8
-cores and ended in `SIGNOFF PASS` for the column core and `SIGNOFF OPEN` for
-the macro, every failed row standing in `signoff/pending`. The macro's spec
-check took 47 minutes, most of it the five macro_rw runs side by side, and
-the planted swap of data bits 25 minutes, one rw_power run at tt that read 224
-of 256 bits. For its last 25 minutes the machine also ran the 300-sample
-offset run of section 2.5 on five cores. The CPU time is over the target of
-180 minutes: the extracted core makes every whole-macro run about 1.4 times
-longer, and no solver set-up that was tried cut macro_rw by more than 10%
-(design notes, section 2.9). On a machine with 2 cores the run would take
-about three hours. The earlier run C (commit 92fa3cb, schematic core) took 64
-minutes of wall time and 322 minutes of CPU and ended in `SIGNOFF FAIL` on
-five macro_rw time-outs at 40 minutes.
+The whole of CI (`.ci/run` on a clean clone of commit e1e8e5f with an empty
+HOME, run E) took 40.6 minutes of wall time and 210.5 minutes of CPU (user;
+1.0 minutes system) on 8 cores with nothing else on the machine, and ended in
+`SIGNOFF PASS` for the column core and `SIGNOFF OPEN` for the macro, with
+supply_power its only failed row, standing in `signoff/pending`. The macro's
+spec check took 28 minutes: the five macro_rw runs side by side took 24 to 28
+minutes each, rw_power 13.4, read_access 2.3 to 2.8 and the model bench 2.4
+to 2.9 minutes at each corner (its short decks and its own cut of
+read_access), the controller flow 1.0 and the 40 offset samples about 25 s
+each. The three planted faults of the macro took 12 minutes side by side and
+were all caught: the swap of data bits read 224 of 256 bits in one rw_power
+run at tt, strobes_without_ready gave 6 failures in controller_bench, and
+short_sense_delay moved model_split (section 2.6). The CPU time is over
+the target of 180 minutes by 31 minutes: the five macro_rw runs alone hold
+about 127 minutes of it.
+
+The earlier run D (commit d32c04d, the same circuits and layout, without the
+model bench and the flow) took 73 minutes of wall time and 341 minutes of CPU
+(user) on 8 cores, with the 300-sample offset run of section 2.5 on five cores
+beside it for its last 25 minutes; its macro_rw runs took about 47 minutes
+each. No solver set-up that was tried cut macro_rw by more than 10% (design
+notes, section 2.9), and the extracted core makes every whole-macro run about
+1.4 times longer than the schematic. On a machine with 2 cores run E's CPU
+time alone comes to about 105 minutes of wall time. The earlier run C (commit
+92fa3cb, schematic core) took 64 minutes of wall time and 322 minutes of CPU
+and ended in `SIGNOFF FAIL` on five macro_rw time-outs at 40 minutes.
 
 ## 5. Contents
 

@@ -606,7 +606,9 @@ its reason.
 ==============
 
 The items below are not met or not built. Each stands in signoff/pending with
-its reason.
+its reason. Because of them the macro is not signed off: the release run of
+the sign-off after CI run E ended in ``SIGNOFF FAIL`` on supply_power alone
+(README, section 4).
 
 .. list-table::
    :header-rows: 1
@@ -615,7 +617,7 @@ its reason.
      - State
      - Reason
    * - supply_power
-     - 283.8 uW at tt against 250 uW (extracted core, run D)
+     - 283.8 uW at tt against 250 uW (extracted core, runs D and E)
      - the wiring of the drawn sense and write block switches in every cycle;
        six attempts are in the design notes, section 1.8, the best the last
    * - stuck row rail fault

@@ -319,6 +319,14 @@ short_sense_delay moved model_split (section 2.6). The CPU time is over
 the target of 180 minutes by 31 minutes: the five macro_rw runs alone hold
 about 127 minutes of it.
 
+`signoff run signoff/kemram.toml --release`, run once after run E in the
+same clone (38.7 minutes of wall time, 203.4 minutes of CPU), ended in
+`SIGNOFF FAIL kemram (not signed off): 3 passed; failed: spec`. Its spec
+check passed 22 of 23 items and failed supply_power (283.75 uW at tt against
+250 uW): a release run takes no pending row as open. Its three planted faults
+were caught, as in run E. The macro is therefore not signed off; only
+`SIGNOFF PASS` is.
+
 The earlier run D (commit d32c04d, the same circuits and layout, without the
 model bench and the flow) took 73 minutes of wall time and 341 minutes of CPU
 (user) on 8 cores, with the 300-sample offset run of section 2.5 on five cores

@@ -46,6 +46,8 @@ from pathlib import Path
 
 from scipy.stats import norm
 
+from kemram import tables
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # ------------------------------------------------------------------------------
@@ -276,11 +278,10 @@ def figures(text):
     return found
 
 
-def spiceinit(folder):
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {pdk / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+def write_spiceinit(folder):
+    """The table builder's .spiceinit, with the kit's OSDI models and one thread."""
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    Path(folder, ".spiceinit").write_text(tables.spiceinit(str(osdi)))
 
 
 def simulate(folder, name, text, names):
@@ -346,7 +347,7 @@ def run(header, netlist, folder, vdd):
     netlist_text = Path(netlist).read_text()
     tokens = {"HEADER": header, "NETLIST": netlist, "CELLS": ROOT / "cells",
               "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk")}
-    spiceinit(folder)
+    write_spiceinit(folder)
     out = {}
 
     # cell current and loads

@@ -431,3 +431,19 @@ The worst hold path runs from clk through the clock gate of pre_n to the
 output, so the clock is the data. report_checks then folds the clock network
 into one row and shows no cell arc, so the report that reads the applied
 derate expands the clock path.
+
+6. Test patterns
+================
+
+6.1 Stuck row rail
+------------------
+
+The fix for the design review's finding 6 was meant to make a stuck row rail
+miss in macro_rw or rw_power. A reading of both patterns (no run) shows that
+it does not for a rail stuck low in row bits 1 to 3. Such a rail opens rows
+r and r+2^k together at the lower address. Cause: the physical checkerboard
+of macro_rw depends on the row's parity only, so the two rows hold equal
+data; and rw_power reads each word right after the next write, before the
+alias row is written over. Fix, not built: a check that one word line opens
+for each of the 16 row addresses, which the fault would then be planted
+against. Until then fault_stuck_row_rail stays in signoff/pending.

@@ -319,6 +319,12 @@ short_sense_delay moved model_split (section 2.6). The CPU time is over
 the target of 180 minutes by 31 minutes: the five macro_rw runs alone hold
 about 127 minutes of it.
 
+CI ran once more on a clean clone of commit ae74021 (run G), after the
+model bench's .spiceinit came to be written by the table builder's function
+and the design notes gained section 6: 40.1 minutes of wall time and 209.6
+minutes of CPU (user; 1.0 minutes system), the same verdicts, the same
+failed row and every model figure equal to run E's to the printed digits.
+
 `signoff run signoff/kemram.toml --release`, run once after run E in the
 same clone (38.7 minutes of wall time, 203.4 minutes of CPU), ended in
 `SIGNOFF FAIL kemram (not signed off): 3 passed; failed: spec`. Its spec

@@ -30,6 +30,10 @@ XBWL     wl5      wl_in     vdd 0 sg13g2_buf_4
 XBSE     se       se_in     vdd 0 sg13g2_buf_2
 XBWE     we_en    we_en_in  vdd 0 sg13g2_buf_2
 XBDONE   done     done_in   vdd 0 sg13g2_buf_2
+
+* write enable after done, and the latch isolated from a written line
+XWREN    wr_en    we_en  done  vdd 0 sg13g2_and2_1
+XISO     iso      se     we_en vdd 0 sg13g2_or2_1
 XBWD     wdata    wdata_in  vdd 0 sg13g2_buf_2
 XBWDN    wdata_n  wdata_in  vdd 0 sg13g2_inv_2
 XBSEL    sel      vdd       vdd 0 sg13g2_buf_2
@@ -38,7 +42,7 @@ XBSELN   sel_n    vdd       vdd 0 sg13g2_inv_2
 * ------------------------------------------------------------------------------
 * Core and its neighbours
 * ------------------------------------------------------------------------------
-XCORE bl blb 0 0 0 0 0 wl5 0 0 0 0 0 0 0 0 0 0 pre_n sel sel_n dl dlb se sa sab wdata wdata_n we_en done vdd 0 column_core
+XCORE bl blb 0 0 0 0 0 wl5 0 0 0 0 0 0 0 0 0 0 pre_n sel sel_n dl dlb se iso sa sab wdata wdata_n wr_en vdd 0 column_core
 
 * other column's mux junctions and the data-line wire to it
 CDLOTHER   dl   0  2.5f

@@ -39,6 +39,10 @@ XBWL     wl5      wl_in     vdd 0 sg13g2_buf_4
 XBSE     se       se_in     vdd 0 sg13g2_buf_2
 XBWE     we_en    we_en_in  vdd 0 sg13g2_buf_2
 XBDONE   done     done_in   vdd 0 sg13g2_buf_2
+
+* write enable after done, and the latch isolated from a written line
+XWREN    wr_en    we_en  done  vdd 0 sg13g2_and2_1
+XISO     iso      se     we_en vdd 0 sg13g2_or2_1
 XBWD     wdata    wdata_in  vdd 0 sg13g2_buf_2
 XBWDN    wdata_n  wdata_in  vdd 0 sg13g2_inv_2
 
@@ -47,8 +51,8 @@ XBWDN    wdata_n  wdata_in  vdd 0 sg13g2_inv_2
 * ------------------------------------------------------------------------------
 XCOL  bl blb 0 0 0 0 0 wl5 0 0 0 0 0 0 0 0 0 0 pre_n vdd 0 dl dlb vdd 0 column
 XDPRE dl dlb pre_n vdd precharge
-XSA   dl dlb se sa sab vdd 0 sense_amp
-XWD   dl dlb wdata wdata_n we_en done 0 write_driver
+XSA   dl dlb se iso sa sab vdd 0 sense_amp
+XWD   dl dlb wdata wdata_n wr_en 0 write_driver
 XOL   sa sab se dout vdd 0 output_latch
 
 * dout load: 20 fF, a kit buffer and its wire

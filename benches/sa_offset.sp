@@ -47,8 +47,8 @@ Iblb     blb  0  pwl(0 0 1.1n 0 1.15n {icell-split/2} 1.6n {icell-split/2} 1.65n
 XCOL  bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n vdd 0 dl dlb vdd 0 column
 XOTH  obl oblb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n 0 vdd dl dlb vdd 0 column
 XDPRE dl dlb pre_n vdd precharge
-XSA   dl dlb se sa sab vdd 0 sense_amp
-XWD   dl dlb 0 0 0 0 0 write_driver
+XSA   dl dlb se se sa sab vdd 0 sense_amp
+XWD   dl dlb 0 0 0 0 write_driver
 XOL   sa sab se dout vdd 0 output_latch
 CDOUT dout 0 20f
 

@@ -1,21 +1,21 @@
 * ==============================================================================
 * sense_amp.sp  -  decoupled-latch current-controlled sense amplifier
 * ==============================================================================
-* While se is low the decoupling PMOS join sa and sab to the data lines, so the
-* latch nodes take the data-line split before sensing. se high isolates them,
-* turns on the tail, and the input pair, gated by the data lines, steers the
-* latch currents. The branch of sa is steered by dlb, so sa falls when dl is
+* While iso is low the decoupling PMOS join sa and sab to the data lines, so
+* the latch nodes take the data-line split before sensing. iso is se OR we_en:
+* it rises with se in a read and isolates the latch while the tail turns on,
+* and it keeps the latch off the written data line through a write. The branch of sa is steered by dlb, so sa falls when dl is
 * the lower line.
 *
 * The tail is driven from a copy of se delayed by two inverters. With both on
 * se, the tail conducted while the decoupling PMOS were still on and pulled
 * both data lines 0.35 V down at the sense instant.
 
-.subckt sense_amp dl dlb se sa sab vdd vss
+.subckt sense_amp dl dlb se iso sa sab vdd vss
 
 * decoupling
-XMPD1  sa   se   dl   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1   $ 0.2 ns to copy the split, small junction on sa
-XMPD2  sab  se   dlb  vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1   $ matched to XMPD1
+XMPD1  sa   iso  dl   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1   $ 0.2 ns to copy the split, small junction on sa
+XMPD2  sab  iso  dlb  vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1   $ matched to XMPD1
 
 * cross-coupled latch
 XMP1   sa   sab  vdd  vdd  sg13_lv_pmos w=2.0u l=0.5u  ng=1   $ 1 um2, pair sigma 3.1 mV

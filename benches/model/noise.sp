@@ -19,7 +19,7 @@ VSE  se  0 {vdd}
 VDLB dlb 0 {vdd - common}
 
 VDL   dl  0 dc {vdd - common} ac 1
-XHELD dl dlb se sa sab vdd 0 sense_amp
+XHELD dl dlb se se sa sab vdd 0 sense_amp
 VSA   sa  0 {vdd - common}
 VSAB  sab 0 {vdd - common}
 HSA   diff mid vsa 1

@@ -4,9 +4,9 @@
 
 PYTHON ?= python3
 
-.PHONY: all cosim netlists benches tables layout test typical rules energy offset snm crossings clean
+.PHONY: all cosim netlists benches tables layout wiring test typical rules energy offset snm crossings clean
 
-all: cosim layout
+all: cosim wiring
 
 # ------------------------------------------------------------------------------
 # Controller library for d_cosim
@@ -38,11 +38,17 @@ tables:
 layout:
 	$(PYTHON) layout/column_core.py
 
+# Magic's extraction of the core, copied with every capacitor on the corner's
+# factor for the whole-macro benches
+wiring: layout
+	signoff extract signoff/column_core.toml column_core
+	$(PYTHON) -m kemram.wiring build/extracted/column_core.spice build/extracted/column_core_corner.spice
+
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
 
-typical: cosim
+typical: cosim wiring
 	signoff sim signoff/kemram.toml macro_rw --corner tt
 
 test: cosim rules

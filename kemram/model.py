@@ -46,7 +46,7 @@ from pathlib import Path
 
 from scipy.stats import norm
 
-from kemram import tables
+from kemram import tables, wiring
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -66,9 +66,6 @@ WORDLINE_WIDTH_UM = 0.16
 BITLINE_WIDTH_UM = 0.20
 METAL1_OHM_SQ = 0.135
 METAL2_OHM_SQ = 0.103
-
-# word-line wire estimate of the undrawn column (cells/column_wires.sp)
-OTHER_WORDLINE_FF = 0.50
 
 # threshold mismatch of one lv device, mV um (the plan's kit figures)
 AVT_NMOS_MV_UM = 3.9
@@ -210,13 +207,16 @@ def value(word):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
-def wire_ff(text, cell, net):
-    """All capacitors of one subcircuit on a net, in fF, coupling ones included."""
+def wire_ff(text, cell, net, factor=1.0):
+    """All capacitors of one subcircuit on a net, in fF, coupling ones included.
+    A capacitor on scale={cap_cpara} counts factor times its value."""
     total, found = 0.0, False
     for line in subcircuit(text, cell):
         words = line.split()
         if words and words[0][0] in "Cc" and net in (words[1], words[2]):
-            total += value(words[3])
+            if words[4:] not in ([], [wiring.SCALE]):
+                raise ValueError(f"model: cannot read the capacitor {line.strip()!r}")
+            total += value(words[3]) * (factor if words[4:] else 1.0)
             found = True
     if not found:
         raise ValueError(f"model: no capacitor on {net} in {cell}")
@@ -353,9 +353,12 @@ def run(header, netlist, folder, vdd):
     # cell current and loads
     cell = simulate(folder, "cell", short_deck("cell", tokens),
                     ["i_cell_ua", "c_gate_ff", "c_line_ff", "c_pre_ff", "i_restore_ua", "r_restore_kohm"])
-    wordline_wire_ff = wire_ff(netlist_text, "column_core", "wl15")
-    bitline_wire_ff = wire_ff(netlist_text, "column_core", "bl")
-    c_wordline_segment_ff = (wordline_wire_ff + OTHER_WORDLINE_FF) / 2 + cell["c_gate_ff"]
+    # The undrawn column carries the drawn one's loads, and the drawn wiring
+    # follows the corner's capacitance factor as the benches simulate it.
+    factor = wiring.cap_factor(Path(header).read_text())
+    wordline_wire_ff = wire_ff(netlist_text, "column_core", "wl15", factor)
+    bitline_wire_ff = wire_ff(netlist_text, "column_core", "bl", factor)
+    c_wordline_segment_ff = wordline_wire_ff + cell["c_gate_ff"]
     c_wordline_ff = COLUMNS * c_wordline_segment_ff
     r_wordline_segment = METAL1_OHM_SQ * CELL_WIDTH_UM / WORDLINE_WIDTH_UM
     r_bitline_segment = METAL2_OHM_SQ * CELL_HEIGHT_UM / BITLINE_WIDTH_UM
@@ -406,7 +409,7 @@ def run(header, netlist, folder, vdd):
                t_sense_ns=t_sense, t_output_ns=path["t_output_ns"], tau_latch_ps=tau_latch * 1e3,
                tau_bitline_ns=tau_bl, restore_model_ns=restore,
                i_cell_ua=cell["i_cell_ua"], c_line_ff=cell["c_line_ff"], c_wordline_ff=c_wordline_ff,
-               wordline_wire_ff=wordline_wire_ff, bitline_wire_ff=bitline_wire_ff,
+               wordline_wire_ff=wordline_wire_ff, bitline_wire_ff=bitline_wire_ff, cap_factor=factor,
                r_driver_kohm=driver["r_driver_kohm"])
 
     # transistors, for comparison

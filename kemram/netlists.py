@@ -13,10 +13,12 @@ from pathlib import Path
 ROWS = 16
 BITS = 8
 
-# estimated wires until the column is drawn
-WIRE_FF_PER_UM = 0.2
-CELL_WIDTH_UM = 2.5
-CELL_HEIGHT_UM = 1.8
+# Loads of the undrawn column, taken from Magic's extraction of the drawn one
+# (`signoff extract signoff/column_core.toml column_core`, every capacitor on
+# the net, coupling included): the commit and the figures of that run.
+EXTRACTION_RUN = "commit 5824233"
+BITLINE_FF = {"bl": 11.87, "blb": 11.64}
+WORDLINE_FF = [0.87, 0.96, 0.96, 0.96, 0.96, 0.96, 0.96, 0.87, 0.87, 0.96, 0.96, 0.96, 0.96, 0.96, 0.96, 0.86]
 
 BANNER = "* " + "=" * 78
 
@@ -43,15 +45,13 @@ def column_cells():
 
 
 def column_wires():
-    bit_line = WIRE_FF_PER_UM * CELL_HEIGHT_UM * ROWS
-    word_line = WIRE_FF_PER_UM * CELL_WIDTH_UM
-    lines = banner("column_wires.sp", "estimated wire loads of one undrawn column")
-    lines += [f"* {WIRE_FF_PER_UM} fF/um over a cell height of {CELL_HEIGHT_UM} um per row on each bit line,",
-              f"* and over a cell width of {CELL_WIDTH_UM} um on each word line.", ""]
+    lines = banner("column_wires.sp", "wire loads of one undrawn column")
+    lines += ["* The drawn column's bit-line and word-line wiring as Magic extracted it",
+              f"* ({EXTRACTION_RUN}), so both columns of a slice carry the same loads.", ""]
     lines += [f".subckt column_wires bl blb {word_lines()} vss", "", "* bit lines",
-              f"XCBL   bl   vss  cparasitic c={bit_line:.2f}f",
-              f"XCBLB  blb  vss  cparasitic c={bit_line:.2f}f", "", "* word lines"]
-    lines += [f"XCW{row:<3} wl{row:<3} vss  cparasitic c={word_line:.2f}f" for row in range(ROWS)]
+              f"XCBL   bl   vss  cparasitic c={BITLINE_FF['bl']:.2f}f",
+              f"XCBLB  blb  vss  cparasitic c={BITLINE_FF['blb']:.2f}f", "", "* word lines"]
+    lines += [f"XCW{row:<3} wl{row:<3} vss  cparasitic c={WORDLINE_FF[row]:.2f}f" for row in range(ROWS)]
     lines += ["", ".ends column_wires"]
     return lines
 

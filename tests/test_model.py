@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from kemram import model
+from kemram import model, wiring
 
 CASES = Path(__file__).parent / "cases" / "model"
 ROOT = Path(__file__).parent.parent
@@ -102,6 +102,15 @@ def test_wire_capacitance_counts_coupling_to_either_side():
         model.wire_ff(text, "column_core", "blb")
     with pytest.raises(ValueError):
         model.wire_ff(text, "column_mux", "bl")
+
+
+def test_wire_capacitance_on_the_corner_factor():
+    text = wiring.scale_capacitors((CASES / "column_core_wires.spice").read_text())
+    assert model.wire_ff(text, "column_core", "bl", 1.1) == pytest.approx(3.3)
+    assert model.wire_ff(text, "column_core", "wl15", 0.9) == pytest.approx(1.575)
+    assert model.wire_ff(text, "column_core", "bl") == pytest.approx(3.0)
+    with pytest.raises(ValueError, match="cannot read"):
+        model.wire_ff(text.replace("scale={cap_cpara}", "m=2"), "column_core", "bl", 1.1)
 
 
 def test_sense_pairs_of_the_drawn_amplifier():

@@ -213,6 +213,7 @@ def bitcell(lib):
 
     # pull-ups
     pu = mos(cell, "p", CENTRE - 1.03, P_Y, PU_W, PU_L, fingers=2, gate_ext=(P_Y - TRACK_B, ENDCAP))
+    rect(cell, "psd", 0.0, P_Y - PSD_GATE, CELL_W, P_Y + PU_W + PSD_GATE)     # pSD.b to the mirrored cell
     qp_x, qbp_x = pu["sd"][0], pu["sd"][2]
     p_y = P_Y + PU_W / 2
 
@@ -238,14 +239,17 @@ def bitcell(lib):
     # word line
     for gate in (ax1["gates"][0], ax2["gates"][0]):
         contact(cell, (gate[0] + gate[2]) / 2, WL_Y, base="poly", metal=(M1_END, 0.0))
-    rect(cell, "m1", 0.09, WL_Y - half, CELL_W - 0.09, WL_Y + half)
+    rect(cell, "m1", 0.0, WL_Y - half, CELL_W, WL_Y + half)
 
-    # bit lines, ground and supply
-    for x in (BL_X, BLB_X, CENTRE):
+    # The bit-line pads stop 0.09 um short of the cell edge, so that the pads
+    # of a mirrored neighbour keep M1.b.
+    for x, (left, right) in ((BL_X, (0.17, 0.20)), (BLB_X, (0.20, 0.17)), (CENTRE, (0.20, 0.20))):
         via(cell, x, N_Y)
-        rect(cell, "m1", x - 0.20, N_Y - 0.13, x + 0.20, N_Y + 0.13)
+        rect(cell, "m1", x - left, N_Y - 0.13, x + right, N_Y + 0.13)
+
+    # supply
     rect(cell, "m1", CENTRE - half, p_y, CENTRE + half, CELL_H)
-    rect(cell, "nwell", CENTRE - 1.34, P_Y - WELL_ACTIV, CENTRE + 1.34, CELL_H)
+    rect(cell, "nwell", 0.0, P_Y - WELL_ACTIV, CELL_W, CELL_H)
     return cell
 
 

@@ -299,6 +299,19 @@ TIE_Y       = -6.05
 WELL_Y      = (-4.63, -0.70)
 BOTTOM      = -6.40
 
+# Select lines end half an M1.b short of each edge, because the mirrored
+# neighbour carries the other select. Each rises to Metal3 where the Metal2
+# tracks leave room, sel under blb and sel_n beside dl, one on each side so
+# that bl and blb see alike. The sel_n via sits 0.025 um above its line, so
+# that its pad keeps M1.b to the mux contacts below and the equalizer
+# contacts above.
+SELECT_END    = 0.09
+SELECT_STACKS = (
+    # via x, via y,     Metal2 pad (x0, y0, x1, y1),     Metal3 pad (y0, y1)
+    (BLB_X,  SEL_Y,     (2.305, -5.97, 2.615, -5.50),    (-5.81, -5.09)),
+    (0.72,   -3.055,    (0.615, -3.30, 0.925, -2.83),    (-3.63, -2.91)),
+)
+
 
 def pair_y(index):
     return index * PAIR_H + (TAP_GAP if index >= MIDDLE else 0.0)
@@ -372,11 +385,24 @@ def column(lib, name="column_cells"):
             xg = (gate[0] + gate[2]) / 2
             contact(cell, xg, line, base="poly", metal=(M1_END, 0.0))
             rect(cell, "poly", gate[0], min(gate[1], line), gate[2], max(gate[3], line))
-        rect(cell, "m1", 0.0, line - HALF, CELL_W, line + HALF)
+        rect(cell, "m1", SELECT_END, line - HALF, CELL_W - SELECT_END, line + HALF)
     for x in (DL_X, DLB_X):
         rect(cell, "m2", x - M2_WIDTH / 2, BOTTOM, x + M2_WIDTH / 2, MUXP_Y + MUXP_W / 2)
     substrate_row(cell, TIE_Y)
+
+    # select risers
+    for x, y, pad, span in SELECT_STACKS:
+        select_stack(cell, x, y, pad, span)
     return cell
+
+
+def select_stack(cell, x, y, pad, span):
+    """Via1 and Via2 from a select line up to a Metal3 pad, where the
+    slice's select strap joins it."""
+    via(cell, x, y)
+    via(cell, x, y, level=2, lower=(0.005, 0.005), upper=(0.005, M1_END))
+    rect(cell, "m2", *pad)                                      # M2.d
+    rect(cell, "m3", x - 0.1, span[0], x + 0.1, span[1])        # M3.d
 
 
 def label_column(cell):

@@ -32,7 +32,7 @@ tables:
 	cp build/tables/*.csv doc/tables/
 
 # ------------------------------------------------------------------------------
-# Layout of the drawn column core, with its picture
+# Layout of the drawn column core and two abutted slices, with a picture
 # ------------------------------------------------------------------------------
 
 layout:
@@ -53,6 +53,7 @@ test: cosim rules
 
 rules: layout
 	$(PYTHON) -m kemram.rules build/layout/column_core.gds column_core
+	$(PYTHON) -m kemram.rules build/layout/slice_pair.gds slice_pair
 
 # ------------------------------------------------------------------------------
 # Sweeps outside CI

@@ -1,7 +1,8 @@
 # ==============================================================================
 # netlists.py  -  types out the regular levels of the macro
 # ==============================================================================
-"""Write the column, array and analog-macro levels, whose instances repeat.
+"""Write the column, array and analog-macro levels, whose instances repeat,
+and the two-slice cell that the layout sign-off checks for abutment.
 
 Run as `python3 -m kemram.netlists` from the project root. The leaf blocks and
 the short levels (column_core, slice) are hand-written.
@@ -12,6 +13,7 @@ from pathlib import Path
 
 ROWS = 16
 BITS = 8
+SLICES = 2              # slices in the abutment cell of the layout sign-off
 
 # estimated wires until the column is drawn
 WIRE_FF_PER_UM = 0.2
@@ -111,9 +113,25 @@ def analog():
     return lines
 
 
+def slice_pair():
+    slice_ports = " ".join(f"sa{index} sab{index} wdata{index} wdata{index}_n" for index in range(SLICES))
+    lines = banner("slice_pair.sp", "two abutted slices, each core beside its partner")
+    lines += ["* The partner column is the core's column cells mirrored and takes the other",
+              "* select. Both columns of a slice share its data lines.", ""]
+    lines += [f".subckt slice_pair {word_lines()} pre_n col col_n se iso wr_en", f"+ {slice_ports} vdd vss"]
+    for index in range(SLICES):
+        lines += ["", f"* slice {index}",
+                  f"XCORE{index}  bl{index} blb{index} {word_lines()} pre_n col col_n dl{index} dlb{index}",
+                  f"+ se iso sa{index} sab{index} wdata{index} wdata{index}_n wr_en vdd vss column_core",
+                  f"XOTHER{index} obl{index} oblb{index} {word_lines()} pre_n col_n col dl{index} dlb{index}",
+                  "+ vdd vss column_cells"]
+    lines += ["", ".ends slice_pair"]
+    return lines
+
+
 def main(root="."):
     for name, text in (("column_cells", column_cells()), ("column_wires", column_wires()), ("column", column()),
-                       ("array", array()), ("kemram_analog", analog())):
+                       ("array", array()), ("kemram_analog", analog()), ("slice_pair", slice_pair())):
         Path(root, "cells", f"{name}.sp").write_text("\n".join(text) + "\n")
 
 

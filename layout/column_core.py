@@ -2,6 +2,7 @@
 # column_core.py  -  layout of the drawn column core
 # ==============================================================================
 
+import math
 import os
 
 import gdstk
@@ -813,6 +814,79 @@ def column_core(lib, sense):
 
 
 # ------------------------------------------------------------------------------
+# Row of slices
+# ------------------------------------------------------------------------------
+
+# A slice is the core beside its partner column, which is the same column
+# cell mirrored about the slice axis (x = 0) and takes the other select.
+# Slices repeat at two column pitches, so neighbouring slices also meet
+# mirrored. col and col_n run above every join of the sense block into the
+# column, col over the bottom tie row and col_n over the first cell, where
+# their coupling is half that of neighbouring tracks.
+
+SLICE_PITCH = 2 * CELL_W
+SLICES      = 2
+COL_Y       = -0.55
+COL_N_Y     = 0.45
+SLICE_NETS  = ("sa", "sab", "wdata", "wdata_n")
+INNER_NETS  = ("bl", "blb", "dl", "dlb", "sel", "sel_n")
+
+
+def select_strap(lib):
+    """col and col_n across one slice, with the stubs that give the core's
+    risers sel = col, sel_n = col_n and the partner's the reverse."""
+    cell = lib.new_cell("select_strap")
+    for y in (COL_Y, COL_N_Y):
+        rect(cell, "m3", -CELL_W, y - 0.1, CELL_W, y + 0.1)
+
+    # stubs to col on Metal3, to col_n on Metal4 over col
+    (_, sel_y, _, _), (_, sel_n_y, _, _) = SELECT_STACKS
+    targets = {("core", sel_y): COL_Y, ("core", sel_n_y): COL_N_Y,
+               ("partner", sel_y): COL_N_Y, ("partner", sel_n_y): COL_Y}
+    for side, sign in (("core", 1), ("partner", -1)):
+        for x, y, _, (_, high) in SELECT_STACKS:
+            x, line = sign * x, targets[side, y]
+            if line == COL_Y:
+                rect(cell, "m3", x - 0.1, high, x + 0.1, line + 0.1)
+                continue
+            via(cell, x, y, level=3, lower=(0.005, M1_END), upper=(0.005, M1_END))
+            via(cell, x, line, level=3, lower=(M1_END, 0.005), upper=(0.005, M1_END))
+            rect(cell, "m4", x - 0.1, y - 0.145, x + 0.1, line + 0.145)
+    return cell
+
+
+def slice_name(net, index):
+    """Per-slice port name: sa becomes sa0, wdata_n becomes wdata0_n."""
+    if net.endswith("_n"):
+        return "%s%d_n" % (net[:-2], index)
+    return "%s%d" % (net, index)
+
+
+def slice_pair(lib, core, columns, name="slice_pair"):
+    top = lib.new_cell(name)
+    strap = select_strap(lib)
+    for index in range(SLICES):
+        axis = index * SLICE_PITCH
+        top.add(gdstk.Reference(core, (axis, 0)))
+        top.add(gdstk.Reference(columns, (axis, 0), rotation=math.pi, x_reflection=True))
+        top.add(gdstk.Reference(strap, (axis, 0)))
+
+    # ports, row nets once and slice nets with the slice number
+    for text in core.labels:
+        if text.text in INNER_NETS:
+            continue
+        nets = [(0, text.text)]
+        if text.text in SLICE_NETS:
+            nets = [(index, slice_name(text.text, index)) for index in range(SLICES)]
+        for index, net in nets:
+            x, y = text.origin
+            top.add(gdstk.Label(net, (snap(x + index * SLICE_PITCH), y), layer=text.layer, texttype=text.texttype))
+    label(top, "col", CENTRE, COL_Y, 3)
+    label(top, "col_n", CENTRE, COL_N_Y, 3)
+    return top
+
+
+# ------------------------------------------------------------------------------
 # Picture
 # ------------------------------------------------------------------------------
 
@@ -858,3 +932,9 @@ if __name__ == "__main__":
     os.makedirs(os.path.join(root, "build", "layout"), exist_ok=True)
     library.write_gds(os.path.join(root, "build", "layout", "column_core.gds"))
     picture(core, os.path.join(root, "doc", "column_core.png"))
+
+    columns = next(reference.cell for reference in core.references if reference.cell.name == "column_cells")
+    row = slice_pair(library, core, columns)
+    row_library = gdstk.Library("slice_pair")
+    row_library.add(row, *row.dependencies(True))
+    row_library.write_gds(os.path.join(root, "build", "layout", "slice_pair.gds"))

@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
     ("column", netlists.column()),
     ("array", netlists.array()),
     ("kemram_analog", netlists.analog()),
+    ("slice_pair", netlists.slice_pair()),
 ])
 def test_committed_netlist_is_current(name, lines):
     assert (ROOT / "cells" / f"{name}.sp").read_text() == "\n".join(lines) + "\n"

@@ -105,6 +105,14 @@ switches in a cycle has empty slots beside it (design notes, sections 3.3 and
 `doc/column_core.png` shows it. signoff/column_core.toml signs it off on its
 own, and signoff/kemram.toml simulates its extraction in every slice.
 
+The same script writes build/layout/slice_pair.gds, two slices side by side
+at the 5.44 um pitch. Each is the core beside its partner column, which is
+the core's column cell mirrored about the slice axis. Word lines, pre_n and
+the supply rails join at every column edge, the select lines stop short of
+it, and each column takes its selects from the col and col_n lines on Metal3
+(design notes, section 3.5). signoff/column_core.toml lists the cell so that
+DRC and LVS judge the joins, against the schematic cells/slice_pair.sp.
+
 | item | figure | run |
 |---|---|---|
 | DRC (kit KLayout deck) | 0 errors | D |
@@ -348,12 +356,12 @@ and ended in `SIGNOFF FAIL` on five macro_rw time-outs at 40 minutes.
 
 | path | contents |
 |---|---|
-| `cells/` | one SPICE subcircuit per block; column, array and kemram_analog are typed out by `kemram/netlists.py` |
+| `cells/` | one SPICE subcircuit per block; column, array, kemram_analog and slice_pair are typed out by `kemram/netlists.py` |
 | `benches/` | ngspice decks; the whole-macro decks are typed out by `kemram/benches.py`; `benches/model` holds the model's short decks |
 | `rtl/` | the controller, its d_cosim wrapper and build script, and its Icarus benches |
 | `flow/` | the controller's OpenROAD flow script with its configuration, SDC and hooks |
 | `kemram/` | table builder, netlist and bench generators, SNM extractor, post scripts, energy split, the layout rule script, the model, the flow report reader and the plots |
-| `layout/` | the gdstk script of the drawn column core |
+| `layout/` | the gdstk script of the drawn column core and of two abutted slices |
 | `sweeps/` | the configuration of the runs outside CI, with the crossing corners and the energy bench |
 | `signoff/` | the locked limits, the configuration and the open items |
 | `doc/` | design review, design notes and the device tables |

@@ -354,6 +354,85 @@ by about 0.03 fF/um, and tail on Metal5 beside the risers added 0.7 fF to
 each data line. Each empty track above the write driver lengthens the risers
 by 0.41 um, which the move of the risers to Metal5 paid for.
 
+3.5 Column at the slice pitch
+-----------------------------
+
+In the array the partner column of a slice is the core's column cell mirrored
+about the slice axis, and neighbouring slices meet mirrored about their
+shared edge, so every edge of the column meets its own mirror image. The word
+lines now run from edge to edge on Metal1, as pre_n and the supply rails
+already did. Three shapes would not have met their mirror images and were
+drawn to the edge or pulled back: the bitcell NWell stopped 0.02 um short of
+each edge (a 0.04 um gap against NW.b), the bit-line pads of the bitcell came
+within 0.06 um of it (now 0.09 um, half of M1.b) and the pSD of the pull-ups
+lay 0.30 um from its mirror (pSD.b asks 0.31 um). The first abutment check
+caught the last, and the other two were found at the edges before it.
+
+The select lines stop 0.09 um short of each edge, since the mirrored
+neighbour carries the other select. Each rises on a Via1 and Via2 stack to a
+Metal3 pad, sel under blb below the NMOS mux and sel_n beside dl between the
+mux and the equalizer. A select strap in each slice runs col over the bottom
+tie row and col_n over the first cell, both across the slice on Metal3, and
+joins the core's sel to col and sel_n to col_n and the partner's the other
+way round. The two stubs that reach col_n cross col on Metal4. The lines lie
+above the ntap row, so the sense block can join pre_n and vdd in the column
+below them, provided its Metal3 keeps clear of the stubs at x = ±0.72 and
+±2.46 um in the slice's frame.
+
+The extraction of the column alone and of four abutted columns (two slices
+without their sense blocks) gave the wiring below, in fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Column alone, before
+     - Column alone, now
+     - In the row, now
+   * - wl0
+     - 0.867
+     - 0.884
+     - 0.876 a column
+   * - wl1
+     - 0.957
+     - 0.986
+     - 0.965 a column
+   * - bl
+     - 11.81
+     - 11.88
+     - 18.43
+   * - blb
+     - 11.60
+     - 11.66
+     - 18.22
+   * - sel
+     - 0.869
+     - 1.105
+     - 3.73 a slice (col)
+   * - sel_n
+     - 0.957
+     - 1.240
+     - 3.77 a slice (col_n)
+
+In the row each bit line couples 8.1 fF to the bit line of the mirrored
+neighbour, whose Metal2 track runs 0.32 um away over the whole column. The
+partner column reads the same word line, so a neighbour that discharges its
+bit line pulls a quiet one down by about 0.44 of its own swing. The loads of
+the undrawn columns and the read margin must be taken from the row, not
+from the column alone.
+
+Three trials failed on the way. The Via2 pads had 0.005 um of Metal3 at
+their ends (M3.c1, 0.05 um) and were lengthened. A sel_n via on dl at the
+centre of its line came 0.165 um from the data-line contacts of the mux
+PMOS and 0.155 um from the equalizer's (M1.b), so it moved to x = 0.72 um and
+0.025 um up, where the lower edge of its pad is flush with the line. Its
+mirror on the dlb side failed M1.b as well, because the equalizer is not
+centred on the column (0.175 um against 0.235 um to its contacts), so sel
+moved to the blb side instead. The first strap ran col below sel and col_n
+above sel_n, where every Metal3 join of the sense block into the column
+would have crossed them, and put 2.9 fF between col and col_n at 0.25 um
+apart, against 1.5 fF now.
+
 4. Model
 ========
 

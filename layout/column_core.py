@@ -2,6 +2,7 @@
 # column_core.py  -  layout of the drawn column core
 # ==============================================================================
 
+import math
 import os
 
 import gdstk
@@ -213,6 +214,7 @@ def bitcell(lib):
 
     # pull-ups
     pu = mos(cell, "p", CENTRE - 1.03, P_Y, PU_W, PU_L, fingers=2, gate_ext=(P_Y - TRACK_B, ENDCAP))
+    rect(cell, "psd", 0.0, P_Y - PSD_GATE, CELL_W, P_Y + PU_W + PSD_GATE)     # pSD.b to the mirrored cell
     qp_x, qbp_x = pu["sd"][0], pu["sd"][2]
     p_y = P_Y + PU_W / 2
 
@@ -238,14 +240,17 @@ def bitcell(lib):
     # word line
     for gate in (ax1["gates"][0], ax2["gates"][0]):
         contact(cell, (gate[0] + gate[2]) / 2, WL_Y, base="poly", metal=(M1_END, 0.0))
-    rect(cell, "m1", 0.09, WL_Y - half, CELL_W - 0.09, WL_Y + half)
+    rect(cell, "m1", 0.0, WL_Y - half, CELL_W, WL_Y + half)
 
-    # bit lines, ground and supply
-    for x in (BL_X, BLB_X, CENTRE):
+    # The bit-line pads stop 0.09 um short of the cell edge, so that the pads
+    # of a mirrored neighbour keep M1.b.
+    for x, (left, right) in ((BL_X, (0.17, 0.20)), (BLB_X, (0.20, 0.17)), (CENTRE, (0.20, 0.20))):
         via(cell, x, N_Y)
-        rect(cell, "m1", x - 0.20, N_Y - 0.13, x + 0.20, N_Y + 0.13)
+        rect(cell, "m1", x - left, N_Y - 0.13, x + right, N_Y + 0.13)
+
+    # supply
     rect(cell, "m1", CENTRE - half, p_y, CENTRE + half, CELL_H)
-    rect(cell, "nwell", CENTRE - 1.34, P_Y - WELL_ACTIV, CENTRE + 1.34, CELL_H)
+    rect(cell, "nwell", 0.0, P_Y - WELL_ACTIV, CELL_W, CELL_H)
     return cell
 
 
@@ -294,6 +299,19 @@ SEL_Y       = -5.66
 TIE_Y       = -6.05
 WELL_Y      = (-4.63, -0.70)
 BOTTOM      = -6.40
+
+# Select lines end half an M1.b short of each edge, because the mirrored
+# neighbour carries the other select. Each rises to Metal3 where the Metal2
+# tracks leave room, sel under blb and sel_n beside dl, one on each side so
+# that bl and blb see alike. The sel_n via sits 0.025 um above its line, so
+# that its pad keeps M1.b to the mux contacts below and the equalizer
+# contacts above.
+SELECT_END    = 0.09
+SELECT_STACKS = (
+    # via x, via y,     Metal2 pad (x0, y0, x1, y1),     Metal3 pad (y0, y1)
+    (BLB_X,  SEL_Y,     (2.305, -5.97, 2.615, -5.50),    (-5.81, -5.09)),
+    (0.72,   -3.055,    (0.615, -3.30, 0.925, -2.83),    (-3.63, -2.91)),
+)
 
 
 def pair_y(index):
@@ -368,11 +386,24 @@ def column(lib, name="column_cells"):
             xg = (gate[0] + gate[2]) / 2
             contact(cell, xg, line, base="poly", metal=(M1_END, 0.0))
             rect(cell, "poly", gate[0], min(gate[1], line), gate[2], max(gate[3], line))
-        rect(cell, "m1", 0.0, line - HALF, CELL_W, line + HALF)
+        rect(cell, "m1", SELECT_END, line - HALF, CELL_W - SELECT_END, line + HALF)
     for x in (DL_X, DLB_X):
         rect(cell, "m2", x - M2_WIDTH / 2, BOTTOM, x + M2_WIDTH / 2, MUXP_Y + MUXP_W / 2)
     substrate_row(cell, TIE_Y)
+
+    # select risers
+    for x, y, pad, span in SELECT_STACKS:
+        select_stack(cell, x, y, pad, span)
     return cell
+
+
+def select_stack(cell, x, y, pad, span):
+    """Via1 and Via2 from a select line up to a Metal3 pad, where the
+    slice's select strap joins it."""
+    via(cell, x, y)
+    via(cell, x, y, level=2, lower=(0.005, 0.005), upper=(0.005, M1_END))
+    rect(cell, "m2", *pad)                                      # M2.d
+    rect(cell, "m3", x - 0.1, span[0], x + 0.1, span[1])        # M3.d
 
 
 def label_column(cell):
@@ -783,6 +814,79 @@ def column_core(lib, sense):
 
 
 # ------------------------------------------------------------------------------
+# Row of slices
+# ------------------------------------------------------------------------------
+
+# A slice is the core beside its partner column, which is the same column
+# cell mirrored about the slice axis (x = 0) and takes the other select.
+# Slices repeat at two column pitches, so neighbouring slices also meet
+# mirrored. col and col_n run above every join of the sense block into the
+# column, col over the bottom tie row and col_n over the first cell, where
+# their coupling is half that of neighbouring tracks.
+
+SLICE_PITCH = 2 * CELL_W
+SLICES      = 2
+COL_Y       = -0.55
+COL_N_Y     = 0.45
+SLICE_NETS  = ("sa", "sab", "wdata", "wdata_n")
+INNER_NETS  = ("bl", "blb", "dl", "dlb", "sel", "sel_n")
+
+
+def select_strap(lib):
+    """col and col_n across one slice, with the stubs that give the core's
+    risers sel = col, sel_n = col_n and the partner's the reverse."""
+    cell = lib.new_cell("select_strap")
+    for y in (COL_Y, COL_N_Y):
+        rect(cell, "m3", -CELL_W, y - 0.1, CELL_W, y + 0.1)
+
+    # stubs to col on Metal3, to col_n on Metal4 over col
+    (_, sel_y, _, _), (_, sel_n_y, _, _) = SELECT_STACKS
+    targets = {("core", sel_y): COL_Y, ("core", sel_n_y): COL_N_Y,
+               ("partner", sel_y): COL_N_Y, ("partner", sel_n_y): COL_Y}
+    for side, sign in (("core", 1), ("partner", -1)):
+        for x, y, _, (_, high) in SELECT_STACKS:
+            x, line = sign * x, targets[side, y]
+            if line == COL_Y:
+                rect(cell, "m3", x - 0.1, high, x + 0.1, line + 0.1)
+                continue
+            via(cell, x, y, level=3, lower=(0.005, M1_END), upper=(0.005, M1_END))
+            via(cell, x, line, level=3, lower=(M1_END, 0.005), upper=(0.005, M1_END))
+            rect(cell, "m4", x - 0.1, y - 0.145, x + 0.1, line + 0.145)
+    return cell
+
+
+def slice_name(net, index):
+    """Per-slice port name: sa becomes sa0, wdata_n becomes wdata0_n."""
+    if net.endswith("_n"):
+        return "%s%d_n" % (net[:-2], index)
+    return "%s%d" % (net, index)
+
+
+def slice_pair(lib, core, columns, name="slice_pair"):
+    top = lib.new_cell(name)
+    strap = select_strap(lib)
+    for index in range(SLICES):
+        axis = index * SLICE_PITCH
+        top.add(gdstk.Reference(core, (axis, 0)))
+        top.add(gdstk.Reference(columns, (axis, 0), rotation=math.pi, x_reflection=True))
+        top.add(gdstk.Reference(strap, (axis, 0)))
+
+    # ports, row nets once and slice nets with the slice number
+    for text in core.labels:
+        if text.text in INNER_NETS:
+            continue
+        nets = [(0, text.text)]
+        if text.text in SLICE_NETS:
+            nets = [(index, slice_name(text.text, index)) for index in range(SLICES)]
+        for index, net in nets:
+            x, y = text.origin
+            top.add(gdstk.Label(net, (snap(x + index * SLICE_PITCH), y), layer=text.layer, texttype=text.texttype))
+    label(top, "col", CENTRE, COL_Y, 3)
+    label(top, "col_n", CENTRE, COL_N_Y, 3)
+    return top
+
+
+# ------------------------------------------------------------------------------
 # Picture
 # ------------------------------------------------------------------------------
 
@@ -828,3 +932,9 @@ if __name__ == "__main__":
     os.makedirs(os.path.join(root, "build", "layout"), exist_ok=True)
     library.write_gds(os.path.join(root, "build", "layout", "column_core.gds"))
     picture(core, os.path.join(root, "doc", "column_core.png"))
+
+    columns = next(reference.cell for reference in core.references if reference.cell.name == "column_cells")
+    row = slice_pair(library, core, columns)
+    row_library = gdstk.Library("slice_pair")
+    row_library.add(row, *row.dependencies(True))
+    row_library.write_gds(os.path.join(root, "build", "layout", "slice_pair.gds"))

@@ -149,6 +149,17 @@ A short reset pulse inside the clock-high half re-armed the strobes when rst_n
 rose, because each clock gate's latch still held its enable. The strobes are
 now gated by the synchronised reset (ready) as well as by rst_n.
 
+1.10 Loads of the undrawn column
+--------------------------------
+
+The undrawn column of each slice carried estimates from a 1.8 um row (5.76 fF
+a bit line, 0.50 fF of word line a column), while Magic's extraction of the
+drawn column gave 11.87 and 11.64 fF on its bit lines and 0.86 to 0.96 fF on
+its word lines. The even column's reads and the supply power rested on the
+lighter figures. kemram/netlists.py now types column_wires from the
+extraction of the drawn column, naming the run that gave the figures, and the
+model takes the drawn word line for both columns of a slice.
+
 2. Simulation
 =============
 
@@ -267,6 +278,22 @@ points, about 16,000 for the whole bench by extrapolation, each with some
 2,300 PSP devices to evaluate, and a run that shares the machine takes about
 1.5 times its idle CPU time (295 s against 191 s for a cut of similar
 length).
+
+2.10 Wiring at the slow and fast corners
+----------------------------------------
+
+The corners with wcs and bcs passives scale the kit's own capacitors by
+cap_cpara (1.1 and 0.9), but Magic writes its extraction as plain capacitors,
+so every corner simulated the drawn wiring at its typical value. The
+whole-macro benches now simulate a copy of the extraction in which each
+capacitor keeps its value and carries scale={cap_cpara}, typed by
+kemram/wiring.py at build time (make wiring). signoff matches and sums the
+copy by its numeric values. On the layout of commit 5824233, read_access at
+ss_cold with the copy gave 3.348 ns and a split of 106.3 mV, against 3.289 ns
+and 114.9 mV with the plain extraction (signoff sim, read_access at ss_cold,
+in a scratch checkout of that commit with the copy named by ``extracted``).
+The model reads the same copy and applies the factor of the corner's CAP
+section.
 
 3. Layout
 =========

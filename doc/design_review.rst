@@ -222,3 +222,64 @@ found no high fault. The table lists the findings in the same form as above.
        until the row is well down. The output latch's trip point is given
        as 0.45 to 0.5 V.
      - Read in the netlists.
+
+3. Findings on the drawn core
+=============================
+
+The drawn core was read in its layout, netlists and extraction and in the
+waveforms of the landed macro, with single runs of read_access and rw_power
+and a split of the supply power by net group on the extracted core. The table
+lists the findings in the same form as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The sense and write block is 9.72 by 54.38 um under a slice of two
+       2.72 um columns, so eight slices overlap by 4.28 um or the array
+       widens from 43.5 to 77.8 um. The Metal1 word line stops 0.09 um short
+       of each column edge, and sel and sel_n run the whole column width,
+       where the mirrored partner takes the other select.
+     - high
+     - The block is redrawn under the slice, word lines run edge to edge,
+       and each column's selects stop short of its edges and take col and
+       col_n from straps on Metal3, the partner's crossed.
+     - DRC and LVS of column_core and of slice_pair, two abutted slices with
+       their partner columns, in signoff/column_core.toml.
+   * - D2
+     - The undrawn column carries 5.76 fF a bit line and 0.50 fF of word
+       line a column, against 11.87 fF and 0.86 to 0.96 fF extracted, so the
+       even column and the supply power were flattered (rw_power at tt
+       289.9 uW with the extracted values, against 283.8 uW).
+     - medium
+     - kemram/netlists.py types the undrawn column's loads from the
+       extraction of the drawn column and names the run. The model takes the
+       drawn word line for both columns.
+     - rw_power at tt (row ``supply_power``) and the model bench.
+   * - D3
+     - Magic's extraction is plain capacitors, so ss_cold and ff_hot
+       simulated the drawn wiring at its typical value. read_access at
+       ss_cold with the extraction scaled by 1.1 gave 106.3 mV and 3.348 ns
+       against 114.9 mV and 3.289 ns.
+     - medium
+     - The whole-macro benches simulate a copy of the extraction with each
+       capacitor on scale={cap_cpara}, typed by kemram/wiring.py at build
+       time, and the model applies the same factor.
+     - read_access and bitline_differential at ss_cold and ff_hot in CI.
+       tests/test_wiring.py checks the copy and the factor of each section.
+   * - D4
+     - In writes se is low, so the decoupling PMOS join sa and sab to the
+       written data line (sab dips to 0.52 V at tt and the output latch's
+       detectors draw 13.7 uW), and in reads the word line closes 0.30 ns
+       after se, so the low bit line swings 0.8 V against the plan's 0.5 V.
+     - medium
+     - The decoupling PMOS take iso, which is se OR we_en, and the word-line
+       enable takes the sense delay's se_n. Both change the cycle and were
+       reviewed first (section 4).
+     - rw_power at tt, and every row at every corner.

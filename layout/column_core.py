@@ -181,18 +181,27 @@ def label(cell, text, x, y, metal=1):
 # Cells are mirrored in pairs about the vdd rail and its well tie. The word
 # line runs on Metal1 along the lower edge of each cell, so neighbouring pairs
 # meet with two word lines side by side.
+#
+# Each column edge carries a vss shield on Metal2, centred on the edge, so
+# that no bit line faces the bit line of the mirrored neighbour. The bit
+# lines sit as far inside as the bitcell's drain pad allows, and the vdd
+# tracks lie at M2.b from the vss track rather than from the bit lines,
+# which keeps 0.115 um more between each bit line and its vdd track. Every
+# Via1 on these tracks has only 0.005 um of Metal2 at its sides.
 
-CELL_W  = 2.72
-CELL_H  = 2.54
-N_Y     = 0.64               # centre of the NMOS strip
-TRACK_A = N_Y + 0.40         # q to the gate of inverter 2
-TRACK_B = N_Y + 0.80         # qb to the gate of inverter 1
-P_Y     = N_Y + 1.02         # bottom of the PMOS strip
-WL_Y    = N_Y - 0.40
-CENTRE  = CELL_W / 2
-BL_X    = CENTRE - 1.10
-BLB_X   = CENTRE + 1.10
-VDD_X   = (CENTRE - 0.55, CENTRE + 0.55)
+CELL_W    = 2.72
+CELL_H    = 2.54
+N_Y       = 0.64             # centre of the NMOS strip
+TRACK_A   = N_Y + 0.40       # q to the gate of inverter 2
+TRACK_B   = N_Y + 0.80       # qb to the gate of inverter 1
+P_Y       = N_Y + 1.02       # bottom of the PMOS strip
+WL_Y      = N_Y - 0.40
+CENTRE    = CELL_W / 2
+BL_X      = CENTRE - 0.935
+BLB_X     = CENTRE + 0.935
+VDD_X     = (CENTRE - 0.41, CENTRE + 0.41)
+SHIELD_X  = (0.0, CELL_W)
+TRACK_VIA = (0.005, M1_END)  # Metal2 around a Via1 on a 0.2 um track
 
 PD_W, PD_L = 0.35, 0.13      # bitcell.sp XPD1, XPD2
 PU_W, PU_L = 0.40, 0.50      # XPU1, XPU2
@@ -243,10 +252,14 @@ def bitcell(lib):
     rect(cell, "m1", 0.0, WL_Y - half, CELL_W, WL_Y + half)
 
     # The bit-line pads stop 0.09 um short of the cell edge, so that the pads
-    # of a mirrored neighbour keep M1.b.
-    for x, (left, right) in ((BL_X, (0.17, 0.20)), (BLB_X, (0.20, 0.17)), (CENTRE, (0.20, 0.20))):
-        via(cell, x, N_Y)
-        rect(cell, "m1", x - left, N_Y - 0.13, x + right, N_Y + 0.13)
+    # of a mirrored neighbour keep M1.b, and reach inward over the access
+    # gate to the via, 0.18 um from q.
+    pad_end = BL_X + VIA / 2 + M1_END
+    for x0, x1, x in ((0.09, pad_end, BL_X), (CELL_W - pad_end, CELL_W - 0.09, BLB_X)):
+        via(cell, x, N_Y, upper=TRACK_VIA)
+        rect(cell, "m1", x0, N_Y - 0.13, x1, N_Y + 0.13)
+    via(cell, CENTRE, N_Y, upper=TRACK_VIA)
+    rect(cell, "m1", CENTRE - 0.20, N_Y - 0.13, CENTRE + 0.20, N_Y + 0.13)
 
     # supply
     rect(cell, "m1", CENTRE - half, p_y, CENTRE + half, CELL_H)
@@ -263,7 +276,7 @@ def bitcell_pair(lib, cell):
     rect(pair, "m1", 0.0, CELL_H - 0.25, CELL_W, CELL_H + 0.25)
     tap(pair, "n", CENTRE - 1.0, CELL_H - 0.15, CENTRE + 1.0, CELL_H + 0.15)
     for x in VDD_X:
-        via(pair, x, CELL_H)
+        via(pair, x, CELL_H, upper=TRACK_VIA)
     for x in (BL_X, BLB_X, CENTRE) + VDD_X:
         rect(pair, "m2", x - M2_WIDTH / 2, 0.0, x + M2_WIDTH / 2, 2 * CELL_H)
     return pair
@@ -300,17 +313,30 @@ TIE_Y       = -6.05
 WELL_Y      = (-4.63, -0.70)
 BOTTOM      = -6.40
 
+# The contacts of the precharge and mux devices do not lie under the
+# tracks, so each joins its via on Metal1. Magic merges Via1 cuts that lie
+# 0.22 um apart or less in both x and y into one contact, which would short
+# a bit line to its data line, so the bit-line and data-line vias of one mux
+# row are staggered and the precharge reaches vdd on Metal1 at the well-tie
+# rail. The equalizer sits 0.26 um right of centre to keep M1.b to the
+# sel_n riser.
+DEVICE_X    = ((CENTRE - 1.05, CENTRE - 0.48), (CENTRE + 1.05, CENTRE + 0.48))   # outer, inner contact
+MUXP_VIA_Y  = (MUXP_Y + 0.70, MUXP_Y + 0.26)     # bit line, data line
+MUXN_VIA_Y  = (MUXN_Y + 0.68, MUXN_Y + 0.25)
+EQ_X        = CENTRE - 0.26
+
 # Select lines end half an M1.b short of each edge, because the mirrored
 # neighbour carries the other select. Each rises to Metal3 where the Metal2
-# tracks leave room, sel under blb and sel_n beside dl, one on each side so
-# that bl and blb see alike. The sel_n via sits 0.025 um above its line, so
-# that its pad keeps M1.b to the mux contacts below and the equalizer
-# contacts above.
+# tracks leave room, sel under the end of blb and sel_n in the gap of the dl
+# track between the mux and the well-tie rail, one on each side so that bl
+# and blb see alike. The Metal3 pads reach out to the strap's stubs at 0.72
+# and 2.46 um. The sel_n via sits 0.02 um above its line, so that its pad
+# keeps M1.b to the mux contacts below and to the equalizer strap above.
 SELECT_END    = 0.09
 SELECT_STACKS = (
-    # via x, via y,     Metal2 pad (x0, y0, x1, y1),     Metal3 pad (y0, y1)
-    (BLB_X,  SEL_Y,     (2.305, -5.97, 2.615, -5.50),    (-5.81, -5.09)),
-    (0.72,   -3.055,    (0.615, -3.30, 0.925, -2.83),    (-3.63, -2.91)),
+    # via x, via y,  strap x,  Metal2 pad (x0, y0, x1, y1),      Metal3 pad (x0, y0, x1, y1)
+    (BLB_X,  SEL_Y,  2.46,     (2.195, -6.245, 2.395, -5.515),   (2.195, -5.81, 2.56, -5.09)),
+    (0.90,   -3.06,  0.72,     (0.80, -3.43, 1.00, -2.70),       (0.62, -3.63, 1.00, -2.91)),
 )
 
 
@@ -319,27 +345,49 @@ def pair_y(index):
 
 
 def substrate_row(cell, y):
+    """Substrate tie across the column, joined to the vss track and to both
+    shields."""
     tap(cell, "p", 0.30, y - 0.15, CELL_W - 0.30, y + 0.15)
-    via(cell, CENTRE, y)
+    rect(cell, "m1", 0.0, y - HALF, CELL_W, y + HALF)
+    for x in (CENTRE,) + SHIELD_X:
+        via(cell, x, y, upper=TRACK_VIA)
 
 
-def via_pad(cell, x, y):
-    """Via1 with a Metal1 pad large enough for M1.d on a lone contact."""
-    via(cell, x, y)
-    rect(cell, "m1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+def bit_line_pad(cell, contact_x, x, contact_y, y):
+    """Via1 on a bit-line track at (x, y), joined on Metal1 to the device
+    contact at (contact_x, contact_y)."""
+    via(cell, x, y, lower=(0.01, M1_END), upper=TRACK_VIA)
+    rect(cell, "m1", min(contact_x - CONT / 2, x - VIA / 2 - 0.01), min(contact_y, y) - 0.155,
+         max(contact_x + CONT / 2, x + VIA / 2 + 0.01), max(contact_y, y) + 0.155)
 
 
-def pass_pair(cell, kind, y, w, l, left, right):
-    """Two mirrored single devices whose contacts sit under the Metal2 tracks
-    left and right (outer track first). Returns the two gate boxes."""
+def track_pad(cell, contact_x, x, y):
+    """Via1 on a data-line track beside a contact. The Metal1 pad is
+    narrow for M1.b to the bit-line pad and tall for M1.d."""
+    via(cell, x, y, lower=(0.01, M1_END), upper=TRACK_VIA)
+    rect(cell, "m1", min(contact_x - CONT / 2, x - 0.115), y - 0.20, max(contact_x + CONT / 2, x + 0.115), y + 0.20)
+
+
+def pass_pair(cell, kind, y, w, l, vias):
+    """Two mirrored single devices from the outer contacts, which join the
+    bit lines, to the inner ones. vias gives the heights of the bit-line and
+    data-line vias; without a data-line height the inner contacts are left
+    for the caller. Returns the two gate boxes."""
+    contact_y = y + w / 2
+    bit_y, track_y = vias
     gates = []
-    for outer, inner in (left, right):
+    for (outer, inner), bit_line, track in zip(DEVICE_X, (BL_X, BLB_X), (DL_X, DLB_X)):
         gap = CONT_ACTIV + CONT + (abs(outer - inner) - CONT - l) / 2
         x0 = min(outer, inner) - CONT / 2 - CONT_ACTIV
         device = mos(cell, kind, x0, y, w, l, gaps={0: gap, 1: gap}, well=False)
         gates.append(device["gates"][0])
-        for x in (outer, inner):
-            via_pad(cell, x, y + w / 2)
+        bit_line_pad(cell, outer, bit_line, contact_y, bit_y)
+        if track_y is not None:
+            track_pad(cell, inner, track, track_y)
+    if kind == "p":
+        # one pSD over both devices, because the gap between them is under pSD.b
+        low, high = DEVICE_X[0][0] - CONT / 2 - CONT_ACTIV, DEVICE_X[1][0] + CONT / 2 + CONT_ACTIV
+        rect(cell, "psd", low - PSD_ACTIV, y - PSD_GATE, high + PSD_ACTIV, y + w + PSD_GATE)
     return gates
 
 
@@ -351,22 +399,28 @@ def column(lib, name="column_cells"):
     top = pair_y(PAIRS)
     for y in (-TAP_GAP / 2, pair_y(MIDDLE) - TAP_GAP / 2, top + TAP_GAP / 2):
         substrate_row(cell, y)
+
+    # Metal2 tracks and shields
     for x in (BL_X, BLB_X):
-        rect(cell, "m2", x - M2_WIDTH / 2, MUXN_Y + MUXN_W / 2, x + M2_WIDTH / 2, top + TAP_GAP)
-    rect(cell, "m2", CENTRE - M2_WIDTH / 2, BOTTOM, CENTRE + M2_WIDTH / 2, top + TAP_GAP)
+        rect(cell, "m2", x - M2_WIDTH / 2, MUXN_VIA_Y[0], x + M2_WIDTH / 2, top + TAP_GAP)
+    for x in (CENTRE,) + SHIELD_X:
+        rect(cell, "m2", x - M2_WIDTH / 2, BOTTOM, x + M2_WIDTH / 2, top + TAP_GAP)
     for x in VDD_X:
-        rect(cell, "m2", x - M2_WIDTH / 2, PRE_Y + PRE_W / 2, x + M2_WIDTH / 2, top)
+        rect(cell, "m2", x - M2_WIDTH / 2, NTAP_Y, x + M2_WIDTH / 2, top)
 
     # well tie and supply rail of the precharge and mux well
     rect(cell, "nwell", CENTRE - 1.56, WELL_Y[0], CENTRE + 1.56, WELL_Y[1])
     tap(cell, "n", 0.30, NTAP_Y - 0.15, CELL_W - 0.30, NTAP_Y + 0.15)
     rect(cell, "m1", 0.0, NTAP_Y - 0.15, CELL_W, NTAP_Y + 0.15)
     for x in VDD_X:
-        via(cell, x, NTAP_Y)
+        via(cell, x, NTAP_Y, upper=TRACK_VIA)
 
     # precharge
-    pre = pass_pair(cell, "p", PRE_Y, PRE_W, PRE_L, (BL_X, VDD_X[0]), (BLB_X, VDD_X[1]))
-    eq = mos(cell, "p", CENTRE - 0.405, EQ_Y, EQ_W, EQ_L, well=False)
+    y = PRE_Y + PRE_W / 2
+    pre = pass_pair(cell, "p", PRE_Y, PRE_W, PRE_L, (y, None))
+    for _, inner in DEVICE_X:
+        rect(cell, "m1", inner - CONT / 2, y, inner + CONT / 2, NTAP_Y)
+    eq = mos(cell, "p", EQ_X, EQ_Y, EQ_W, EQ_L, well=False)
     rect(cell, "poly", pre[0][0], PRE_N_Y - 0.15, pre[1][2], PRE_N_Y + 0.15)
     rect(cell, "poly", eq["gates"][0][0], PRE_N_Y - 0.15, eq["gates"][0][2], eq["gates"][0][3])
     for x in ((pre[0][0] + pre[0][2]) / 2, CENTRE, (pre[1][0] + pre[1][2]) / 2):
@@ -376,23 +430,23 @@ def column(lib, name="column_cells"):
     y = EQ_Y + EQ_W / 2
     rect(cell, "m1", BL_X, y - HALF, left, y + HALF)
     rect(cell, "m1", right, y - HALF, BLB_X, y + HALF)
-    via(cell, BL_X, y)
-    via(cell, BLB_X, y)
+    via(cell, BL_X, y, upper=TRACK_VIA)
+    via(cell, BLB_X, y, upper=TRACK_VIA)
 
     # mux pair
-    for kind, y, w, line in (("p", MUXP_Y, MUXP_W, SEL_N_Y), ("n", MUXN_Y, MUXN_W, SEL_Y)):
-        gates = pass_pair(cell, kind, y, w, MUX_L, (BL_X, DL_X), (BLB_X, DLB_X))
+    for kind, y, w, line, vias in (("p", MUXP_Y, MUXP_W, SEL_N_Y, MUXP_VIA_Y), ("n", MUXN_Y, MUXN_W, SEL_Y, MUXN_VIA_Y)):
+        gates = pass_pair(cell, kind, y, w, MUX_L, vias)
         for gate in gates:
             xg = (gate[0] + gate[2]) / 2
             contact(cell, xg, line, base="poly", metal=(M1_END, 0.0))
             rect(cell, "poly", gate[0], min(gate[1], line), gate[2], max(gate[3], line))
         rect(cell, "m1", SELECT_END, line - HALF, CELL_W - SELECT_END, line + HALF)
     for x in (DL_X, DLB_X):
-        rect(cell, "m2", x - M2_WIDTH / 2, BOTTOM, x + M2_WIDTH / 2, MUXP_Y + MUXP_W / 2)
+        rect(cell, "m2", x - M2_WIDTH / 2, BOTTOM, x + M2_WIDTH / 2, MUXP_VIA_Y[1])
     substrate_row(cell, TIE_Y)
 
     # select risers
-    for x, y, pad, span in SELECT_STACKS:
+    for x, y, _, pad, span in SELECT_STACKS:
         select_stack(cell, x, y, pad, span)
     return cell
 
@@ -400,10 +454,10 @@ def column(lib, name="column_cells"):
 def select_stack(cell, x, y, pad, span):
     """Via1 and Via2 from a select line up to a Metal3 pad, where the
     slice's select strap joins it."""
-    via(cell, x, y)
+    via(cell, x, y, upper=TRACK_VIA)
     via(cell, x, y, level=2, lower=(0.005, 0.005), upper=(0.005, M1_END))
     rect(cell, "m2", *pad)                                      # M2.d
-    rect(cell, "m3", x - 0.1, span[0], x + 0.1, span[1])        # M3.d
+    rect(cell, "m3", *span)                                     # M3.d
 
 
 def label_column(cell):
@@ -840,11 +894,11 @@ def select_strap(lib):
         rect(cell, "m3", -CELL_W, y - 0.1, CELL_W, y + 0.1)
 
     # stubs to col on Metal3, to col_n on Metal4 over col
-    (_, sel_y, _, _), (_, sel_n_y, _, _) = SELECT_STACKS
+    (_, sel_y, *_), (_, sel_n_y, *_) = SELECT_STACKS
     targets = {("core", sel_y): COL_Y, ("core", sel_n_y): COL_N_Y,
                ("partner", sel_y): COL_N_Y, ("partner", sel_n_y): COL_Y}
     for side, sign in (("core", 1), ("partner", -1)):
-        for x, y, _, (_, high) in SELECT_STACKS:
+        for _, y, x, _, (_, _, _, high) in SELECT_STACKS:
             x, line = sign * x, targets[side, y]
             if line == COL_Y:
                 rect(cell, "m3", x - 0.1, high, x + 0.1, line + 0.1)

@@ -283,3 +283,104 @@ lists the findings in the same form as above.
        enable takes the sense delay's se_n. Both change the cycle and were
        reviewed first (section 4).
      - rw_power at tt, and every row at every corner.
+   * - D5
+     - In the tiled row each bit line runs 0.32 um from the mirrored
+       neighbour's bit line and couples 8.1 fF to it, and every column edge
+       separates the selected column from a half-selected one whose line
+       falls in every read. read_access at ss_cold with that coupling
+       between the core's bl and the partner's bl (opposite data in the two
+       cells) gave a split of 66.8 mV against 106.3 mV.
+     - high
+     - Shield tracks on Metal2 on both column edges, with the bit lines moved
+       in (design notes, section 3.6). The remaining coupling to the
+       neighbour is about 1 fF.
+     - The extraction of four abutted columns, and read_access at ss_cold on
+       the undrawn column's loads taken from the row.
+
+4. Review of the changed cycle
+==============================
+
+The changes that isolate the sense amplifier on iso, gate the write drivers
+once by wr_en, close the word line from the sense delay's se_n and redraw the
+sense block under the slice were given, with the specification, to a reader
+who had no part in them. The reader worked the cases through the netlists and
+short decks of their own (column_read and the row path with the changes) at
+tt, ss_cold and ff_hot, and reported the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The 235 uW target is out of reach with the changes as listed: by the
+       energy split the compact block can remove at most 34.5 uW of the
+       added wiring, iso adds a line that switches in every write, and the
+       undrawn column's true loads add 7.9 uW, which leaves about 243 uW
+       even with no added wire.
+     - high
+     - More levers are taken: iso held through the data lines' restore
+       (C4), the decoder in banks and the precharge sized to the lines.
+       Each attempt is recorded with its figure in the design notes,
+       section 1.11.
+     - rw_power at tt (row ``supply_power``) after each change.
+   * - C2
+     - Bit lines of neighbouring columns face each other across the column
+       edge, so a half-selected neighbour's falling line couples into the
+       selected high line, and no bench sees it.
+     - high
+     - As finding D5: shields on the column edges.
+     - As finding D5.
+   * - C3
+     - Taking se_n into the word-line enable closes the word line only 35
+       to 107 ps sooner, because the path still has four stages, and the
+       added load on se_n delays se by 42 to 83 ps.
+     - medium
+     - The word-line enable takes an earlier node of the sense-delay chain,
+       so the line starts to fall as se rises, and the model's sense delay
+       is measured with the new load.
+     - read_access (the split at every corner) and rw_power at tt.
+   * - C4
+     - iso falls with we_en at the end of a write while wr_en still holds
+       the written data line at 0 V, so sa and sab still sag to about
+       0.8 V in every write and are recharged.
+     - medium
+     - iso is held high after we_en falls until the data lines have been
+       restored.
+     - rw_power at tt, and column_read at tt, ss_cold and ff_hot.
+   * - C5
+     - A via stack from sel to the Metal3 col line, mirrored with the
+       column, would select the partner with the core.
+     - medium
+     - The select straps are not part of the mirrored column: a strap cell
+       per slice joins the core's sel to col and the partner's to col_n.
+     - LVS of slice_pair against a schematic with the partner on the other
+       select.
+   * - C6
+     - iso leads the tail's enable by only 27 ps at ff_hot when it rises,
+       and the decoupling reopens 127 to 269 ps before the tail is off when
+       it falls.
+     - low
+     - iso is driven hard enough to lead the tail at every corner; its fall
+       is not timed against the tail, because the word line has closed by
+       then and the data lines are precharged at once.
+     - read_access at every corner (the split and both reads).
+   * - C7
+     - The data lines of a mirrored slice reach the core's mux and the
+       partner's at different distances, so dl and dlb may carry unequal
+       wire, which adds a fixed offset that sa_offset on the schematic
+       cannot see.
+     - low
+     - The extraction of the redrawn block gives dl and dlb, and their
+       difference is stated with its offset estimate.
+     - The extracted capacitances in the README.
+   * - C8
+     - A read cut by reset just after se rises can leave dout between the
+       rails or at either value.
+     - low
+     - The datasheet states that a read cut by reset leaves dout undefined.
+     - Read in the datasheet.

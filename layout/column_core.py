@@ -182,12 +182,13 @@ def label(cell, text, x, y, metal=1):
 # line runs on Metal1 along the lower edge of each cell, so neighbouring pairs
 # meet with two word lines side by side.
 #
-# Each column edge carries a vss shield on Metal2, centred on the edge, so
-# that no bit line faces the bit line of the mirrored neighbour. The bit
-# lines sit as far inside as the bitcell's drain pad allows, and the vdd
-# tracks lie at M2.b from the vss track rather than from the bit lines,
-# which keeps 0.115 um more between each bit line and its vdd track. Every
-# Via1 on these tracks has only 0.005 um of Metal2 at its sides.
+# Each column edge carries a vdd shield on Metal2, centred on the edge, so
+# that no bit line faces the bit line of the mirrored neighbour. The shields
+# also carry the cells' supply, each pair's rail dropping a Via1 onto both,
+# so no other vdd track runs over the cells and the bit lines see only the
+# shields and the vss track. The bit lines sit as far inside as the
+# bitcell's drain pad allows. Every Via1 on these tracks has only 0.005 um
+# of Metal2 at its sides.
 
 CELL_W    = 2.72
 CELL_H    = 2.54
@@ -199,7 +200,7 @@ WL_Y      = N_Y - 0.40
 CENTRE    = CELL_W / 2
 BL_X      = CENTRE - 0.935
 BLB_X     = CENTRE + 0.935
-VDD_X     = (CENTRE - 0.41, CENTRE + 0.41)
+VDD_X     = (CENTRE - 0.41, CENTRE + 0.41)   # data lines and the precharge supply drop
 SHIELD_X  = (0.0, CELL_W)
 TRACK_VIA = (0.005, M1_END)  # Metal2 around a Via1 on a 0.2 um track
 
@@ -275,9 +276,9 @@ def bitcell_pair(lib, cell):
     # supply rail and well tie shared by the pair
     rect(pair, "m1", 0.0, CELL_H - 0.25, CELL_W, CELL_H + 0.25)
     tap(pair, "n", CENTRE - 1.0, CELL_H - 0.15, CENTRE + 1.0, CELL_H + 0.15)
-    for x in VDD_X:
+    for x in SHIELD_X:
         via(pair, x, CELL_H, upper=TRACK_VIA)
-    for x in (BL_X, BLB_X, CENTRE) + VDD_X:
+    for x in (BL_X, BLB_X, CENTRE):
         rect(pair, "m2", x - M2_WIDTH / 2, 0.0, x + M2_WIDTH / 2, 2 * CELL_H)
     return pair
 
@@ -297,7 +298,7 @@ MUXN_W = 0.50                # column_mux.sp XMN1, XMN2
 MUXP_W = 1.00                # XMP1, XMP2
 MUX_L  = 0.13
 
-DL_X, DLB_X = VDD_X          # data lines take the supply tracks below the precharge
+DL_X, DLB_X = VDD_X
 HALF = M1_WIDTH / 2
 
 # rows below the array (lower edges of Activ, centres of lines and ties)
@@ -312,6 +313,7 @@ SEL_Y       = -5.66
 TIE_Y       = -6.05
 WELL_Y      = (-4.63, -0.70)
 BOTTOM      = -6.40
+VDD_STUB    = 0.80
 
 # The contacts of the precharge and mux devices do not lie under the
 # tracks, so each joins its via on Metal1. Magic merges Via1 cuts that lie
@@ -323,6 +325,7 @@ BOTTOM      = -6.40
 DEVICE_X    = ((CENTRE - 1.05, CENTRE - 0.48), (CENTRE + 1.05, CENTRE + 0.48))   # outer, inner contact
 MUXP_VIA_Y  = (MUXP_Y + 0.70, MUXP_Y + 0.26)     # bit line, data line
 MUXN_VIA_Y  = (MUXN_Y + 0.68, MUXN_Y + 0.25)
+SHIELD_LOW  = MUXN_VIA_Y[0] - VIA / 2 - 0.005     # lower end of the bit lines
 EQ_X        = CENTRE - 0.26
 
 # Select lines end half an M1.b short of each edge, because the mirrored
@@ -345,12 +348,10 @@ def pair_y(index):
 
 
 def substrate_row(cell, y):
-    """Substrate tie across the column, joined to the vss track and to both
-    shields."""
+    """Substrate tie across the column, joined to the vss track."""
     tap(cell, "p", 0.30, y - 0.15, CELL_W - 0.30, y + 0.15)
     rect(cell, "m1", 0.0, y - HALF, CELL_W, y + HALF)
-    for x in (CENTRE,) + SHIELD_X:
-        via(cell, x, y, upper=TRACK_VIA)
+    via(cell, CENTRE, y, upper=TRACK_VIA)
 
 
 def bit_line_pad(cell, contact_x, x, contact_y, y):
@@ -403,17 +404,22 @@ def column(lib, name="column_cells"):
     # Metal2 tracks and shields
     for x in (BL_X, BLB_X):
         rect(cell, "m2", x - M2_WIDTH / 2, MUXN_VIA_Y[0], x + M2_WIDTH / 2, top + TAP_GAP)
-    for x in (CENTRE,) + SHIELD_X:
-        rect(cell, "m2", x - M2_WIDTH / 2, BOTTOM, x + M2_WIDTH / 2, top + TAP_GAP)
-    for x in VDD_X:
-        rect(cell, "m2", x - M2_WIDTH / 2, NTAP_Y, x + M2_WIDTH / 2, top)
+    rect(cell, "m2", CENTRE - M2_WIDTH / 2, BOTTOM, CENTRE + M2_WIDTH / 2, top + TAP_GAP)
+    for x in SHIELD_X:
+        rect(cell, "m2", x - M2_WIDTH / 2, SHIELD_LOW, x + M2_WIDTH / 2, top + TAP_GAP)
 
     # well tie and supply rail of the precharge and mux well
     rect(cell, "nwell", CENTRE - 1.56, WELL_Y[0], CENTRE + 1.56, WELL_Y[1])
     tap(cell, "n", 0.30, NTAP_Y - 0.15, CELL_W - 0.30, NTAP_Y + 0.15)
     rect(cell, "m1", 0.0, NTAP_Y - 0.15, CELL_W, NTAP_Y + 0.15)
+    for x in SHIELD_X:
+        via(cell, x, NTAP_Y, upper=TRACK_VIA)
+
+    # The core's supply drops from Metal3 onto the rail at VDD_X, so each
+    # side keeps a Metal2 stub there of M2.d area, mirrored for bl and blb.
     for x in VDD_X:
         via(cell, x, NTAP_Y, upper=TRACK_VIA)
+        rect(cell, "m2", x - M2_WIDTH / 2, NTAP_Y - VDD_STUB / 2, x + M2_WIDTH / 2, NTAP_Y + VDD_STUB / 2)
 
     # precharge
     y = PRE_Y + PRE_W / 2
@@ -465,7 +471,7 @@ def label_column(cell):
     label(cell, "bl", BL_X, top, 2)
     label(cell, "blb", BLB_X, top, 2)
     label(cell, "vss", CENTRE, top, 2)
-    label(cell, "vdd", VDD_X[0], top - 0.5, 2)
+    label(cell, "vdd", SHIELD_X[0], top - 0.5, 2)
     for index in range(PAIRS):
         y = pair_y(index)
         label(cell, "wl%d" % (2 * index), CENTRE, y + WL_Y, 1)

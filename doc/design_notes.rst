@@ -466,110 +466,140 @@ apart, against 1.5 fF now.
 In the row each bit line ran 0.32 um from the bit line of the mirrored
 neighbour and coupled 8.1 fF to it. The neighbour is half-selected in every
 read, so its bit line falls while the selected one should hold. Each column
-edge now carries a vss track on Metal2, 0.2 um wide and centred on the edge,
+edge now carries a vdd shield on Metal2, 0.2 um wide and centred on the edge,
 so that the neighbour draws the same shape over it. The shields run from the
-top tie row to the lower edge of the column and join vss at every substrate
-tie row. The Metal2 tracks of the column lie at the centres below.
+top tie row down to the lower end of the bit lines at the NMOS mux. The
+Metal1 rail of every bitcell pair and the well-tie rail above the precharge
+drop a Via1 onto both shields, so the shields also carry the supply of the
+cells and no other vdd track runs over the array. The Metal2 tracks of the
+column lie at the centres below.
 
 .. list-table::
    :header-rows: 1
 
    * - Track
      - Centre (um)
-   * - vss shield
+   * - vdd shield
      - 0 and 2.72
    * - bl and blb
      - 0.425 and 2.295
-   * - vdd (dl and dlb below the mux)
-     - 0.95 and 1.77
    * - vss
      - 1.36
+   * - dl and dlb, below the mux
+     - 0.95 and 1.77
+   * - vdd stubs on the well-tie rail
+     - 0.95 and 1.77
 
 The bit lines cannot move farther in, because the bitcell's Via1 must sit on
-the access device's drain pad, whose Metal1 ends 0.18 um from q. The vdd
-tracks lie at M2.b from the vss track rather than from the bit lines. At
-M2.b from the bit lines (0.835 and 1.885 um) each bit line carried 25.5 fF
-alone, 3.8 fF more than now.
+the access device's drain pad, whose Metal1 ends 0.18 um from q. The vss
+track at the centre holds the sources of the pull-downs, and every substrate
+tie row joins it there.
+
+The first shields carried vss and joined every substrate tie row, while vdd
+ran on two tracks of its own at 0.95 and 1.77 um over the cells. Those tracks
+carried nothing that the shields could not, and each bit line paid about
+3.1 fF for them. Each bit line now couples 10.6 fF to vdd (the shield and the
+crossing rails) and 2.9 fF to vss, against 6.5 and 10.3 fF with vss shields.
 
 Below the array the contacts of the precharge and mux devices lie 0.31 and
 0.88 um from the edge, off the tracks, and each joins its Via1 on Metal1.
-The precharge reaches vdd on Metal1 at the well-tie rail, and the vdd tracks
-start there. The sel riser sits under the end of blb and the sel_n riser at
-x = 0.90 um in the gap of the dl track. Both Metal3 pads reach out to the
-strap's stubs at 0.72 and 2.46 um, so the strap and the clearance that the
-sense block keeps are unchanged.
+The precharge reaches vdd on Metal1 at the well-tie rail. The core drops its
+supply onto that rail from Metal3 at x = 0.95 um, so a Metal2 stub 0.8 um
+tall sits under the Via2 there to meet M2.d, and a second stub at 1.77 um
+keeps bl and blb alike. The sel riser sits under the end of blb and the sel_n
+riser at x = 0.90 um in the gap of the dl track. Both Metal3 pads reach out
+to the strap's stubs at 0.72 and 2.46 um, so the strap and the clearance
+that the sense block keeps are unchanged. The shields end 1.54 um above the
+lower edge of the column, which keeps them clear of the data-line jogs of
+the core.
 
-The extraction of four abutted columns (two slices without their sense
-blocks) gave the wiring below, in fF. The word lines are given for one
-column.
+The extraction of the column alone and of four abutted columns (two slices
+without their sense blocks) gave the wiring below, in fF. The word lines
+are given for one column.
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - Column alone, before
-     - Column alone, now
-     - In the row, before
-     - In the row, now
+     - Alone, no shields
+     - Alone, vss shields
+     - Alone, vdd shields
+     - Row, no shields
+     - Row, vss shields
+     - Row, vdd shields
    * - bl
      - 11.88
      - 21.72
+     - 18.61
      - 18.43
      - 22.69
+     - 19.59
    * - blb
      - 11.66
      - 21.14
+     - 18.03
      - 18.22
      - 22.15
+     - 19.05
    * - bl to the neighbour's bl
+     - none
      - none
      - none
      - 8.10
      - 1.08
+     - 1.08
    * - wl0
      - 0.884
      - 0.966
+     - 0.954
      - 0.876
      - 0.953
+     - 0.943
    * - wl1
      - 0.986
      - 1.031
+     - 1.020
      - 0.965
      - 1.007
+     - 0.996
 
-The shield takes about 8.4 fF of each bit line to vss. The column_read bench
-at ss_cold, with the column's bit-line loads set to these figures and a
-neighbour column on each side that discharges the bit line next to the one
-that should hold, read the splits below at se.
+The column_read bench at ss_cold, with the column's bit-line loads set to
+the row's figures and a neighbour column on each side that discharges the
+bit line next to the one that should hold, read the splits below at se.
 
 .. list-table::
    :header-rows: 1
 
    * - Bit-line loads
      - Split at se (mV)
-   * - column alone, before (11.9 fF)
+   * - column alone, no shields (11.9 fF)
      - 344
-   * - in the row, before (10.3 fF and 8.1 fF to the neighbour)
+   * - in the row, no shields (10.3 fF and 8.1 fF to the neighbour)
      - 242
-   * - in the row, now (21.6 fF and 1.1 fF to the neighbour)
+   * - in the row, vss shields (21.6 fF and 1.1 fF to the neighbour)
      - 279
+   * - in the row, vdd shields (18.5 fF and 1.1 fF to the neighbour)
+     - 293
 
 Scaled by the same ratio, the 106.3 mV of read_access at ss_cold on the
-column alone would become about 86 mV, which is still under the 90 mV of the
-bitline_differential row. The undrawn column's loads in kemram/netlists.py
-still hold the figures of the column alone before the shields, and must be
-taken again from the extracted core once the sense block joins it.
+column alone would become about 90 mV, level with the 90 mV of the
+bitline_differential row, against about 86 mV with vss shields. Every fF of
+bit line costs about 2 uW of supply power at tt, because half-selected lines
+swing to ground in every cycle, so the 3.1 fF saved on each line is worth
+about 6 uW. The undrawn column's loads in kemram/netlists.py still hold the
+figures of the column alone before the shields, and must be taken again
+from the extracted core once the sense block joins it.
 
-Three trials failed on the way. With the device contacts at 0.26 and 0.835
-um the half gap beside each gate came to 0.1425 um, off the 5 nm grid, and
-the snapped gates of the blb side were narrower than 0.13 um (Gat.a). The
-contacts now lie on the grid. The next cut passed DRC, but LVS found bl,
-blb, dl, dlb and vdd shorted. Magic reads Via1 grown by 0.11 um on each side
-and shrunk back, so two cuts 0.22 um apart in both x and y become one
-contact, and the bit-line and data-line vias of each mux row, 0.22 um apart,
-joined the tracks. The vias of one row are now staggered by at least 0.43
-um. Moving the devices inward left 0.30 um of pSD gap between the left and
-right PMOS (pSD.b asks 0.31 um), and one pSD now covers both.
+Three trials failed on the way to the vss shields. With the device contacts
+at 0.26 and 0.835 um the half gap beside each gate came to 0.1425 um, off the
+5 nm grid, and the snapped gates of the blb side were narrower than 0.13 um
+(Gat.a). The contacts now lie on the grid. The next cut passed DRC, but LVS
+found bl, blb, dl, dlb and vdd shorted. Magic reads Via1 grown by 0.11 um on
+each side and shrunk back, so two cuts 0.22 um apart in both x and y become
+one contact, and the bit-line and data-line vias of each mux row, 0.22 um
+apart, joined the tracks. The vias of one row are now staggered by at least
+0.43 um. Moving the devices inward left 0.30 um of pSD gap between the left
+and right PMOS (pSD.b asks 0.31 um), and one pSD now covers both.
 
 4. Model
 ========

@@ -396,108 +396,32 @@ def label_column(cell):
 # Sense and write block
 # ------------------------------------------------------------------------------
 
-# Each row is a list of diffusion islands, drawn left to right, centred on the
-# cell's axis and aligned at their lower edge. An island alternates source or
-# drain nets with gate nets; None is a diffusion shared by two series gates.
-# Gates are tied on Metal2 tracks above their row, sources and drains on
-# tracks below it (each list top down), and nets pass between rows on
-# columns. An empty track (None) keeps a switching track off its neighbours.
-# The two nets of a pair (sa and sab, n1 and n2) lie one empty track
-# apart between supply tracks, so the strips and gates of both cross the same
-# tracks, both see the same coupling, and little couples one to the other.
-#
-# The data lines carry the read signal, so their wiring is kept short. A tuple
-# puts dl and dlb on one track, each on its own side of the axis, where their
-# vias allow it. Each data-line track has an empty track on both sides and
-# reaches only from its vias to its riser. Under the input quad dl lies
-# farther from its row in one channel and dlb in the other, so both gates
-# carry the same length of poly.
+# The block lies under both columns of a slice, with the slice's axis at x = 0
+# and its top edge at y = 0. It is mirrored about the axis with the nets of
+# each pair exchanged (dl and dlb, sa and sab, n1 and n2, wdata and wdata_n),
+# so a wire of any other net couples alike to both halves. The latch PMOS and
+# the latch and input NMOS are each a 2 x 2 common-centroid group: the lower
+# row is the upper one mirrored, and only the crossings of the pairs break
+# the symmetry. Nets shared along a row of slices run edge to edge.
 
-SENSE_ROWS = [
-    # decoupling and data-line precharge
-    dict(kind="p", l=0.13,
-         islands=[(1.0, ["sa", "se", "dl"]),
-                  (0.5, ["dl", "pre_n", "vdd", "pre_n", "dlb"]),
-                  (1.0, ["dlb", "se", "sab"])],
-         gates=["pre_n", None, "se"],
-         diffs=["vdd", None, ("dl", "dlb"), None, "vdd", None, "sa", None, "sab", None, "vdd"]),
-    # latch PMOS in ABBA, dummies at the ends
-    dict(kind="p", l=0.50,
-         islands=[(0.5, ["vdd", "vdd", "vdd", "sab", "sa", "sab", "vdd", "sa", "sab", "sa", "vdd",
-                         "sa", "sab", "sa", "vdd", "sab", "sa", "sab", "vdd", "vdd", "vdd"])],
-         gates=["vdd", None, "sa", None, "sab", None, "vdd"],
-         diffs=["vdd", None, "sa", None, "sab", None, "vdd"]),
-    # enable inverter and equalizer
-    dict(kind="p", l=0.13,
-         islands=[(0.5, ["se_b", "se", "vdd"]),
-                  (1.0, ["vdd", "se_b", "se_d"]),
-                  (0.3, ["dl", "pre_n", "dlb"])],
-         left=[-4.10, -2.80, -0.405],
-         gates=[None, "pre_n", None, "se", None, "se_b"],
-         diffs=["se_d", "vdd", None, ("dl", "dlb"), None, "vdd", "se_b"]),
-    # substrate tie under the well, for LU.b
-    dict(tap="p"),
-    # tail and enable inverter
-    dict(kind="n", l=0.13,
-         islands=[(0.3, ["se_b", "se", "vss"]),
-                  (0.5, ["vss", "se_b", "se_d"]),
-                  (1.0, ["vss", "se_d", "tail", "se_d", "vss", "se_d", "tail", "se_d", "vss"])],
-         left=[-4.21, -2.90, -1.17],
-         gates=["se_d", "se_b", "se"],
-         diffs=["se_b", "se_d", None, "tail", None, "vss"]),
-    # Latch NMOS over the input pair, a common-centroid quad over two rows.
-    # The rows have their gates aligned, so the drains of the upper one share
-    # a channel with the gates of the lower one.
-    dict(kind="n", l=0.50, dummy="vss", share=True,
-         islands=[(0.5, ["tail", "dlb", "n1", "sab", "sa", "sab", "n1", "dlb", "tail",
-                         "dl", "n2", "sa", "sab", "sa", "n2", "dl", "tail"])],
-         gates=["vss", None, "dl", None, "dlb", None, "vss", None, "sa", None, "sab", None, "vss"],
-         diffs=["tail", None, "vss", "n1", None, "n2", "vss", None, "sa", None, "sab", None, "vss", None, "dlb", None,
-                "dl", None, "vss"]),
-    dict(kind="n", l=0.50, dummy="vss",
-         islands=[(0.5, ["tail", "dl", "n2", "sa", "sab", "sa", "n2", "dl", "tail",
-                         "dlb", "n1", "sab", "sa", "sab", "n1", "dlb", "tail"])],
-         diffs=["tail", None, "vss", "n1", None, "n2", "vss", None, "sa", None, "sab", None, "vss"]),
-    # write driver stacks
-    dict(kind="n", l=0.13,
-         islands=[(1.0, ["dl", "wdata_n", None, "we_en", None, "done", "vss",
-                         "done", None, "we_en", None, "wdata", "dlb"])],
-         gates=["wdata_n", None, "we_en", None, "done", None, "wdata"],
-         diffs=["vss", None, ("dl", "dlb"), None, "vss"]),
-]
+HALF_PITCH = CELL_W          # the block spans -CELL_W to CELL_W
+TAP_REACH  = 2.50            # half length of the substrate and well ties
 
-# nets whose tracks reach alike both sides of the axis
-MIRROR = {"sa": "sab", "sab": "sa", "n1": "n2", "n2": "n1",
-          "se": "se", "pre_n": "pre_n", "se_d": "se_d"}
+RISER_X  = DL_X              # dl riser at -RISER_X, dlb at +RISER_X, Metal4
+LATCH_X  = 1.32              # sa column at -LATCH_X, sab at +LATCH_X, Metal3
+WDATA_X  = 2.00              # wdata_n and wdata columns, Metal3
+STRAP_X  = 2.45              # supply straps, Metal3, and the supply drop, Metal4
 
-# Columns, in pitches from the axis, on Metal3 unless COLUMN_METAL names
-# another metal. Every column that crosses the matched rows is on the axis or
-# in a mirrored pair, because 0.1 fF more from se to one latch node alone
-# moves the offset by about 4 mV. A switching column has empty slots beside
-# it, or a metal of its own, wherever it runs. Magic still couples two wires
-# 1.6 um apart on one metal by about 0.03 fF/um, so se stays off the metal of
-# the data-line risers, and tail, n1 and n2 sit out beyond the risers.
-COLUMNS = [("se", 0), ("n1", -6), ("n2", 6), ("sa", -2), ("sab", 2), ("tail", -8), ("tail", 8),
-           ("dl", -4), ("dlb", 4), ("vdd", -11), ("vss", 11), ("pre_n", -6), ("pre_n", 6),
-           ("se_d", -6), ("se_d", 6), ("se_b", -8), ("wdata_n", -7), ("wdata", 7), ("we_en", -9), ("done", 9)]
-COLUMN_METAL = {"se": 4, "tail": 4, "dl": 5, "dlb": 5}
-COLUMN_PITCH = 0.41
-DATA_LINES   = ("dl", "dlb")
-DATA_PORT_Y  = -0.50    # via stack under the data-line port stubs
-TOP_PORTS    = ["dl", "dlb", "pre_n"]
-BOTTOM_PORTS = ["se", "wdata", "wdata_n", "we_en", "done"]
-
-TRACK_PITCH = 0.41     # M2.a + M2.b
-GATE_TRACK  = 0.35     # Activ to the first gate contact, Cnt.e and M1.b to the strips
-DIFF_TRACK  = 0.30     # Activ to the first drain track
-SHARED_TRACK = 0.55    # the same, clear of the next row's poly pads, Gat.b
-CHANNEL_GAP = 0.50     # gate pads of one row to the strips of the next, M1.b
-ISLAND_GAP  = 0.50
-END_DIFF    = 0.34     # Cnt.c + Cnt.a + Cnt.f
-INNER_DIFF  = 0.38     # Cnt.f + Cnt.a + Cnt.f
-WELL_TAP    = 0.24     # NW.e
+TRACK       = 0.41           # M2.a + M2.b
+GATE_TRACK  = 0.35           # Activ to the first gate contact, Cnt.e
+ISLAND_GAP  = 0.24
+END_DIFF    = 0.34           # Cnt.c + Cnt.a + Cnt.f
+INNER_DIFF  = 0.38           # Cnt.f + Cnt.a + Cnt.f
 TAP_H       = 0.30
-EDGE        = 0.20
+WELL_GAP    = 0.62           # PMOS Activ to NMOS Activ across the well edge, NW.c + NW.d
+
+SENSE_W, SENSE_L   = 1.0, 0.5     # one finger of the latch and input devices
+DUMMY_X            = 0.07         # field dummy to its row's Activ, Gat.d
 
 
 def island_length(sequence, gate_length):
@@ -505,280 +429,389 @@ def island_length(sequence, gate_length):
     return 2 * END_DIFF + (fingers - 1) * INNER_DIFF + fingers * gate_length
 
 
-def slots(nets, y):
-    """Tracks (net, y) of a channel from its top track at y down; a tuple
-    puts its nets on one track, each on its own side of the axis."""
-    tracks = []
-    for index, entry in enumerate(nets):
-        for net in entry if isinstance(entry, tuple) else (entry,):
-            tracks.append((net, y - index * TRACK_PITCH))
-    return tracks
+def island(cell, kind, x, y, w, l, sequence):
+    """One diffusion island, left edge x and lower edge y. sequence alternates
+    the nets of the diffusions and of the gates; None is an uncontacted
+    diffusion between two series gates."""
+    diffs = sequence[0::2]
+    if abs(w - (CONT + 2 * CONT_ACTIV)) < 1e-6:
+        w = CONT + 2 * CONT_ACTIV
+    device = mos(cell, kind, x, y, w, l, fingers=len(sequence) // 2,
+                 contacts=[net is not None for net in diffs],
+                 gaps={index: INNER_DIFF for index, net in enumerate(diffs) if net is None},
+                 well=False)
+    terminals = [(net, "gate", gate) for gate, net in zip(device["gates"], sequence[1::2])]
+    terminals += [(net, "diff", xc) for xc, net in zip(device["sd"], diffs) if net]
+    return {"terminals": terminals, "mid": y + w / 2, "box": device["box"]}
 
 
-def nearest(tracks, net, y):
-    return min((yt for n, yt in tracks if n == net), key=lambda yt: abs(yt - y))
+def centred(cell, kind, y, w, l, sequence):
+    return island(cell, kind, -island_length(sequence, l) / 2, y, w, l, sequence)
 
 
+def reach(cell, device, net, y, via1=True):
+    """Take every terminal of net to height y: gates on their own poly with a
+    contact, diffusions on a Metal1 strip. Returns the x of each."""
+    xs = []
+    for name, kind, where in device["terminals"]:
+        if name != net:
+            continue
+        if kind == "gate":
+            x0, y0, x1, y1 = where
+            xc = (x0 + x1) / 2
+            if y > y1:
+                rect(cell, "poly", x0, y1 - 0.01, x1, y + 0.15)
+            else:
+                rect(cell, "poly", x0, y - 0.15, x1, y0 + 0.01)
+            contact(cell, xc, y, base="poly", metal=(0.05, 0.05))
+            if via1:
+                via(cell, xc, y, lower=(0.06, 0.06))
+        else:
+            xc = where
+            rect(cell, "m1", xc - CONT / 2, min(y, device["mid"]), xc + CONT / 2, max(y, device["mid"]))
+            if via1:
+                via(cell, xc, y, lower=(0.06, 0.06) if abs(y - device["mid"]) < 0.3 else (0.01, M1_END))
+        xs.append(xc)
+    return xs
 
-def stack(cell, x, y, metal):
-    """Vias from a Metal3 pad at (x, y) up to a column on the given metal,
-    with a pad of M3.d and M4.d area on each metal passed."""
-    for level in range(3, metal):
-        rect(cell, "m%d" % level, x - 0.1, y - 0.36, x + 0.1, y + 0.36)
-        via(cell, x, y, level=level, lower=(0.005, M1_END), upper=(0.005, M1_END))
+
+def track(cell, y, xs, metal=2):
+    """Horizontal line over the vias at xs, long enough for M2.d."""
+    x0, x1 = min(xs) - 0.145, max(xs) + 0.145
+    if x1 - x0 < 0.8:
+        middle = (x0 + x1) / 2
+        x0, x1 = middle - 0.4, middle + 0.4
+    rect(cell, "m%d" % metal, x0, y - 0.1, x1, y + 0.1)
 
 
-def data_line(cell, x, ys, metal):
-    """Riser of a data line on the given metal, from the port stub at the top
-    down to the lowest of its tracks."""
-    rect(cell, "m3", x - 0.1, -0.72, x + 0.1, 0.0)
-    stack(cell, x, DATA_PORT_Y, metal)
-    rect(cell, "m%d" % metal, x - 0.1, min(ys) - 0.145, x + 0.1, DATA_PORT_Y + 0.145)
+def line(cell, y, layer="m1"):
+    rect(cell, layer, -HALF_PITCH, y - 0.1, HALF_PITCH, y + 0.1)
+
+
+def rail(cell, y, kind):
+    tap(cell, kind, -TAP_REACH, y - TAP_H / 2, TAP_REACH, y + TAP_H / 2)
+    rect(cell, "m1", -HALF_PITCH, y - TAP_H / 2, HALF_PITCH, y + TAP_H / 2)
+
+
+def stack(cell, x, y, top=4, bottom=1, pad=(0.2, 0.72)):
+    """Vias from Metal(bottom) up to Metal(top) at (x, y), with a pad of
+    M2.d area on every metal that the stack passes."""
+    for level in range(bottom, top):
+        if level > bottom:
+            rect(cell, "m%d" % level, x - pad[0] / 2, y - pad[1] / 2, x + pad[0] / 2, y + pad[1] / 2)
+        if level == 1:
+            via(cell, x, y, lower=(0.06, 0.06))
+        elif level == 2:
+            via(cell, x, y, level=2, lower=(M1_END, 0.005), upper=(0.005, M1_END))
+        else:
+            via(cell, x, y, level=level, lower=(0.005, M1_END), upper=(0.005, M1_END))
+
+
+def dummies(cell, device, gate_length, y0, y1):
+    """Field poly beside both ends of a matched row, from y0 to y1."""
+    x0, _, x1, _ = device["box"]
+    xs = (x0 - DUMMY_X - gate_length, x1 + DUMMY_X)
+    for x in xs:
+        rect(cell, "poly", x, y0, x + gate_length, y1)
+    return [x + gate_length / 2 for x in xs]
 
 
 def draw_sense_write(library):
     cell = library.new_cell("sense_write")
-    half_m2 = M2_WIDTH / 2
-    column_x = {}
-    for net, slot in COLUMNS:
-        column_x.setdefault(net, []).append(snap(slot * COLUMN_PITCH))
-    half_column = max(abs(slot) for _, slot in COLUMNS) * COLUMN_PITCH
-    tracks = []                 # (net, y, (x0, x1)) of every Metal2 track
-    channels, reach = [], {}    # tracks of each channel, via x on each track y
-    shared = None
-    pmos_boxes = []
+    columns = {"sa": -LATCH_X, "sab": LATCH_X}
+    ports = {}
 
-    # well tie on top
-    ntap_y = -EDGE - WELL_TAP - TAP_H / 2
-    y = ntap_y - TAP_H / 2 - CHANNEL_GAP
+    # ground and data lines from the column above
+    vss_y = -0.40
+    rail(cell, vss_y, "p")
+    for x in (-CENTRE, CENTRE):
+        rect(cell, "m2", x - 0.13, vss_y - 0.15, x + 0.13, 0.0)       # M2.d
+        via(cell, x, vss_y)
+    dl_y, dlb_y = -0.90, -1.35
+    for x in (-DL_X, DL_X):
+        rect(cell, "m2", x - 0.1, dl_y, x + 0.1, 0.0)
+    for x in (-DLB_X, DLB_X):
+        rect(cell, "m2", x - 0.1, dlb_y, x + 0.1, 0.0)
 
-    # rows top down
-    ptaps = []
-    for row in SENSE_ROWS:
-        if "tap" in row:
-            ptaps.append(y - TAP_H / 2)
-            y -= TAP_H + CHANNEL_GAP
-            continue
-        kind, gate_length, islands = row["kind"], row["l"], row["islands"]
-        if shared:
-            gate_tracks = shared
+    # write driver
+    sequence = ["dl", "wdata_n", None, "wr_en", "vss", "wr_en", None, "wdata", "dlb"]
+    top = dlb_y - 0.40
+    driver = centred(cell, "n", top - 1.0, 1.0, 0.13, sequence)
+    track(cell, dl_y, reach(cell, driver, "dl", dl_y) + [-DL_X, DL_X])
+    track(cell, dlb_y, reach(cell, driver, "dlb", dlb_y) + [-DLB_X, DLB_X])
+    reach(cell, driver, "vss", vss_y, via1=False)
+    stack(cell, -RISER_X, dl_y, bottom=2)
+    stack(cell, RISER_X, dlb_y, bottom=2)
+    data_y = top - 1.0 - GATE_TRACK
+    for net, side in (("wdata_n", -1), ("wdata", 1)):
+        track(cell, data_y, reach(cell, driver, net, data_y) + [side * WDATA_X])
+        stack(cell, side * WDATA_X, data_y, top=3, bottom=2)
+    enable_y = data_y - 0.45
+    reach(cell, driver, "wr_en", enable_y, via1=False)
+    line(cell, enable_y)
+    ports["wr_en"] = (-HALF_PITCH + 0.1, enable_y, 1)
+    well_top = top - 1.0 - 0.34
+
+    # data-line precharge
+    top = enable_y - 0.33
+    single = 2 * END_DIFF + 0.13
+    left = -RISER_X + CONT / 2 + CONT_ACTIV - single
+    precharge = [island(cell, "p", left, top - 0.5, 0.5, 0.13, ["vdd", "pre_n", "dl"]),
+                 island(cell, "p", -left - single, top - 0.5, 0.5, 0.13, ["dlb", "pre_n", "vdd"])]
+    pre_y = top - 0.5 - GATE_TRACK
+    supply_y = top - 0.25
+    for device, side in zip(precharge, (-1, 1)):
+        reach(cell, device, "pre_n", pre_y, via1=False)
+        x = reach(cell, device, "vdd", supply_y)[0]
+        track(cell, supply_y, [x, side * STRAP_X])
+        stack(cell, side * STRAP_X, supply_y, top=3, bottom=2)
+        net = "dl" if side < 0 else "dlb"
+        stack(cell, reach(cell, device, net, supply_y, via1=False)[0], supply_y)
+    line(cell, pre_y)
+    ports["pre_n"] = (-HALF_PITCH + 0.1, pre_y, 1)
+    supply_top = supply_y
+
+    # decoupling pair and equalizer, clear of the precharge gate pads
+    top = pre_y - 0.52
+    rect(cell, "psd", -1.65, top, 1.65, pre_y + GATE_TRACK)
+    decouple = [island(cell, "p", left, top - 1.0, 1.0, 0.13, ["sa", "iso", "dl"]),
+                island(cell, "p", -left - single, top - 1.0, 1.0, 0.13, ["dlb", "iso", "sab"])]
+    equalizer = centred(cell, "p", top - 0.3, 0.3, 0.13, ["dl", "pre_n", "dlb"])
+    reach(cell, equalizer, "pre_n", pre_y, via1=False)
+    stack(cell, 0.0, pre_y)
+    rect(cell, "m4", -0.1, pre_y - 0.145, 0.1, 0.0)
+    iso_y = top - 1.0 - GATE_TRACK
+    middle = top - 0.5
+    for device, (line_net, latch_net), side in zip(decouple, (("dl", "sa"), ("dlb", "sab")), (-1, 1)):
+        reach(cell, device, "iso", iso_y, via1=False)
+        stack(cell, side * RISER_X, equalizer["mid"])
+        x = reach(cell, device, latch_net, middle, via1=False)[0]
+        stack(cell, x, middle, top=3)
+        inner = reach(cell, equalizer, line_net, equalizer["mid"], via1=False)[0]
+        rect(cell, "m1", min(inner, side * RISER_X) - CONT / 2, equalizer["mid"] - 0.08,
+             max(inner, side * RISER_X) + CONT / 2, equalizer["mid"] + 0.08)
+    line(cell, iso_y)
+    ports["iso"] = (-HALF_PITCH + 0.1, iso_y, 1)
+    column_top = middle
+
+    # Latch PMOS, rows ABBA over BAAB. Each channel holds sa and sab, the
+    # first with sa outermost, the second with sab outermost, so both nets
+    # carry the same length of track and poly.
+    latch = ["sa", "sab", "vdd", "sa", "sab"]
+    sa_y, sab_y = iso_y - 0.50, iso_y - 0.50 - TRACK
+    top = sab_y - GATE_TRACK
+    upper = centred(cell, "p", top - SENSE_W, SENSE_W, SENSE_L, latch)
+    for net, y in (("sa", sa_y), ("sab", sab_y)):
+        track(cell, y, reach(cell, upper, net, y) + [columns[net]])
+        stack(cell, columns[net], y, top=3, bottom=2)
+    ntap_y = top - SENSE_W - 0.65
+    reach(cell, upper, "vdd", ntap_y, via1=False)
+    contact_y = top - SENSE_W - 0.25
+    for x in dummies(cell, upper, SENSE_L, contact_y - 0.15, top + ENDCAP):
+        contact(cell, x, contact_y, base="poly", metal=(0.05, 0.05))
+        rect(cell, "m1", x - 0.13, ntap_y, x + 0.13, contact_y)
+    rect(cell, "psd", -1.78, top - SENSE_W - PSD_GATE, 1.78, top + PSD_GATE)
+
+    # well tie between the rows
+    tap(cell, "n", -TAP_REACH + 0.1, ntap_y - TAP_H / 2, TAP_REACH - 0.1, ntap_y + TAP_H / 2)
+    rect(cell, "m1", -HALF_PITCH, ntap_y - TAP_H / 2, HALF_PITCH, ntap_y + TAP_H / 2)
+    for side in (-1, 1):
+        stack(cell, side * STRAP_X, ntap_y, top=3)
+    ports["vdd"] = (-HALF_PITCH + 0.1, ntap_y, 1)
+
+    top = ntap_y - TAP_H / 2 - 0.50
+    lower = centred(cell, "p", top - SENSE_W, SENSE_W, SENSE_L, latch[::-1])
+    reach(cell, lower, "vdd", ntap_y, via1=False)
+    contact_y = top + 0.25
+    for x in dummies(cell, lower, SENSE_L, top - SENSE_W - ENDCAP, contact_y + 0.15):
+        contact(cell, x, contact_y, base="poly", metal=(0.05, 0.05))
+        rect(cell, "m1", x - 0.13, contact_y, x + 0.13, ntap_y)
+    rect(cell, "psd", -1.78, top - SENSE_W - PSD_GATE, 1.78, top + PSD_GATE)
+    sa_y = top - SENSE_W - GATE_TRACK
+    sab_y = sa_y - TRACK
+    for net, y in (("sa", sa_y), ("sab", sab_y)):
+        track(cell, y, reach(cell, lower, net, y) + [columns[net]])
+        stack(cell, columns[net], y, top=3, bottom=2)
+
+    # Enable inverters, se to se_b to se_d. Their gates run straight from
+    # the PMOS row to the NMOS row, and their supplies leave away from the
+    # gap between the rows.
+    supply_low = sab_y - 0.50
+    top = supply_low - 0.30
+    pmos = [island(cell, "p", -0.93, top - 0.5, 0.5, 0.13, ["vdd", "se", "se_b"]),
+            island(cell, "p", 0.12, top - 1.0, 1.0, 0.13, ["vdd", "se_b", "se_d"])]
+    xs = []
+    for device in pmos:
+        xs += reach(cell, device, "vdd", supply_low)
+    track(cell, supply_low, xs + [-STRAP_X, STRAP_X])
+    for side in (-1, 1):
+        stack(cell, side * STRAP_X, supply_low, top=3, bottom=2)
+        rect(cell, "m3", side * STRAP_X - 0.1, supply_low - 0.145, side * STRAP_X + 0.1, supply_top + 0.145)
+    via(cell, STRAP_X, supply_top, level=3, lower=(0.005, M1_END), upper=(0.005, M1_END))
+    rect(cell, "m4", STRAP_X - 0.1, supply_top - 0.145, STRAP_X + 0.1, 0.0)
+    well_bottom = top - 1.0 - 0.31
+    rect(cell, "nwell", -HALF_PITCH, well_bottom, HALF_PITCH, well_top)
+
+    jumper_y = top - 1.0 - 0.30
+    top = min(jumper_y - 0.34, top - 1.0 - WELL_GAP)
+    nmos = [island(cell, "n", -0.93, top - 0.3, 0.3, 0.13, ["vss", "se", "se_b"]),
+            island(cell, "n", 0.12, top - 0.5, 0.5, 0.13, ["vss", "se_b", "se_d"])]
+    for upper_device, lower_device in zip(pmos, nmos):
+        (_, _, upper_gate), = [t for t in upper_device["terminals"] if t[1] == "gate"]
+        (_, _, lower_gate), = [t for t in lower_device["terminals"] if t[1] == "gate"]
+        rect(cell, "poly", upper_gate[0], lower_gate[3] - 0.01, upper_gate[2], upper_gate[1] + 0.01)
+    for net, upper_device, lower_device in (("se_b", pmos[0], nmos[0]), ("se_d", pmos[1], nmos[1])):
+        x = upper_x(upper_device, net)
+        rect(cell, "m1", x - CONT / 2, lower_device["mid"], x + CONT / 2, upper_device["mid"])
+
+    # se_b onto the second gate, se onto its line
+    gate = [t for t in pmos[1]["terminals"] if t[1] == "gate"][0][2]
+    contact(cell, 0.27, jumper_y, base="poly", metal=(0.05, 0.05))
+    rect(cell, "poly", 0.12, jumper_y - 0.15, gate[2], jumper_y + 0.15)
+    rect(cell, "m1", -0.27 - CONT / 2, jumper_y - 0.08, 0.27, jumper_y + 0.08)
+    gate = [t for t in pmos[0]["terminals"] if t[1] == "gate"][0][2]
+    contact(cell, -0.80, jumper_y, base="poly", metal=(0.05, 0.05))
+    via(cell, -0.80, jumper_y, lower=(0.06, 0.06))
+    rect(cell, "poly", -0.95, jumper_y - 0.15, gate[2], jumper_y + 0.15)
+    line(cell, jumper_y, "m2")
+    ports["se"] = (-HALF_PITCH + 0.1, jumper_y, 2)
+
+    # substrate tie under the inverters
+    vss_low = top - 1.00
+    rail(cell, vss_low, "p")
+    for device in nmos:
+        reach(cell, device, "vss", vss_low, via1=False)
+
+    # Metal5 straps join this tie to the ground stubs at the top, since
+    # Metal2 to Metal4 have no free track beside the supply straps there.
+    strap_y = -0.35
+    for side in (-1, 1):
+        stack(cell, side * STRAP_X, vss_low, top=5)
+        stack(cell, side * CENTRE, strap_y, top=5, bottom=2, pad=(0.21, 0.70))
+        rect(cell, "m5", side * STRAP_X - 0.1, vss_low - 0.145, side * STRAP_X + 0.1, strap_y + 0.1)
+        rect(cell, "m5", min(side * CENTRE, side * STRAP_X) - 0.145, strap_y - 0.1,
+             max(side * CENTRE, side * STRAP_X) + 0.145, strap_y + 0.1)
+
+    # tail, with both gates joined over the drain
+    gate_y = vss_low - TAP_H / 2 - 0.335
+    top = gate_y - 0.32
+    tail = centred(cell, "n", top - 2.0, 2.0, 0.13, ["vss", "se_d", "tail", "se_d", "vss"])
+    gates = [t[2] for t in tail["terminals"] if t[1] == "gate"]
+    for gate in gates:
+        rect(cell, "poly", gate[0], gate[3] - 0.01, gate[2], gate_y)
+    rect(cell, "poly", gates[0][0], gate_y - 0.15, gates[1][2], gate_y + 0.15)
+    contact(cell, 0.0, gate_y, base="poly", metal=(0.05, 0.05))
+    via(cell, 0.0, gate_y, lower=(0.06, 0.06))
+    x = [t[2] for t in nmos[1]["terminals"] if t[0] == "se_d"][0]
+    via(cell, x, nmos[1]["mid"], lower=(0.01, M1_END))
+    rect(cell, "m2", x - 0.1, gate_y - 0.1, x + 0.1, nmos[1]["mid"])
+    rect(cell, "m2", -0.145, gate_y - 0.1, x + 0.1, gate_y + 0.1)
+    reach(cell, tail, "vss", vss_low, via1=False)
+    dummy_y = vss_low - TAP_H / 2 - 0.25
+
+    # Latch and input NMOS, two rows whose tail diffusions meet on the axis.
+    # n1 and n2 cross between the rows, n2 through a Metal3 jog on the axis.
+    quad = ["sa", "sab", "n1", "dlb", "tail", "dl", "n2", "sa", "sab"]
+    tracks = {"dlb": top - 2.0 - 0.55}
+    for net in ("sab", "sa", "dl"):
+        tracks[net] = min(tracks.values()) - TRACK
+    top = tracks["dl"] - GATE_TRACK
+    upper = centred(cell, "n", top - SENSE_W, SENSE_W, SENSE_L, quad)
+    for net, y in tracks.items():
+        xs = reach(cell, upper, net, y)
+        if net in columns:
+            xs.append(columns[net])
+            stack(cell, columns[net], y, top=3, bottom=2)
         else:
-            gate_tracks = slots(row["gates"], y)
-            channels.append(gate_tracks)
-        width = max(w for w, _ in islands)
-        act_bottom = gate_tracks[-1][1] - GATE_TRACK - width
-        first = SHARED_TRACK if row.get("share") else DIFF_TRACK
-        diff_tracks = slots(row["diffs"], act_bottom - first)
-        channels.append(diff_tracks)
-        shared = diff_tracks if row.get("share") else None
+            xs.append(-RISER_X if net == "dl" else RISER_X)
+            stack(cell, xs[-1], y, bottom=2)
+        track(cell, y, xs)
+    cross = [top - SENSE_W - 0.25 - index * 0.50 for index in range(3)]
+    top = cross[2] - 0.25
+    lower = centred(cell, "n", top - SENSE_W, SENSE_W, SENSE_L, quad[::-1])
+    for device, net, y in ((upper, "n2", cross[0]), (upper, "n1", cross[1]),
+                           (lower, "n1", cross[1]), (lower, "n2", cross[2])):
+        reach(cell, device, net, y)
+    track(cell, cross[0], [0.0, -upper_x(upper, "n1")])
+    track(cell, cross[1], [-upper_x(upper, "n1"), upper_x(upper, "n1")])
+    track(cell, cross[2], [0.0, upper_x(upper, "n1")])
+    for y in (cross[0], cross[2]):
+        via(cell, 0.0, y, level=2, lower=(M1_END, 0.005), upper=(0.005, M1_END))
+    rect(cell, "m3", -0.1, cross[2] - 0.145, 0.1, cross[0] + 0.145)
+    rect(cell, "m1", -CONT / 2, lower["mid"], CONT / 2, tail["mid"])
 
-        lengths = [island_length(s, gate_length) for _, s in islands]
-        x = -(sum(lengths) + ISLAND_GAP * (len(islands) - 1)) / 2
-        lefts = row.get("left") or [x + sum(lengths[:i]) + ISLAND_GAP * i for i in range(len(islands))]
+    tracks = {"dlb": top - SENSE_W - GATE_TRACK}
+    for net in ("sa", "sab", "dl"):
+        tracks[net] = min(tracks.values()) - TRACK
+    for net, y in tracks.items():
+        xs = reach(cell, lower, net, y)
+        if net in columns:
+            xs.append(columns[net])
+            stack(cell, columns[net], y, top=3, bottom=2)
+        else:
+            xs.append(-RISER_X if net == "dl" else RISER_X)
+            stack(cell, xs[-1], y, bottom=2)
+        track(cell, y, xs)
+    for x in dummies(cell, upper, SENSE_L, top - SENSE_W - ENDCAP, dummy_y + 0.15):
+        contact(cell, x, dummy_y, base="poly", metal=(0.05, 0.05))
+        rect(cell, "m1", x - 0.13, dummy_y, x + 0.13, vss_low)
+    bottom = tracks["dl"] - 0.45
 
-        # The quad rows end on tail, where a dummy on diffusion with its gate
-        # at vss would be a real device to LVS, so their dummies stand on
-        # field oxide at Gat.d from the Activ.
-        if "dummy" in row:
-            yt = nearest(gate_tracks, row["dummy"], act_bottom)
-            for xg in (x - POLY_ACTIV - gate_length, -x + POLY_ACTIV):
-                rect(cell, "poly", xg, act_bottom - ENDCAP, xg + gate_length, yt + 0.15)
-                contact(cell, xg + gate_length / 2, yt, base="poly", metal=(0.05, 0.05))
-                via(cell, xg + gate_length / 2, yt, lower=(0.06, 0.06))
-                reach.setdefault((row["dummy"], yt), []).append(xg + gate_length / 2)
+    # data-line risers, latch-node and write-data columns to the lower edge
+    for x in (-RISER_X, RISER_X):
+        rect(cell, "m4", x - 0.1, tracks["dl"] - 0.145, x + 0.1, dl_y + 0.145)
+    for net, x in columns.items():
+        rect(cell, "m3", x - 0.1, bottom, x + 0.1, column_top + 0.145)
+        ports[net] = (x, bottom + 0.1, 3)
+    for net, x in (("wdata_n", -WDATA_X), ("wdata", WDATA_X)):
+        rect(cell, "m3", x - 0.1, bottom, x + 0.1, data_y + 0.145)
+        ports[net] = (x, bottom + 0.1, 3)
+    ports["vss"] = (-HALF_PITCH + 0.1, vss_y, 1)
 
-        for (w, sequence), x in zip(islands, lefts):
-            contacts = [n is not None for n in sequence[0::2]]
-            gaps = {i: INNER_DIFF for i, n in enumerate(sequence[0::2]) if n is None}
-            device = mos(cell, kind, x, act_bottom, w, gate_length, fingers=len(sequence) // 2,
-                         contacts=contacts, gaps=gaps, well=False)
-
-            # gates up to their tracks
-            for gate, net in zip(device["gates"], sequence[1::2]):
-                xc, yt = (gate[0] + gate[2]) / 2, nearest(gate_tracks, net, act_bottom)
-                rect(cell, "poly", gate[0], gate[3] - 0.01, gate[2], yt + 0.15)
-                contact(cell, xc, yt, base="poly", metal=(0.05, 0.05))
-                via(cell, xc, yt, lower=(0.06, 0.06))
-                reach.setdefault((net, yt), []).append(xc)
-
-            # sources and drains down to theirs
-            for xc, net in zip(device["sd"], sequence[0::2]):
-                if net is None:
-                    continue
-                yt = nearest(diff_tracks, net, act_bottom)
-                rect(cell, "m1", xc - CONT / 2, yt, xc + CONT / 2, act_bottom + w / 2)
-                via(cell, xc, yt, lower=(0.01, M1_END))
-                reach.setdefault((net, yt), []).append(xc)
-
-        row_x0, row_x1 = min(lefts), max(left + length for left, length in zip(lefts, lengths))
-        if kind == "p":
-            rect(cell, "psd", row_x0 - PSD_GATE, act_bottom - PSD_GATE,
-                 row_x1 + PSD_GATE, act_bottom + width + PSD_GATE)
-            pmos_boxes.append((row_x0, act_bottom, row_x1, act_bottom + width))
-
-        y = diff_tracks[-1][1] - CHANNEL_GAP
-
-    # Paired tracks reach symmetrically as far as their own or their
-    # partner's farthest via, shields as far as the widest track of the
-    # channel, and the others, data lines included, from via to via.
-    for group in channels:
-        ends, net_ends = {}, {}
-        group = [(net, yt) for net, yt in group if net]
-        for net, yt in group:
-            xs = reach.get((net, yt), []) + column_x.get(net, [])
-            ends[net, yt] = net_ends[net] = (min(xs), max(xs))
-        widest = max(max(-a, b) for a, b in ends.values())
-        for net, yt in group:
-            if net in ("vdd", "vss"):
-                extent = (-widest, widest)
-            elif net in MIRROR:
-                far = max(-ends[net, yt][0], ends[net, yt][1], -net_ends[MIRROR[net]][0], net_ends[MIRROR[net]][1])
-                extent = (-far, far)
-            else:
-                extent = ends[net, yt]
-            middle, half = (extent[0] + extent[1]) / 2, max((extent[1] - extent[0]) / 2 + 0.145, 0.4)
-            tracks.append((net, yt, (middle - half, middle + half)))   # M2.d
-
-    # substrate tie at the bottom
-    ptaps.append(y - TAP_H / 2)
-    bottom = ptaps[-1] - TAP_H / 2 - EDGE
-
-    # outline
-    half_width = max(max(b[2] for b in pmos_boxes) + WELL_ACTIV, half_column + 0.3) + EDGE
-    left, right = -half_width, half_width
-
-    # well and ties
-    well_bottom = min(b[1] for b in pmos_boxes) - WELL_ACTIV
-    rect(cell, "nwell", left + EDGE, well_bottom, right - EDGE, -EDGE)
-    tap_x0, tap_x1 = left + EDGE + WELL_TAP, right - EDGE - WELL_TAP
-    tap(cell, "n", tap_x0, ntap_y - TAP_H / 2, tap_x1, ntap_y + TAP_H / 2)
-    for ptap_y in ptaps:
-        tap(cell, "p", tap_x0, ptap_y - TAP_H / 2, tap_x1, ptap_y + TAP_H / 2)
-    for net, yt in [("vdd", ntap_y)] + [("vss", ptap_y) for ptap_y in ptaps]:
-        count = int((tap_x1 - tap_x0 - 0.4) // 1.0) + 1
-        for index in range(count):
-            via(cell, tap_x0 + 0.2 + index * (tap_x1 - tap_x0 - 0.4) / max(count - 1, 1), yt, lower=(0.05, 0.025))
-        tracks.append((net, yt, (left + EDGE, right - EDGE)))
-
-    # Metal2 tracks
-    for net, yt, (x0, x1) in tracks:
-        rect(cell, "m2", x0, yt - half_m2, x1, yt + half_m2)
-
-    # columns
-    for net, xs in column_x.items():
-        metal = COLUMN_METAL.get(net, 3)
-        for xc in xs:
-            ys = [yt for n, yt, _ in tracks if n == net]
-            for yt in ys:
-                via(cell, xc, yt, level=2, lower=(M1_END, 0.005), upper=(0.005, M1_END))
-                stack(cell, xc, yt, metal)
-            if net in DATA_LINES:
-                data_line(cell, xc, ys, metal)
-                label(cell, net, xc, -0.1, metal=3)
-                continue
-            span = ys + [yt for n, yt, _ in tracks if n == MIRROR.get(net)]
-            y0, y1 = min(span) - 0.145, max(span) + 0.145
-            if net in TOP_PORTS or net in ("vdd", "vss"):
-                y1 = 0.0
-            if net in BOTTOM_PORTS or net in ("vdd", "vss"):
-                y0 = bottom
-            rect(cell, "m%d" % metal, xc - 0.1, y0, xc + 0.1, y1)
-            if net in BOTTOM_PORTS and metal > 3:
-                stack(cell, xc, bottom + 0.36, metal)
-            if net in TOP_PORTS and (net != "pre_n" or xc < 0):
-                label(cell, net, xc, -0.1, metal=3)
-            elif net in ("sa", "sab"):
-                label(cell, net, xc, y0 + 0.1, metal=3)
-            elif net in BOTTOM_PORTS or net in ("vdd", "vss"):
-                label(cell, net, xc, bottom + 0.1, metal=3)
-
-    # origin at the lower left corner
-    dx, dy = snap(-left), snap(-bottom)
-    for polygon in cell.polygons:
-        polygon.translate(dx, dy)
-    for text in cell.labels:
-        text.origin = (snap(text.origin[0] + dx), snap(text.origin[1] + dy))
+    for net, (x, y, metal) in ports.items():
+        label(cell, net, x, y, metal)
     return cell
+
+
+def upper_x(device, net):
+    return [where for name, kind, where in device["terminals"] if name == net and kind == "diff"][0]
 
 
 # ------------------------------------------------------------------------------
 # Core: column over the sense and write block
 # ------------------------------------------------------------------------------
 
-SENSE_TOP  = -7.40           # top edge of the sense and write block
-DATA_JOG   = -6.60           # Metal2 jogs of the data lines to the block's columns
-GROUND_JOG = -6.15
-SENSE_PORTS = ("se", "sa", "sab", "wdata", "wdata_n", "we_en", "done")
-
-
-def entry(sense, origin, ports, net):
-    """Top of the block's Metal3 column under the label of net, in the core's
-    frame. A line dropped onto it from above must pass no other Metal3 of the
-    block, so any such shape stops the build."""
-    x, y = ports[net]
-    shapes = [polygon.translate(*origin) for polygon in sense.get_polygons(layer=30, datatype=0)]
-    own = [polygon for polygon in shapes if polygon.contain((x, y))]
-    top = max(polygon.bounding_box()[1][1] for polygon in own)
-    reach = 0.1 + M2_SPACE
-    for polygon in shapes:
-        (px0, py0), (px1, py1) = polygon.bounding_box()
-        if polygon not in own and py1 > top + 0.001 and px0 < x + reach and px1 > x - reach:
-            raise ValueError("sense_write: Metal3 above the %s column at (%.2f, %.2f)" % (net, px0, py1))
-    return top
+PRE_N_X  = 0.80              # between the precharge and equalizer gate contacts
+VDD_TAP  = (DLB_X, -1.30)    # supply drop onto the column's vdd track
+SENSE_PORTS = ("se", "iso", "wr_en", "sa", "sab", "wdata", "wdata_n")
 
 
 def column_core(lib, sense):
     top = lib.new_cell("column_core")
     top.add(gdstk.Reference(column(lib)))
+    top.add(gdstk.Reference(sense, (0.0, BOTTOM)))
 
-    # the block's Metal3 columns, placed with its axis on the column's
-    (x0, y0), (x1, y1) = sense.bounding_box()
-    origin = (snap(CENTRE - (x0 + x1) / 2), snap(SENSE_TOP - y1))
-    top.add(gdstk.Reference(sense, origin))
-    ports = {}
-    for text in sense.labels:
-        ports[text.text] = (snap(text.origin[0] + origin[0]), snap(text.origin[1] + origin[1]))
+    # precharge enable, from the axis onto the column's pre_n line
+    rect(top, "m4", -0.1, BOTTOM, 0.1, PRE_N_Y + 0.1)
+    rect(top, "m4", -0.1, PRE_N_Y - 0.1, PRE_N_X + 0.1, PRE_N_Y + 0.1)
+    via(top, PRE_N_X, PRE_N_Y)
+    rect(top, "m2", 0.57, PRE_N_Y - 0.15, 1.05, PRE_N_Y + 0.15)           # M2.d
+    stack(top, PRE_N_X, PRE_N_Y, bottom=2)
 
-    # data lines
-    for x, y, net in ((DL_X, DATA_JOG, "dl"), (DLB_X, DATA_JOG, "dlb")):
-        xs = ports[net][0]
-        rect(top, "m2", x - M2_WIDTH / 2, y, x + M2_WIDTH / 2, BOTTOM)
-        rect(top, "m2", min(x, xs) - M2_WIDTH / 2, y - M2_WIDTH / 2, max(x, xs) + M2_WIDTH / 2, y + M2_WIDTH / 2)
-        via(top, xs, y, level=2, lower=(M1_END, 0.005), upper=(0.005, M1_END))
-        rect(top, "m3", xs - 0.1, entry(sense, origin, ports, net) - 0.3, xs + 0.1, y)
-
-    # Ground crosses over the data-line jogs on Metal4, so that no ground
-    # wire runs beside dlb alone.
-    xs = ports["vss"][0]
-    via(top, CENTRE, GROUND_JOG, level=2, lower=(0.005, M1_END), upper=(0.005, M1_END))
-    via(top, CENTRE, GROUND_JOG, level=3, lower=(0.005, M1_END), upper=(M1_END, 0.005))
-    rect(top, "m3", CENTRE - 0.1, GROUND_JOG - 0.36, CENTRE + 0.1, GROUND_JOG + 0.36)      # M3.d
-    rect(top, "m4", CENTRE - 0.145, GROUND_JOG - 0.1, xs + 0.145, GROUND_JOG + 0.1)
-    via(top, xs, GROUND_JOG, level=3, lower=(0.005, M1_END), upper=(M1_END, 0.005))
-    rect(top, "m3", xs - 0.1, entry(sense, origin, ports, "vss") - 0.3, xs + 0.1, GROUND_JOG + 0.145)
-
-    # supply from the precharge rail
-    xs = ports["vdd"][0]
-    low, high = sorted((VDD_X[0], xs))
-    via(top, VDD_X[0], NTAP_Y, level=2)
-    rect(top, "m3", low - 0.145, NTAP_Y - 0.105, high + 0.145, NTAP_Y + 0.105)
-    rect(top, "m3", xs - 0.1, entry(sense, origin, ports, "vdd") - 0.3, xs + 0.1, NTAP_Y)
-
-    # Precharge enable drops into both of the block's columns, so that it
-    # passes dl and dlb alike.
-    axis = (ports["dl"][0] + ports["dlb"][0]) / 2
-    xs, ys = ports["pre_n"]
-    for x in (xs, snap(2 * axis - xs)):
-        rect(top, "m1", min(x - 0.145, CELL_W), PRE_N_Y - HALF, max(x + 0.145, 0.0), PRE_N_Y + HALF)
-        via(top, x, PRE_N_Y)
-        via(top, x, PRE_N_Y, level=2, upper=(0.005, M1_END))
-        rect(top, "m2", x - 0.2, PRE_N_Y - 0.2, x + 0.2, PRE_N_Y + 0.2)      # M2.d
-        rect(top, "m3", x - 0.1, entry(sense, origin, {"pre_n": (x, ys)}, "pre_n") - 0.3, x + 0.1, PRE_N_Y)
+    # supply, onto the column's vdd track
+    x, y = VDD_TAP
+    rect(top, "m4", STRAP_X - 0.1, BOTTOM, STRAP_X + 0.1, y + 0.1)
+    rect(top, "m4", x - 0.1, y - 0.1, STRAP_X + 0.1, y + 0.1)
+    rect(top, "m3", x - 0.1, y - 0.36, x + 0.1, y + 0.36)                 # M3.d
+    via(top, x, y, level=2, lower=(0.005, M1_END), upper=(0.005, M1_END))
+    via(top, x, y, level=3, lower=(0.005, M1_END), upper=(0.005, M1_END))
 
     # ports
     label_column(top)
-    for net in SENSE_PORTS:
-        label(top, net, *ports[net], metal=3)
+    for text in sense.labels:
+        if text.text in SENSE_PORTS:
+            metal = {8: 1, 10: 2, 30: 3}[text.layer]
+            label(top, text.text, text.origin[0], text.origin[1] + BOTTOM, metal)
     return top
 
 

@@ -409,7 +409,7 @@ TAP_REACH  = 2.50            # half length of the substrate and well ties
 
 RISER_X  = DL_X              # dl riser at -RISER_X, dlb at +RISER_X, Metal4
 LATCH_X  = 1.32              # sa column at -LATCH_X, sab at +LATCH_X, Metal3
-WDATA_X  = 2.00              # wdata_n and wdata columns, Metal3
+WDATA_X  = 2.00              # wdata_n and wdata columns, Metal5
 STRAP_X  = 2.45              # supply straps, Metal3, and the supply drop, Metal4
 
 TRACK       = 0.41           # M2.a + M2.b
@@ -545,7 +545,7 @@ def draw_sense_write(library):
     data_y = top - 1.0 - GATE_TRACK
     for net, side in (("wdata_n", -1), ("wdata", 1)):
         track(cell, data_y, reach(cell, driver, net, data_y) + [side * WDATA_X])
-        stack(cell, side * WDATA_X, data_y, top=3, bottom=2)
+        stack(cell, side * WDATA_X, data_y, top=5, bottom=2)
     enable_y = data_y - 0.45
     reach(cell, driver, "wr_en", enable_y, via1=False)
     line(cell, enable_y)
@@ -596,9 +596,15 @@ def draw_sense_write(library):
 
     # Latch PMOS, rows ABBA over BAAB. Each channel holds sa and sab, the
     # first with sa outermost, the second with sab outermost, so both nets
-    # carry the same length of track and poly.
+    # carry the same length of track and poly. A supply track shields the
+    # first from iso, which rises with se, as the second is bounded by the
+    # supply track of the inverters.
+    shield_y = iso_y - 0.30
+    rect(cell, "m2", -STRAP_X - 0.1, shield_y - 0.1, STRAP_X + 0.1, shield_y + 0.1)
+    for side in (-1, 1):
+        via(cell, side * STRAP_X, shield_y, level=2, lower=(M1_END, 0.005), upper=(0.005, M1_END))
     latch = ["sa", "sab", "vdd", "sa", "sab"]
-    sa_y, sab_y = iso_y - 0.50, iso_y - 0.50 - TRACK
+    sa_y, sab_y = shield_y - 0.50, shield_y - 0.50 - TRACK
     top = sab_y - GATE_TRACK
     upper = centred(cell, "p", top - SENSE_W, SENSE_W, SENSE_L, latch)
     for net, y in (("sa", sa_y), ("sab", sab_y)):
@@ -704,8 +710,8 @@ def draw_sense_write(library):
     via(cell, 0.0, gate_y, lower=(0.06, 0.06))
     x = [t[2] for t in nmos[1]["terminals"] if t[0] == "se_d"][0]
     via(cell, x, nmos[1]["mid"], lower=(0.01, M1_END))
-    rect(cell, "m2", x - 0.1, gate_y - 0.1, x + 0.1, nmos[1]["mid"])
-    rect(cell, "m2", -0.145, gate_y - 0.1, x + 0.1, gate_y + 0.1)
+    rect(cell, "m2", -0.1, nmos[1]["mid"] - 0.1, x + 0.145, nmos[1]["mid"] + 0.1)
+    rect(cell, "m2", -0.1, gate_y - 0.1, 0.1, nmos[1]["mid"] + 0.1)
     reach(cell, tail, "vss", vss_low, via1=False)
     dummy_y = vss_low - TAP_H / 2 - 0.25
 
@@ -741,7 +747,7 @@ def draw_sense_write(library):
     rect(cell, "m1", -CONT / 2, lower["mid"], CONT / 2, tail["mid"])
 
     tracks = {"dlb": top - SENSE_W - GATE_TRACK}
-    for net in ("sa", "sab", "dl"):
+    for net in ("sab", "sa", "dl"):
         tracks[net] = min(tracks.values()) - TRACK
     for net, y in tracks.items():
         xs = reach(cell, lower, net, y)
@@ -764,7 +770,9 @@ def draw_sense_write(library):
         rect(cell, "m3", x - 0.1, bottom, x + 0.1, column_top + 0.145)
         ports[net] = (x, bottom + 0.1, 3)
     for net, x in (("wdata_n", -WDATA_X), ("wdata", WDATA_X)):
-        rect(cell, "m3", x - 0.1, bottom, x + 0.1, data_y + 0.145)
+        rect(cell, "m5", x - 0.1, bottom + 0.31, x + 0.1, data_y + 0.145)
+        rect(cell, "m3", x - 0.1, bottom, x + 0.1, bottom + 0.81)
+        stack(cell, x, bottom + 0.45, top=5, bottom=3)
         ports[net] = (x, bottom + 0.1, 3)
     ports["vss"] = (-HALF_PITCH + 0.1, vss_y, 1)
 

@@ -412,13 +412,14 @@ LATCH_X  = 1.32              # sa column at -LATCH_X, sab at +LATCH_X, Metal3
 WDATA_X  = 2.00              # wdata_n and wdata columns, Metal5
 STRAP_X  = 2.45              # supply straps, Metal3, and the supply drop, Metal4
 
-TRACK       = 0.41           # M2.a + M2.b
-GATE_TRACK  = 0.35           # Activ to the first gate contact, Cnt.e
-ISLAND_GAP  = 0.24
-END_DIFF    = 0.34           # Cnt.c + Cnt.a + Cnt.f
-INNER_DIFF  = 0.38           # Cnt.f + Cnt.a + Cnt.f
-TAP_H       = 0.30
-WELL_GAP    = 0.62           # PMOS Activ to NMOS Activ across the well edge, NW.c + NW.d
+TRACK        = 0.41          # M2.a + M2.b
+GATE_TRACK   = 0.35          # Activ to the first gate contact, Cnt.e
+INVERTER_GAP = 0.24          # between the two islands of an inverter row, Act.b
+END_DIFF     = 0.34          # Cnt.c + Cnt.a + Cnt.f
+INNER_DIFF   = 0.38          # Cnt.f + Cnt.a + Cnt.f
+SINGLE       = 2 * END_DIFF + 0.13   # one-gate island at minimum length
+TAP_H        = 0.30
+WELL_GAP     = 0.62          # PMOS Activ to NMOS Activ across the well edge, NW.c + NW.d
 
 SENSE_W, SENSE_L   = 1.0, 0.5     # one finger of the latch and input devices
 DUMMY_X            = 0.07         # field dummy to its row's Activ, Gat.d
@@ -447,6 +448,14 @@ def island(cell, kind, x, y, w, l, sequence):
 
 def centred(cell, kind, y, w, l, sequence):
     return island(cell, kind, -island_length(sequence, l) / 2, y, w, l, sequence)
+
+
+def diff_x(device, net):
+    return [where for name, kind, where in device["terminals"] if name == net and kind == "diff"][0]
+
+
+def gate_box(device):
+    return [where for name, kind, where in device["terminals"] if kind == "gate"][0]
 
 
 def reach(cell, device, net, y, via1=True):
@@ -554,10 +563,9 @@ def draw_sense_write(library):
 
     # data-line precharge
     top = enable_y - 0.33
-    single = 2 * END_DIFF + 0.13
-    left = -RISER_X + CONT / 2 + CONT_ACTIV - single
+    left = -RISER_X + CONT / 2 + CONT_ACTIV - SINGLE
     precharge = [island(cell, "p", left, top - 0.5, 0.5, 0.13, ["vdd", "pre_n", "dl"]),
-                 island(cell, "p", -left - single, top - 0.5, 0.5, 0.13, ["dlb", "pre_n", "vdd"])]
+                 island(cell, "p", -left - SINGLE, top - 0.5, 0.5, 0.13, ["dlb", "pre_n", "vdd"])]
     pre_y = top - 0.5 - GATE_TRACK
     supply_y = top - 0.25
     for device, side in zip(precharge, (-1, 1)):
@@ -573,9 +581,9 @@ def draw_sense_write(library):
 
     # decoupling pair and equalizer, clear of the precharge gate pads
     top = pre_y - 0.52
-    rect(cell, "psd", -1.65, top, 1.65, pre_y + GATE_TRACK)
+    rect(cell, "psd", left - PSD_ACTIV, top, -left + PSD_ACTIV, pre_y + GATE_TRACK)
     decouple = [island(cell, "p", left, top - 1.0, 1.0, 0.13, ["sa", "iso", "dl"]),
-                island(cell, "p", -left - single, top - 1.0, 1.0, 0.13, ["dlb", "iso", "sab"])]
+                island(cell, "p", -left - SINGLE, top - 1.0, 1.0, 0.13, ["dlb", "iso", "sab"])]
     equalizer = centred(cell, "p", top - 0.3, 0.3, 0.13, ["dl", "pre_n", "dlb"])
     reach(cell, equalizer, "pre_n", pre_y, via1=False)
     stack(cell, 0.0, pre_y)
@@ -616,7 +624,8 @@ def draw_sense_write(library):
     for x in dummies(cell, upper, SENSE_L, contact_y - 0.15, top + ENDCAP):
         contact(cell, x, contact_y, base="poly", metal=(0.05, 0.05))
         rect(cell, "m1", x - 0.13, ntap_y, x + 0.13, contact_y)
-    rect(cell, "psd", -1.78, top - SENSE_W - PSD_GATE, 1.78, top + PSD_GATE)
+    reach_x = x + SENSE_L / 2 + PSD_ACTIV
+    rect(cell, "psd", -reach_x, top - SENSE_W - PSD_GATE, reach_x, top + PSD_GATE)
 
     # well tie between the rows
     tap(cell, "n", -TAP_REACH + 0.1, ntap_y - TAP_H / 2, TAP_REACH - 0.1, ntap_y + TAP_H / 2)
@@ -632,7 +641,7 @@ def draw_sense_write(library):
     for x in dummies(cell, lower, SENSE_L, top - SENSE_W - ENDCAP, contact_y + 0.15):
         contact(cell, x, contact_y, base="poly", metal=(0.05, 0.05))
         rect(cell, "m1", x - 0.13, contact_y, x + 0.13, ntap_y)
-    rect(cell, "psd", -1.78, top - SENSE_W - PSD_GATE, 1.78, top + PSD_GATE)
+    rect(cell, "psd", -reach_x, top - SENSE_W - PSD_GATE, reach_x, top + PSD_GATE)
     sa_y = top - SENSE_W - GATE_TRACK
     sab_y = sa_y - TRACK
     for net, y in (("sa", sa_y), ("sab", sab_y)):
@@ -644,8 +653,9 @@ def draw_sense_write(library):
     # gap between the rows.
     supply_low = sab_y - 0.50
     top = supply_low - 0.30
-    pmos = [island(cell, "p", -0.93, top - 0.5, 0.5, 0.13, ["vdd", "se", "se_b"]),
-            island(cell, "p", 0.12, top - 1.0, 1.0, 0.13, ["vdd", "se_b", "se_d"])]
+    left, right = -INVERTER_GAP / 2 - SINGLE, INVERTER_GAP / 2
+    pmos = [island(cell, "p", left, top - 0.5, 0.5, 0.13, ["vdd", "se", "se_b"]),
+            island(cell, "p", right, top - 1.0, 1.0, 0.13, ["vdd", "se_b", "se_d"])]
     xs = []
     for device in pmos:
         xs += reach(cell, device, "vdd", supply_low)
@@ -660,25 +670,24 @@ def draw_sense_write(library):
 
     jumper_y = top - 1.0 - 0.30
     top = min(jumper_y - 0.34, top - 1.0 - WELL_GAP)
-    nmos = [island(cell, "n", -0.93, top - 0.3, 0.3, 0.13, ["vss", "se", "se_b"]),
-            island(cell, "n", 0.12, top - 0.5, 0.5, 0.13, ["vss", "se_b", "se_d"])]
+    nmos = [island(cell, "n", left, top - 0.3, 0.3, 0.13, ["vss", "se", "se_b"]),
+            island(cell, "n", right, top - 0.5, 0.5, 0.13, ["vss", "se_b", "se_d"])]
     for upper_device, lower_device in zip(pmos, nmos):
-        (_, _, upper_gate), = [t for t in upper_device["terminals"] if t[1] == "gate"]
-        (_, _, lower_gate), = [t for t in lower_device["terminals"] if t[1] == "gate"]
+        upper_gate, lower_gate = gate_box(upper_device), gate_box(lower_device)
         rect(cell, "poly", upper_gate[0], lower_gate[3] - 0.01, upper_gate[2], upper_gate[1] + 0.01)
     for net, upper_device, lower_device in (("se_b", pmos[0], nmos[0]), ("se_d", pmos[1], nmos[1])):
-        x = upper_x(upper_device, net)
+        x = diff_x(upper_device, net)
         rect(cell, "m1", x - CONT / 2, lower_device["mid"], x + CONT / 2, upper_device["mid"])
 
     # se_b onto the second gate, se onto its line
-    gate = [t for t in pmos[1]["terminals"] if t[1] == "gate"][0][2]
-    contact(cell, 0.27, jumper_y, base="poly", metal=(0.05, 0.05))
-    rect(cell, "poly", 0.12, jumper_y - 0.15, gate[2], jumper_y + 0.15)
-    rect(cell, "m1", -0.27 - CONT / 2, jumper_y - 0.08, 0.27, jumper_y + 0.08)
-    gate = [t for t in pmos[0]["terminals"] if t[1] == "gate"][0][2]
-    contact(cell, -0.80, jumper_y, base="poly", metal=(0.05, 0.05))
-    via(cell, -0.80, jumper_y, lower=(0.06, 0.06))
-    rect(cell, "poly", -0.95, jumper_y - 0.15, gate[2], jumper_y + 0.15)
+    x = diff_x(pmos[1], "vdd")
+    contact(cell, x, jumper_y, base="poly", metal=(0.05, 0.05))
+    rect(cell, "poly", x - 0.15, jumper_y - 0.15, gate_box(pmos[1])[2], jumper_y + 0.15)
+    rect(cell, "m1", diff_x(pmos[0], "se_b") - CONT / 2, jumper_y - 0.08, x, jumper_y + 0.08)
+    x = diff_x(pmos[0], "vdd") - 0.02
+    contact(cell, x, jumper_y, base="poly", metal=(0.05, 0.05))
+    via(cell, x, jumper_y, lower=(0.06, 0.06))
+    rect(cell, "poly", x - 0.15, jumper_y - 0.15, gate_box(pmos[0])[2], jumper_y + 0.15)
     line(cell, jumper_y, "m2")
     ports["se"] = (-HALF_PITCH + 0.1, jumper_y, 2)
 
@@ -708,7 +717,7 @@ def draw_sense_write(library):
     rect(cell, "poly", gates[0][0], gate_y - 0.15, gates[1][2], gate_y + 0.15)
     contact(cell, 0.0, gate_y, base="poly", metal=(0.05, 0.05))
     via(cell, 0.0, gate_y, lower=(0.06, 0.06))
-    x = [t[2] for t in nmos[1]["terminals"] if t[0] == "se_d"][0]
+    x = diff_x(nmos[1], "se_d")
     via(cell, x, nmos[1]["mid"], lower=(0.01, M1_END))
     rect(cell, "m2", -0.1, nmos[1]["mid"] - 0.1, x + 0.145, nmos[1]["mid"] + 0.1)
     rect(cell, "m2", -0.1, gate_y - 0.1, 0.1, nmos[1]["mid"] + 0.1)
@@ -738,9 +747,9 @@ def draw_sense_write(library):
     for device, net, y in ((upper, "n2", cross[0]), (upper, "n1", cross[1]),
                            (lower, "n1", cross[1]), (lower, "n2", cross[2])):
         reach(cell, device, net, y)
-    track(cell, cross[0], [0.0, -upper_x(upper, "n1")])
-    track(cell, cross[1], [-upper_x(upper, "n1"), upper_x(upper, "n1")])
-    track(cell, cross[2], [0.0, upper_x(upper, "n1")])
+    track(cell, cross[0], [0.0, -diff_x(upper, "n1")])
+    track(cell, cross[1], [-diff_x(upper, "n1"), diff_x(upper, "n1")])
+    track(cell, cross[2], [0.0, diff_x(upper, "n1")])
     for y in (cross[0], cross[2]):
         via(cell, 0.0, y, level=2, lower=(M1_END, 0.005), upper=(0.005, M1_END))
     rect(cell, "m3", -0.1, cross[2] - 0.145, 0.1, cross[0] + 0.145)
@@ -779,10 +788,6 @@ def draw_sense_write(library):
     for net, (x, y, metal) in ports.items():
         label(cell, net, x, y, metal)
     return cell
-
-
-def upper_x(device, net):
-    return [where for name, kind, where in device["terminals"] if name == net and kind == "diff"][0]
 
 
 # ------------------------------------------------------------------------------

@@ -409,8 +409,9 @@ TAP_REACH  = 2.50            # half length of the substrate and well ties
 
 RISER_X  = DL_X              # dl riser at -RISER_X, dlb at +RISER_X, Metal4
 LATCH_X  = 1.32              # sa column at -LATCH_X, sab at +LATCH_X, Metal3
-WDATA_X  = 2.00              # wdata_n and wdata columns, Metal5
+WDATA_X  = 1.80              # wdata_n and wdata columns, Metal5
 STRAP_X  = 2.45              # supply straps, Metal3, and the supply drop, Metal4
+GROUND_X = 2.50              # ground straps, Metal5, clear of the write-data columns
 
 TRACK        = 0.41          # M2.a + M2.b
 GATE_TRACK   = 0.35          # Activ to the first gate contact, Cnt.e
@@ -701,11 +702,11 @@ def draw_sense_write(library):
     # Metal2 to Metal4 have no free track beside the supply straps there.
     strap_y = -0.35
     for side in (-1, 1):
-        stack(cell, side * STRAP_X, vss_low, top=5)
+        stack(cell, side * GROUND_X, vss_low, top=5)
         stack(cell, side * CENTRE, strap_y, top=5, bottom=2, pad=(0.21, 0.70))
-        rect(cell, "m5", side * STRAP_X - 0.1, vss_low - 0.145, side * STRAP_X + 0.1, strap_y + 0.1)
-        rect(cell, "m5", min(side * CENTRE, side * STRAP_X) - 0.145, strap_y - 0.1,
-             max(side * CENTRE, side * STRAP_X) + 0.145, strap_y + 0.1)
+        rect(cell, "m5", side * GROUND_X - 0.1, vss_low - 0.145, side * GROUND_X + 0.1, strap_y + 0.1)
+        rect(cell, "m5", min(side * CENTRE, side * GROUND_X) - 0.145, strap_y - 0.1,
+             max(side * CENTRE, side * GROUND_X) + 0.145, strap_y + 0.1)
 
     # tail, with both gates joined over the drain
     gate_y = vss_low - TAP_H / 2 - 0.335

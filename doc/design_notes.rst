@@ -354,6 +354,82 @@ by about 0.03 fF/um, and tail on Metal5 beside the risers added 0.7 fF to
 each data line. Each empty track above the write driver lengthens the risers
 by 0.41 um, which the move of the risers to Metal5 paid for.
 
+3.5 Sense and write block under the slice
+-----------------------------------------
+
+The sense and write block was redrawn in one tier under the two columns of a
+slice, for the cells with iso and wr_en. It is 5.44 by 26.13 um (9.72 by
+54.38 um before) and spans x = -2.72 to 2.72 um about the slice's centre line,
+so the core's column lies over its right half and the partner column over its
+left half. The core's bounding box is 5.64 by 74.37 um, or 419.4 um².
+
+The block is mirrored about the centre line with the nets of each pair
+exchanged (dl and dlb, sa and sab, n1 and n2, wdata and wdata_n). The latch
+PMOS and the quad of latch and input NMOS are each two rows, the lower row
+the upper one mirrored, with field-poly dummies at both ends. dl and dlb join
+the mux outputs of both columns on Metal2 at the top (x = ±0.81 and ±1.91 um)
+and reach the rows below on Metal4 risers. sa and sab run on Metal3 columns,
+and wdata and wdata_n on Metal5, to stubs on the lower edge. se (Metal2), iso,
+wr_en, pre_n, vdd and vss (Metal1) run edge to edge, and pre_n and vdd rise on
+Metal4 into the column. Three abutted blocks, each mirrored about the shared
+edge, are clean in the kit's three DRC decks.
+
+The extraction of the core gives the wire loads below in fF, set beside those of
+the landed layout (commit 5824233).
+
+===================================================  ========  ========
+Net                                                  Before    After
+===================================================  ========  ========
+dl, dlb                                              11.18     7.46, 7.69
+bl, blb                                              11.87,    11.91,
+                                                     11.64     11.65
+sa, sab                                              15.12,    8.72,
+                                                     14.85     8.83
+tail                                                 8.35      1.40
+se, iso                                              8.25,     1.03, 0.98
+                                                     none
+se_b, se_d                                           2.99,     0.69,
+                                                     6.06      1.20
+n1, n2                                               5.93,     1.10,
+                                                     6.28      1.18
+pre_n                                                7.52      3.86
+wdata, wdata_n                                       0.95,     3.36,
+                                                     1.67      3.30
+sa, sab, tail, se, iso, se_b and se_d together       55.6      22.8
+every switching net of the block                     81.8      36.7
+===================================================  ========  ========
+
+Every switching net couples to sa and sab within 0.02 fF of each other. The
+sa_offset bisection, run by hand on the extracted core at tt without
+mismatch, gives a systematic offset of -1.08 mV against -0.82 mV on the
+schematic. dlb carries 0.23 fF more than dl, from the supply drop in the
+column and 0.047 fF from the se_d strip between the inverter rows, which lies
+under the dlb riser. The write data carry more wire than before, because the
+write driver stays at the top, next to the data-line joins.
+
+Five trials failed on the way.
+
+1. Magic's ext2spice hung for more than 3 minutes on the first layout. Two
+   poly shapes 0.02 um apart (a precharge gate pad and the end of a
+   decoupling gate, also a Gat.b error) were enough to stop it, and moving
+   the decoupling row down 0.17 um cured it.
+2. The 0.3 um equalizer and inverter NMOS were drawn 0.06 um long and off the
+   axis, because mos() compares the width with 0.16 + 2 x 0.07 in floating
+   point and widened them as narrow devices (two Act.b errors). The block
+   now passes that width exactly. The column's own equalizer is still drawn
+   that way.
+3. LVS found the substrate tie under the inverters joined to vss only through
+   the substrate. Two Metal5 straps now join it to the ground at the top,
+   since Metal2 to Metal4 have no free track there.
+4. In the first extraction iso coupled 0.157 fF to sa and 0.087 fF to sab
+   through the outer track of the upper latch PMOS channel, and sab carried
+   0.35 fF more wire than sa, because sa had the inner track in both quad
+   channels. A vdd track now shields that channel from iso (0.090 and
+   0.072 fF), and the lower quad channel has sab inside.
+5. wdata and wdata_n on Metal3 beside the latch columns carried 1.76 fF each
+   to sa or sab, and on Metal5 0.25 um from the ground straps 3.1 fF each to
+   vss. They now lie at ±1.80 um with the straps at ±2.50 um.
+
 4. Model
 ========
 

@@ -374,8 +374,8 @@ wr_en, pre_n, vdd and vss (Metal1) run edge to edge, and pre_n and vdd rise on
 Metal4 into the column. Three abutted blocks, each mirrored about the shared
 edge, are clean in the kit's three DRC decks.
 
-The extraction of the core gives the wire loads below in fF, set beside those of
-the landed layout (commit 5824233).
+The extraction of the core gives the wire loads below in fF, set beside those
+of the landed layout (commit 5824233).
 
 ===================================================  ========  ========
 Net                                                  Before    After

@@ -498,11 +498,11 @@ def label_column(cell):
 HALF_PITCH = CELL_W          # the block spans -CELL_W to CELL_W
 TAP_REACH  = 2.50            # half length of the substrate and well ties
 
-RISER_X  = DL_X              # dl riser at -RISER_X, dlb at +RISER_X, Metal4
+RISER_X  = 0.81              # dl riser at -RISER_X, dlb at +RISER_X, Metal4
 LATCH_X  = 1.32              # sa column at -LATCH_X, sab at +LATCH_X, Metal3
 WDATA_X  = 1.80              # wdata_n and wdata columns, Metal5
 STRAP_X  = 2.45              # supply straps, Metal3, and the supply drop, Metal4
-GROUND_X = 2.50              # ground straps, Metal5, clear of the write-data columns
+GROUND_X = 2.45              # ground straps, Metal5, clear of the write-data columns
 
 TRACK        = 0.41          # M2.a + M2.b
 GATE_TRACK   = 0.35          # Activ to the first gate contact, Cnt.e
@@ -626,8 +626,8 @@ def draw_sense_write(library):
     vss_y = -0.40
     rail(cell, vss_y, "p")
     for x in (-CENTRE, CENTRE):
-        rect(cell, "m2", x - 0.13, vss_y - 0.15, x + 0.13, 0.0)       # M2.d
-        via(cell, x, vss_y)
+        rect(cell, "m2", x - 0.1, vss_y - 0.15, x + 0.1, 0.0)
+        via(cell, x, vss_y, upper=TRACK_VIA)
     dl_y, dlb_y = -0.90, -1.35
     for x in (-DL_X, DL_X):
         rect(cell, "m2", x - 0.1, dl_y, x + 0.1, 0.0)
@@ -794,7 +794,9 @@ def draw_sense_write(library):
     strap_y = -0.35
     for side in (-1, 1):
         stack(cell, side * GROUND_X, vss_low, top=5)
-        stack(cell, side * CENTRE, strap_y, top=5, bottom=2, pad=(0.21, 0.70))
+        via(cell, side * CENTRE, strap_y, level=2, lower=(0.005, M1_END), upper=(0.005, M1_END))
+        rect(cell, "m3", side * CENTRE - 0.105, strap_y - 0.35, side * CENTRE + 0.105, strap_y + 0.35)
+        stack(cell, side * CENTRE, strap_y, top=5, bottom=3, pad=(0.21, 0.70))
         rect(cell, "m5", side * GROUND_X - 0.1, vss_low - 0.145, side * GROUND_X + 0.1, strap_y + 0.1)
         rect(cell, "m5", min(side * CENTRE, side * GROUND_X) - 0.145, strap_y - 0.1,
              max(side * CENTRE, side * GROUND_X) + 0.145, strap_y + 0.1)
@@ -886,7 +888,8 @@ def draw_sense_write(library):
 # Core: column over the sense and write block
 # ------------------------------------------------------------------------------
 
-PRE_N_X  = 0.80              # between the precharge and equalizer gate contacts
+PRE_N_X   = 0.90             # Metal2 gap between bl and the vss track
+PRE_N_PAD = (-2.485, -1.765) # M2.b to the sel_n pad below and the vdd stub above
 VDD_TAP  = (DLB_X, -1.30)    # supply drop onto the column's vdd track
 SENSE_PORTS = ("se", "iso", "wr_en", "sa", "sab", "wdata", "wdata_n")
 
@@ -896,12 +899,19 @@ def column_core(lib, sense):
     top.add(gdstk.Reference(column(lib)))
     top.add(gdstk.Reference(sense, (0.0, BOTTOM)))
 
-    # precharge enable, from the axis onto the column's pre_n line
-    rect(top, "m4", -0.1, BOTTOM, 0.1, PRE_N_Y + 0.1)
-    rect(top, "m4", -0.1, PRE_N_Y - 0.1, PRE_N_X + 0.1, PRE_N_Y + 0.1)
+    # Precharge enable, up the axis on Metal4 and across on Metal3 to the
+    # gap between bl and vss. Metal4 stays on the axis, because the strap's
+    # col_n stub runs on Metal4 at 0.72 um.
+    rect(top, "m4", -0.1, BOTTOM, 0.1, PRE_N_Y)
+    via(top, 0.0, PRE_N_Y, level=3, lower=(M1_END, 0.005), upper=(0.005, M1_END))
+    rect(top, "m3", -0.145, PRE_N_Y - 0.1, PRE_N_X + 0.145, PRE_N_Y + 0.1)
+    via(top, PRE_N_X, PRE_N_Y, level=2, lower=(0.005, M1_END), upper=(M1_END, 0.005))
     via(top, PRE_N_X, PRE_N_Y)
-    rect(top, "m2", 0.57, PRE_N_Y - 0.15, 1.05, PRE_N_Y + 0.15)           # M2.d
-    stack(top, PRE_N_X, PRE_N_Y, bottom=2)
+    rect(top, "m2", PRE_N_X - 0.1, PRE_N_PAD[0], PRE_N_X + 0.1, PRE_N_PAD[1])   # M2.d
+
+    # The partner column's vss track starts with a 0.17 um piece here, so
+    # the block's ground stub under it keeps M2.d in the core alone.
+    rect(top, "m2", -CENTRE - 0.1, BOTTOM, -CENTRE + 0.1, BOTTOM + 0.17)
 
     # supply, onto the column's vdd track
     x, y = VDD_TAP

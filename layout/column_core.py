@@ -313,6 +313,7 @@ SEL_Y       = -5.66
 TIE_Y       = -6.05
 WELL_Y      = (-4.63, -0.70)
 BOTTOM      = -6.40
+VSS_JOIN_Y  = -3.60          # vss track back on Metal2 above the data lines
 VDD_STUB    = 0.80
 
 # The contacts of the precharge and mux devices do not lie under the
@@ -404,7 +405,7 @@ def column(lib, name="column_cells"):
     # Metal2 tracks and shields
     for x in (BL_X, BLB_X):
         rect(cell, "m2", x - M2_WIDTH / 2, MUXN_VIA_Y[0], x + M2_WIDTH / 2, top + TAP_GAP)
-    rect(cell, "m2", CENTRE - M2_WIDTH / 2, BOTTOM, CENTRE + M2_WIDTH / 2, top + TAP_GAP)
+    rect(cell, "m2", CENTRE - M2_WIDTH / 2, VSS_JOIN_Y - 0.145, CENTRE + M2_WIDTH / 2, top + TAP_GAP)
     for x in SHIELD_X:
         rect(cell, "m2", x - M2_WIDTH / 2, SHIELD_LOW, x + M2_WIDTH / 2, top + TAP_GAP)
 
@@ -450,6 +451,13 @@ def column(lib, name="column_cells"):
     for x in (DL_X, DLB_X):
         rect(cell, "m2", x - M2_WIDTH / 2, BOTTOM, x + M2_WIDTH / 2, MUXP_VIA_Y[1])
     substrate_row(cell, TIE_Y)
+
+    # Ground passes the data-line tracks on Metal3, which keeps the 0.21 um
+    # Metal2 gap beside them to a pad at the bottom tie row.
+    rect(cell, "m2", CENTRE - 0.1, BOTTOM, CENTRE + 0.1, BOTTOM + 0.72)       # M2.d
+    for y in (TIE_Y, VSS_JOIN_Y):
+        via(cell, CENTRE, y, level=2, lower=(0.005, M1_END), upper=(0.005, M1_END))
+    rect(cell, "m3", CENTRE - 0.1, BOTTOM, CENTRE + 0.1, VSS_JOIN_Y + 0.145)
 
     # select risers
     for x, y, _, pad, span in SELECT_STACKS:

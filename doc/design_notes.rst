@@ -613,13 +613,14 @@ left half. The core's bounding box is 5.64 by 74.37 um, or 419.4 um².
 The block is mirrored about the centre line with the nets of each pair
 exchanged (dl and dlb, sa and sab, n1 and n2, wdata and wdata_n). The latch
 PMOS and the quad of latch and input NMOS are each two rows, the lower row
-the upper one mirrored, with field-poly dummies at both ends. dl and dlb join
-the mux outputs of both columns on Metal2 at the top (x = ±0.81 and ±1.91 um)
-and reach the rows below on Metal4 risers. sa and sab run on Metal3 columns,
-and wdata and wdata_n on Metal5, to stubs on the lower edge. se (Metal2), iso,
-wr_en, pre_n, vdd and vss (Metal1) run edge to edge, and pre_n and vdd rise on
-Metal4 into the column. Three abutted blocks, each mirrored about the shared
-edge, are clean in the kit's three DRC decks.
+the upper one mirrored, with field-poly dummies at both ends. dl and dlb come
+down from the mux outputs of both columns on Metal2 stubs at the top (x =
+±0.95 and ±1.77 um), meet on two tracks and reach the rows below on Metal4
+risers at ±0.81 um. sa and sab run on Metal3 columns, and wdata and wdata_n on
+Metal5, to stubs on the lower edge. se (Metal2), iso, wr_en, pre_n, vdd and
+vss (Metal1) run edge to edge, and pre_n and vdd rise on Metal4 into the
+column. Three abutted blocks, each mirrored about the shared edge, are clean
+in the kit's three DRC decks.
 
 The extraction of the core gives the wire loads below in fF, set beside those
 of the landed layout (commit 5824233).
@@ -675,7 +676,83 @@ Five trials failed on the way.
    0.072 fF), and the lower quad channel has sab inside.
 5. wdata and wdata_n on Metal3 beside the latch columns carried 1.76 fF each
    to sa or sab, and on Metal5 0.25 um from the ground straps 3.1 fF each to
-   vss. They now lie at ±1.80 um with the straps at ±2.50 um.
+   vss. They now lie at ±1.80 um with the straps at ±2.45 um.
+
+The block was drawn against the column of section 3.5 and then joined to the
+shielded column of section 3.6. pre_n rises on Metal4 on the axis to the
+height of the column's pre_n line, crosses on Metal3 to x = 0.90 um and drops
+there through a Via2 and a Via1 onto the line, in the Metal2 gap between bl
+and the vss track. It leaves the axis on Metal3 because the select strap's
+col_n stub runs on Metal4 at 0.72 um. vdd rises on Metal4 at 2.45 um and drops
+onto the Metal2 stub at 1.77 um, whose Via1 joins the well-tie rail and
+through it the shields. Below the mux the column's vss track runs on Metal3
+from the lower edge of the column to y = -3.60 um and returns to Metal2 above
+the data-line tracks, with a Metal2 pad for the bottom tie row. The core
+alone and two abutted slices are clean in DRC and match in LVS, and the
+planted fault is caught. The worst LU.b distance is 9.85 um and the
+wide-metal check finds no violation.
+
+The extraction of the joined core gives the wire loads below in fF, beside
+the block alone on the column of section 3.5.
+
+=============================================  ==============  ==============
+Net                                            Old column      Joined
+=============================================  ==============  ==============
+dl, dlb                                        7.46, 7.69      7.55, 7.81
+bl, blb                                        11.91, 11.65    18.74, 18.08
+sa, sab                                        8.72, 8.83      8.72, 8.83
+tail                                           1.40            1.41
+se, iso                                        1.03, 0.98      1.03, 0.98
+se_b, se_d                                     0.69, 1.20      0.69, 1.21
+n1, n2                                         1.10, 1.18      1.10, 1.18
+pre_n                                          3.86            3.95
+wdata, wdata_n                                 3.36, 3.30      3.49, 3.43
+sa, sab, tail, se, iso, se_b and se_d          22.8            22.8
+=============================================  ==============  ==============
+
+In the two abutted slices each bl carries 19.6 to 19.7 fF and each blb 19.0
+to 19.1 fF, of which 1.08 fF goes to the bit line of the mirrored neighbour,
+and the outer blb at each end of the row carries 18.1 fF. The word lines carry 0.93 to
+1.00 fF a column. There each data line also carries the partner column's
+track and mux wiring, 8.38 to 8.86 fF in all, which the column_core_read
+bench stands in for with 2.5 fF on each line. The column_core_read bench
+on the joined core gives the figures below.
+
+=========  ==================  ===============
+Corner     Split at se (mV)    Bits correct
+=========  ==================  ===============
+tt         424.6               2
+ss_cold    242.6               2
+ff_hot     541.0               2
+=========  ==================  ===============
+
+Five trials failed on the way to the join.
+
+6. After the merge the block's risers followed DL_X to ±0.95 um, so their
+   Metal3 pads came 0.17 um from the sa and sab columns at ±1.32 um (M3.b),
+   and the precharge islands, which are placed from the risers, left pSD
+   gaps of 0.035 um (pSD.b). The risers went back to ±0.81 um, and only the
+   stubs at the top follow DL_X and DLB_X.
+7. The ground stubs at ±1.36 um were 0.26 um wide and the Via2 pads of the
+   Metal5 strap stacks 0.29 um, 0.18 um from the data-line stubs (M2.b). At
+   0.2 um the stub under the partner column fell below M2.d in the core
+   alone, which has no partner column, and a longer stub came 0.1 um from
+   the via pad of the write driver's dl contact. The core now draws the
+   first 0.17 um of the partner's vss track above that stub.
+8. pre_n crossed on Metal4 from the axis to x = 0.80 um, through the strap's
+   col_n stub at 0.72 um, and LVS found pre_n and col_n shorted. Its Metal2
+   pad also lay 0.045 um from bl (M2.b). pre_n now crosses on Metal3 to
+   0.90 um, where a 0.2 by 0.72 um Metal2 pad fits between bl, the vss
+   track, the sel_n pad and the vdd stub.
+9. The Metal5 ground stacks at ±2.50 um met their mirror images across the
+   slice edge 0.13 um apart on Metal1 and 0.15 um apart on Metal2 and
+   Metal5 (M1.b, M2.b, M5.b). They moved to ±2.45 um, 0.25 um from their
+   mirrors, which adds 0.13 fF to each write-data line.
+10. With every join clean, dlb carried 8.06 fF and dl 7.80 fF, against the
+    8 fF budget, because the Metal2 vss track of the shielded column lies
+    0.21 um from both data-line tracks (0.35 um on the old column). Taking
+    the vss track onto Metal3 past the data-line tracks saved 0.25 fF on
+    each line.
 
 4. Model
 ========

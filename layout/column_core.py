@@ -452,8 +452,9 @@ def column(lib, name="column_cells"):
         rect(cell, "m2", x - M2_WIDTH / 2, BOTTOM, x + M2_WIDTH / 2, MUXP_VIA_Y[1])
     substrate_row(cell, TIE_Y)
 
-    # Ground passes the data-line tracks on Metal3, which keeps the 0.21 um
-    # Metal2 gap beside them to a pad at the bottom tie row.
+    # Below the mux the ground runs on Metal3, because Metal2 0.21 um beside
+    # both data-line tracks costs each line 0.25 fF. Only the pad of the
+    # bottom tie row stays on Metal2.
     rect(cell, "m2", CENTRE - 0.1, BOTTOM, CENTRE + 0.1, BOTTOM + 0.72)       # M2.d
     for y in (TIE_Y, VSS_JOIN_Y):
         via(cell, CENTRE, y, level=2, lower=(0.005, M1_END), upper=(0.005, M1_END))
@@ -896,9 +897,9 @@ def draw_sense_write(library):
 # Core: column over the sense and write block
 # ------------------------------------------------------------------------------
 
-PRE_N_X   = 0.90             # Metal2 gap between bl and the vss track
-PRE_N_PAD = (-2.485, -1.765) # M2.b to the sel_n pad below and the vdd stub above
-VDD_TAP  = (DLB_X, -1.30)    # supply drop onto the column's vdd track
+PRE_N_X     = 0.90               # Metal2 gap between bl and the vss track
+PRE_N_PAD   = (-2.485, -1.765)   # M2.b to the sel_n pad below and the vdd stub above
+VDD_TAP     = (DLB_X, -1.30)     # supply drop onto the vdd stub of the well-tie rail
 SENSE_PORTS = ("se", "iso", "wr_en", "sa", "sab", "wdata", "wdata_n")
 
 
@@ -921,7 +922,7 @@ def column_core(lib, sense):
     # the block's ground stub under it keeps M2.d in the core alone.
     rect(top, "m2", -CENTRE - 0.1, BOTTOM, -CENTRE + 0.1, BOTTOM + 0.17)
 
-    # supply, onto the column's vdd track
+    # supply, onto the vdd stub of the well-tie rail
     x, y = VDD_TAP
     rect(top, "m4", STRAP_X - 0.1, BOTTOM, STRAP_X + 0.1, y + 0.1)
     rect(top, "m4", x - 0.1, y - 0.1, STRAP_X + 0.1, y + 0.1)

@@ -257,7 +257,7 @@ XMR1P    rep_n   replica  vdd     vdd  sg13_lv_pmos  w=0.45u  l=0.13u  ng=1  $ t
 XMR1N    rep_n   replica  vss     vss  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1  $ same
 XMR2P    rep     rep_n    vdd     vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1  $ rise of rep is not timed
 XMR2N    rep     rep_n    vss     vss  sg13_lv_nmos  w=1.2u   l=0.13u  ng=1  $ taper to the done driver
-XMR3P    done    rep      vdd     vdd  sg13_lv_pmos  w=4.6u   l=0.15u  ng=4  $ 8 write drivers and wle gate, about 35 fF, long L for leakage
+XMR3P    done    rep      vdd     vdd  sg13_lv_pmos  w=1.6u   l=0.15u  ng=2  $ wle and wr_en gates and wire, about 10 fF, long L for leakage
 XMR3N    done    rep      vss     vss  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1  $ fall of done is not timed
 
 .ends row_decoder

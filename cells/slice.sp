@@ -5,9 +5,9 @@
 * The core is drawn, so its wiring comes from its extraction; the other
 * column carries the wire estimates.
 
-.subckt slice wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n col col_n se wdata wdata_n we_en done dout vdd vss
+.subckt slice wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n col col_n se iso wdata wdata_n wr_en dout vdd vss
 
-XCORE  bl  blb  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n col col_n dl dlb se sa sab wdata wdata_n we_en done vdd vss column_core
+XCORE  bl  blb  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n col col_n dl dlb se iso sa sab wdata wdata_n wr_en vdd vss column_core
 XOTHER obl oblb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n col_n col dl dlb vdd vss column
 XOL    sa  sab  se  dout  vdd  vss  output_latch
 

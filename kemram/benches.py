@@ -24,7 +24,8 @@ STEP_NS = 0.05
 MAX_STEP_NS = 0.5
 
 LEAVES = ["bitcell", "precharge", "column_mux", "write_driver", "sense_amp", "output_latch",
-          "row_decoder", "wordline_enable", "wordline_driver", "sense_delay", "ctrl_buffer", "ctrl_hold"]
+          "row_decoder", "wordline_enable", "wordline_driver", "sense_delay", "write_enable", "ctrl_buffer",
+          "ctrl_hold"]
 LEVELS = ["column_cells", "column_wires", "column", "column_core", "slice", "array", "kemram_analog"]
 PINS = ["rst_n", "cs", "we"] + [f"addr{bit}" for bit in reversed(range(5))] + [f"din{bit}" for bit in reversed(range(BITS))]
 

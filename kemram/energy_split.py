@@ -48,6 +48,8 @@ GROUPS = [
      [("kemram_analog", "XWLE")]),
     ("sense_delay",      "sense_delay",
      [("kemram_analog", "XSED")]),
+    ("write_enable",     "write_enable",
+     [("kemram_analog", "XWREN")]),
     ("strobe_buffers",   "ctrl_buffer of pre_n, wl_en, we_en, se_launch",
      [("kemram_analog", "XBPRE"), ("kemram_analog", "XBWLEN"), ("kemram_analog", "XBWEEN"),
       ("kemram_analog", "XBSEL")]),

@@ -70,8 +70,8 @@ def array():
     lines = banner("array.sp", "eight slices sharing word lines and strobes")
     lines += ["* Bit b holds columns 2b and 2b+1. Column 15 (bit 7, col high) is the drawn one,",
               "* at the far end of the word lines.", ""]
-    lines += [f".subckt array {word_lines()} pre_n col col_n se we_en done {data} {outputs} vdd vss", ""]
-    lines += [f"XS{bit}  {word_lines()} pre_n col col_n se wdata{bit} wdata{bit}_n we_en done dout{bit} vdd vss slice"
+    lines += [f".subckt array {word_lines()} pre_n col col_n se iso wr_en {data} {outputs} vdd vss", ""]
+    lines += [f"XS{bit}  {word_lines()} pre_n col col_n se iso wdata{bit} wdata{bit}_n wr_en dout{bit} vdd vss slice"
               for bit in range(BITS)]
     lines += ["", ".ends array"]
     return lines
@@ -89,7 +89,7 @@ def analog():
               "* strobes",
               "XBPRE   pre_n_c      pre_n      pre_n_x      vdd vss ctrl_buffer fanout=12",
               "XBWLEN  wl_en_c      wl_en      wl_en_x      vdd vss ctrl_buffer fanout=2 first=1",
-              "XBWEEN  we_en_c      we_en      we_en_x      vdd vss ctrl_buffer fanout=2 first=1",
+              "XBWEEN  we_en_c      we_en      we_en_n      vdd vss ctrl_buffer fanout=1 first=1",
               "XBSEL   se_launch_c  se_launch  se_launch_x  vdd vss ctrl_buffer fanout=2 first=1", "",
               "* row rails"]
     lines += [f"XBROW{bit}  row{bit}_c  ra{bit}  ra{bit}_n  vdd vss ctrl_buffer fanout=2" for bit in range(4)]
@@ -99,14 +99,17 @@ def analog():
     lines += ["", "* row path",
               f"XDEC    {rails} pre_n wle {decoded} done vdd vss row_decoder",
               "XWLE    wl_en done se wle hold vdd vss wordline_enable",
-              "XSED    se_launch se vdd vss sense_delay"]
+              "XSED    se_launch se vdd vss sense_delay",
+              "XWREN   we_en done wr_en vdd vss write_enable"]
     lines += [f"XWLD{row:<3} dec{row:<3} wle  wl{row:<3} vdd vss wordline_driver" for row in range(ROWS)]
     lines += ["", "* array",
-              f"XARRAY  {word_lines()} pre_n col col_n se we_en done {data}",
+              f"XARRAY  {word_lines()} pre_n col col_n se se wr_en {data}",
               f"+ {' '.join(f'dout{bit}' for bit in range(BITS))} vdd vss array", "",
               "* wires of the strobes across the 16 columns (about 45 um) and the row path"]
     lines += [f"XCW{name.upper():<8} {name:<10} vss cparasitic c=9f" for name in
-              ("pre_n", "col", "col_n", "se", "we_en", "done", "hold", "wle")]
+              ("pre_n", "col", "col_n", "se", "wr_en", "hold", "wle")]
+    lines += ["", "* wires inside the row periphery (about 15 um)"]
+    lines += [f"XCW{name.upper():<8} {name:<10} vss cparasitic c=3f" for name in ("we_en", "done")]
     lines += ["", ".ends kemram_analog"]
     return lines
 

@@ -95,6 +95,7 @@ def test_every_group_supply_is_a_port_and_vdd_is_gone(copy):
     ("xwld9", "wordline_driver", "wordline_drivers"),
     ("xwle", "wordline_enable", "wordline_enable"),
     ("xsed", "sense_delay", "sense_delay"),
+    ("xwren", "write_enable", "write_enable"),
     ("xbpre", "ctrl_buffer", "strobe_buffers"),
     ("xbrow2", "ctrl_buffer", "row_rail_buffers"),
     ("xhd4", "ctrl_hold", "holds"),
@@ -185,7 +186,7 @@ def energies(values):
 
 def test_known_table():
     values = [0.5, 0.25, 0.125, 0.0625, 0.03125, 0.015625, 0.0078125, 0.00390625, 0.001953125,
-              0.0009765625, 0.0009765625]
+              0.0009765625, 0.00048828125, 0.00048828125]
     rows = energy_split.table(energy_split.figures(log_text(energies(values))))
     total = sum(values)
     assert rows[-1][0] == "total"
@@ -214,7 +215,7 @@ def test_missing_group_fails():
 
 
 def test_groups_that_miss_the_total_fail():
-    text = log_text(energies([0.1] * len(energy_split.GROUP_NAMES)), total=1.2)
+    text = log_text(energies([0.1] * len(energy_split.GROUP_NAMES)), total=1.5)
     with pytest.raises(NetlistError, match="add up"):
         energy_split.table(energy_split.figures(text))
 

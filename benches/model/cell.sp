@@ -39,8 +39,8 @@ VWLG   wl_gate 0 pwl(0 0 1n 0 1.5n {vdd})
 * ------------------------------------------------------------------------------
 * The drawn column is selected and the other one is not, as in a read. After
 * the precharge has let go, bl is ramped 0.3 V down and its charge is read.
-XCORE  bl  blb  0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0  pre_n  vdd  0  dl  dlb  0  sa  sab
-+      0 vdd 0 0 vdd 0 column_core
+XCORE  bl  blb  0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0  pre_n  vdd  0  dl  dlb  0  0  sa  sab
++      0 vdd 0 vdd 0 column_core
 XOTHER obl oblb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0  pre_n  0  vdd  dl  dlb  vdd 0 column
 XOL    sa  sab  0  dout  vdd 0 output_latch
 VPRE   pre_n 0 pwl(0 0 0.5n 0 0.6n {vdd})
@@ -50,8 +50,8 @@ VBLB   blb   0 {vdd}
 * ------------------------------------------------------------------------------
 * Precharge load of one slice
 * ------------------------------------------------------------------------------
-XCOREP pbl pblb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0  pre_p  vdd  0  pdl  pdlb  0  psa  psab
-+      0 vdd 0 0 vdd 0 column_core
+XCOREP pbl pblb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0  pre_p  vdd  0  pdl  pdlb  0  0  psa  psab
++      0 vdd 0 vdd 0 column_core
 XOTHP  pobl poblb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0  pre_p  0  vdd  pdl  pdlb  vdd 0 column
 VPREP  pre_p 0 pwl(0 0 1n 0 1.5n {vdd})
 
@@ -60,8 +60,8 @@ VPREP  pre_p 0 pwl(0 0 1n 0 1.5n {vdd})
 * ------------------------------------------------------------------------------
 * The precharge is on and the drawn column selected; bl is swept from 0 to vdd.
 * The current at 0 V and 50 mV below vdd set the restore after a write.
-XCORER rbl rblb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0  0  vdd  0  rdl  rdlb  0  rsa  rsab
-+      0 vdd 0 0 vdd 0 column_core
+XCORER rbl rblb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0  0  vdd  0  rdl  rdlb  0  0  rsa  rsab
++      0 vdd 0 vdd 0 column_core
 XOTHR  robl roblb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0  0  0  vdd  rdl  rdlb  vdd 0 column
 VREST  rbl  0 0
 VRESTB rblb 0 {vdd}

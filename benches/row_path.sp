@@ -125,7 +125,7 @@ XDEC  ra3 ra3_n ra2 ra2_n ra1 ra1_n ra0 ra0_n pre_n wle
 +     dec14 dec15 done vdd_dec 0  row_decoder
 XWEN  wl_en done se wle hold vdd_wen 0  wordline_enable
 
-XCDONE  done  0  cparasitic  c=30f   $ gates of 8 write drivers and wire
+XCDONE  done  0  cparasitic  c=5f    $ write_enable gates and wire
 XCWLEW  wle   0  cparasitic  c=8f    $ wire along 16 drivers
 XCHOLD  hold  0  cparasitic  c=8f    $ wire along 8 slices
 
@@ -169,8 +169,9 @@ XL15  wl15  bl  0  wordline_load
 * ------------------------------------------------------------------------------
 * Sense delay
 * ------------------------------------------------------------------------------
-XSD   se_launch  se  vdd_sen  0  sense_delay
-XCSE  se  0  cparasitic  c=60f   $ 8 sense amplifiers and 8 output latches
+XSD   se_launch  vdd_sen  se  iso  vdd_sen  0  sense_delay
+XCSE  se   0  cparasitic  c=60f   $ 8 sense amplifiers and 8 output latches
+XCISO iso  0  cparasitic  c=35f   $ 16 decoupling gates and wire
 
 * ------------------------------------------------------------------------------
 * Column and data holds

@@ -2,7 +2,7 @@
 * sense_delay.sp  -  inverter chain and AND timing sense enable
 * ==============================================================================
 
-.subckt sense_delay se_launch se vdd vss
+.subckt sense_delay se_launch we_en_n se iso vdd vss
 
 * ------------------------------------------------------------------------------
 * Delay chain
@@ -59,5 +59,16 @@ XMAN2   stack   se_launch  vss    vss  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1  $ st
 
 XMOP    se      se_n       vdd    vdd  sg13_lv_pmos  w=5.4u  l=0.18u  ng=6  $ 60 fF of sense amplifiers and latches, long L for leakage
 XMON    se      se_n       vss    vss  sg13_lv_nmos  w=2u    l=0.13u  ng=2  $ se falls within 0.3 ns of se_launch at ss_cold
+
+* ------------------------------------------------------------------------------
+* iso = se OR we_en
+* ------------------------------------------------------------------------------
+* iso is taken from se_n beside the se inverter, so in a read it rises with se
+* and ahead of each sense amplifier's tail, which follows se through two more
+* inverters. In a write it rises with the buffered we_en.
+XMIP1   iso     se_n       vdd    vdd  sg13_lv_pmos  w=3u    l=0.18u  ng=3  $ 16 decoupling gates and wire, about 35 fF, as fast as se; long L for leakage
+XMIP2   iso     we_en_n    vdd    vdd  sg13_lv_pmos  w=1u    l=0.18u  ng=1  $ a write has until done to isolate the latch
+XMIN1   iso     we_en_n    istack vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ fall at the clock edge is not timed
+XMIN2   istack  se_n       vss    vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ stack of two
 
 .ends sense_delay

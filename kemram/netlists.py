@@ -99,15 +99,15 @@ def analog():
     lines += ["", "* row path",
               f"XDEC    {rails} pre_n wle {decoded} done vdd vss row_decoder",
               "XWLE    wl_en done se wle hold vdd vss wordline_enable",
-              "XSED    se_launch se vdd vss sense_delay",
+              "XSED    se_launch we_en_n se iso vdd vss sense_delay",
               "XWREN   we_en done wr_en vdd vss write_enable"]
     lines += [f"XWLD{row:<3} dec{row:<3} wle  wl{row:<3} vdd vss wordline_driver" for row in range(ROWS)]
     lines += ["", "* array",
-              f"XARRAY  {word_lines()} pre_n col col_n se se wr_en {data}",
+              f"XARRAY  {word_lines()} pre_n col col_n se iso wr_en {data}",
               f"+ {' '.join(f'dout{bit}' for bit in range(BITS))} vdd vss array", "",
               "* wires of the strobes across the 16 columns (about 45 um) and the row path"]
     lines += [f"XCW{name.upper():<8} {name:<10} vss cparasitic c=9f" for name in
-              ("pre_n", "col", "col_n", "se", "wr_en", "hold", "wle")]
+              ("pre_n", "col", "col_n", "se", "iso", "wr_en", "hold", "wle")]
     lines += ["", "* wires inside the row periphery (about 15 um)"]
     lines += [f"XCW{name.upper():<8} {name:<10} vss cparasitic c=3f" for name in ("we_en", "done")]
     lines += ["", ".ends kemram_analog"]

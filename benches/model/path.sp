@@ -43,7 +43,7 @@ XBROW2  row_c  ra2  ra2_n  vdd 0 ctrl_buffer fanout=2
 XBROW3  row_c  ra3  ra3_n  vdd 0 ctrl_buffer fanout=2
 XDEC    ra3 ra3_n ra2 ra2_n ra1 ra1_n ra0 ra0_n pre_n wle dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 dec9 dec10 dec11 dec12 dec13 dec14 dec15 done vdd 0 row_decoder
 XWLE    wl_en done se wle hold vdd 0 wordline_enable
-XSED    se_launch se vdd 0 sense_delay
+XSED    se_launch vdd se iso vdd 0 sense_delay
 
 * array loads on pre_n, hold and done
 CPRE    pre_n 0 {cpre}
@@ -58,6 +58,7 @@ XHD6    0 hold wd6 wd6_n vdd 0 ctrl_hold drive=1
 XHD7    0 hold wd7 wd7_n vdd 0 ctrl_hold drive=1
 XCWpre_n  pre_n  0 cparasitic c=9f
 XCWse     se     0 cparasitic c=9f
+XCWiso    iso    0 cparasitic c=9f
 XCWdone   done   0 cparasitic c=3f
 XCWhold   hold   0 cparasitic c=9f
 XCWwle    wle    0 cparasitic c=9f
@@ -105,49 +106,49 @@ CWL15   wl15  0 {cwl}
 * its word lines off, beside the other column. The latches start from set
 * splits on the data and bit lines.
 * dl low reads 0 (dout falls from 1), dlb low reads 1.
-XCORE0  bl0 blb0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 dl0 dlb0 se se sa0 sab0 0 vdd 0 vdd 0 column_core
+XCORE0  bl0 blb0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 dl0 dlb0 se iso sa0 sab0 0 vdd 0 vdd 0 column_core
 XOTHER0 obl0 oblb0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 vdd dl0 dlb0 vdd 0 column
 XOL0    sa0 sab0 se dout0 vdd 0 output_latch
 CDOUT0  dout0 0 20f
 XCWD0   dout0 0 cparasitic c=5f
 XBOUT0  dout0_load dout0 vdd 0 sg13g2_buf_2
-XCORE1  bl1 blb1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 dl1 dlb1 se se sa1 sab1 0 vdd 0 vdd 0 column_core
+XCORE1  bl1 blb1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 dl1 dlb1 se iso sa1 sab1 0 vdd 0 vdd 0 column_core
 XOTHER1 obl1 oblb1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 vdd dl1 dlb1 vdd 0 column
 XOL1    sa1 sab1 se dout1 vdd 0 output_latch
 CDOUT1  dout1 0 20f
 XCWD1   dout1 0 cparasitic c=5f
 XBOUT1  dout1_load dout1 vdd 0 sg13g2_buf_2
-XCORE2  bl2 blb2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 dl2 dlb2 se se sa2 sab2 0 vdd 0 vdd 0 column_core
+XCORE2  bl2 blb2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 dl2 dlb2 se iso sa2 sab2 0 vdd 0 vdd 0 column_core
 XOTHER2 obl2 oblb2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 vdd dl2 dlb2 vdd 0 column
 XOL2    sa2 sab2 se dout2 vdd 0 output_latch
 CDOUT2  dout2 0 20f
 XCWD2   dout2 0 cparasitic c=5f
 XBOUT2  dout2_load dout2 vdd 0 sg13g2_buf_2
-XCORE3  bl3 blb3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 dl3 dlb3 se se sa3 sab3 0 vdd 0 vdd 0 column_core
+XCORE3  bl3 blb3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 dl3 dlb3 se iso sa3 sab3 0 vdd 0 vdd 0 column_core
 XOTHER3 obl3 oblb3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 vdd dl3 dlb3 vdd 0 column
 XOL3    sa3 sab3 se dout3 vdd 0 output_latch
 CDOUT3  dout3 0 20f
 XCWD3   dout3 0 cparasitic c=5f
 XBOUT3  dout3_load dout3 vdd 0 sg13g2_buf_2
-XCORE4  bl4 blb4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 dl4 dlb4 se se sa4 sab4 0 vdd 0 vdd 0 column_core
+XCORE4  bl4 blb4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 dl4 dlb4 se iso sa4 sab4 0 vdd 0 vdd 0 column_core
 XOTHER4 obl4 oblb4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 vdd dl4 dlb4 vdd 0 column
 XOL4    sa4 sab4 se dout4 vdd 0 output_latch
 CDOUT4  dout4 0 20f
 XCWD4   dout4 0 cparasitic c=5f
 XBOUT4  dout4_load dout4 vdd 0 sg13g2_buf_2
-XCORE5  bl5 blb5 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 dl5 dlb5 se se sa5 sab5 0 vdd 0 vdd 0 column_core
+XCORE5  bl5 blb5 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 dl5 dlb5 se iso sa5 sab5 0 vdd 0 vdd 0 column_core
 XOTHER5 obl5 oblb5 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 vdd dl5 dlb5 vdd 0 column
 XOL5    sa5 sab5 se dout5 vdd 0 output_latch
 CDOUT5  dout5 0 20f
 XCWD5   dout5 0 cparasitic c=5f
 XBOUT5  dout5_load dout5 vdd 0 sg13g2_buf_2
-XCORE6  bl6 blb6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 dl6 dlb6 se se sa6 sab6 0 vdd 0 vdd 0 column_core
+XCORE6  bl6 blb6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 dl6 dlb6 se iso sa6 sab6 0 vdd 0 vdd 0 column_core
 XOTHER6 obl6 oblb6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 vdd dl6 dlb6 vdd 0 column
 XOL6    sa6 sab6 se dout6 vdd 0 output_latch
 CDOUT6  dout6 0 20f
 XCWD6   dout6 0 cparasitic c=5f
 XBOUT6  dout6_load dout6 vdd 0 sg13g2_buf_2
-XCORE7  bl7 blb7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 dl7 dlb7 se se sa7 sab7 0 vdd 0 vdd 0 column_core
+XCORE7  bl7 blb7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 dl7 dlb7 se iso sa7 sab7 0 vdd 0 vdd 0 column_core
 XOTHER7 obl7 oblb7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 vdd dl7 dlb7 vdd 0 column
 XOL7    sa7 sab7 se dout7 vdd 0 output_latch
 CDOUT7  dout7 0 20f

@@ -123,7 +123,7 @@ XCR0N  ra0_n      0  cparasitic  c=7f
 XDEC  ra3 ra3_n ra2 ra2_n ra1 ra1_n ra0 ra0_n pre_n wle
 +     dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 dec9 dec10 dec11 dec12 dec13
 +     dec14 dec15 done vdd_dec 0  row_decoder
-XWEN  wl_en done se wle hold vdd_wen 0  wordline_enable
+XWEN  wl_en done se_early_n wle hold vdd_wen 0  wordline_enable
 
 XCDONE  done  0  cparasitic  c=5f    $ write_enable gates and wire
 XCWLEW  wle   0  cparasitic  c=8f    $ wire along 16 drivers
@@ -169,7 +169,7 @@ XL15  wl15  bl  0  wordline_load
 * ------------------------------------------------------------------------------
 * Sense delay
 * ------------------------------------------------------------------------------
-XSD   se_launch  vdd_sen  se  iso  vdd_sen  0  sense_delay
+XSD   se_launch  vdd_sen  se  iso  se_early_n  vdd_sen  0  sense_delay
 XCSE  se   0  cparasitic  c=60f   $ 8 sense amplifiers and 8 output latches
 XCISO iso  0  cparasitic  c=35f   $ 16 decoupling gates and wire
 

@@ -2,13 +2,13 @@
 * sense_delay.sp  -  inverter chain and AND timing sense enable
 * ==============================================================================
 
-.subckt sense_delay se_launch we_en_n se iso vdd vss
+.subckt sense_delay se_launch we_en_n se iso se_early_n vdd vss
 
 * ------------------------------------------------------------------------------
 * Delay chain
 * ------------------------------------------------------------------------------
 * Each pair adds about 0.1 ns at tt. To change the delay, add or remove a
-* pair and move the NAND inputs (XMAP2, XMAN1) to the last node of the chain.
+* pair and move XMAP2, XMAN1, XMTP and XMTN to the last node of the chain.
 XMC1P   pair1a  se_launch  vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.23u  ng=1  $ long L, about 50 ps a stage at tt
 XMC1N   pair1a  se_launch  vss  vss  sg13_lv_nmos  w=0.15u  l=0.23u  ng=1  $ half the PMOS
 XMC2P   pair1   pair1a     vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.23u  ng=1
@@ -59,6 +59,16 @@ XMAN2   stack   se_launch  vss    vss  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1  $ st
 
 XMOP    se      se_n       vdd    vdd  sg13_lv_pmos  w=5.4u  l=0.18u  ng=6  $ 60 fF of sense amplifiers and latches, long L for leakage
 XMON    se      se_n       vss    vss  sg13_lv_nmos  w=2u    l=0.13u  ng=2  $ se falls within 0.3 ns of se_launch at ss_cold
+
+* ------------------------------------------------------------------------------
+* Early close of the word line
+* ------------------------------------------------------------------------------
+* se_early_n falls with se_n, so in a read the word line starts to close as se
+* rises. It is taken from the chain rather than from se_n because se_n rises
+* one gate after se_launch falls, about when wl_en falls, and could reopen the
+* word line after a read. The chain output falls about 0.8 ns later.
+XMTP    se_early_n pair8   vdd    vdd  sg13_lv_pmos  w=0.4u  l=0.13u  ng=1  $ rise after the chain has run down is not timed
+XMTN    se_early_n pair8   vss    vss  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1  $ NAND3 gates in the word-line enable and wire, about 10 fF
 
 * ------------------------------------------------------------------------------
 * iso = se OR we_en

@@ -2,22 +2,20 @@
 * wordline_enable.sp  -  word-line enable gate and column hold strobe
 * ==============================================================================
 
-.subckt wordline_enable wl_en done se wle hold vdd vss
+.subckt wordline_enable wl_en done se_early_n wle hold vdd vss
 
 * ------------------------------------------------------------------------------
-* wle = wl_en AND done AND NOT se
+* wle = wl_en AND done AND se_early_n
 * ------------------------------------------------------------------------------
-* At the falling clock edge wl_en reaches the NAND three gates before se
-* falls, so wle never opens again after a read.
-XMSP   se_n    se      vdd    vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1   $ rise is not timed
-XMSN   se_n    se      vss    vss  sg13_lv_nmos  w=2.0u   l=0.13u  ng=1   $ speeds the close after se
-
-XMGP1  wle_n   wl_en   vdd    vdd  sg13_lv_pmos  w=2u     l=0.13u  ng=2   $ any input low closes the line
-XMGP2  wle_n   done    vdd    vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1   $ done falls after wl_en, never first
-XMGP3  wle_n   se_n    vdd    vdd  sg13_lv_pmos  w=3u     l=0.13u  ng=3   $ wider than XMGP1, so the line closes sooner after se
-XMGN1  wle_n   done    gate1  vss  sg13_lv_nmos  w=2.4u   l=0.13u  ng=2   $ done arrives last, so it sits next to the output
-XMGN2  gate1   wl_en   gate2  vss  sg13_lv_nmos  w=2.4u   l=0.13u  ng=2   $ stack of three
-XMGN3  gate2   se_n    vss    vss  sg13_lv_nmos  w=2.4u   l=0.13u  ng=2   $ same
+* se_early_n falls with the sense delay's se_n, so a read closes the line as
+* se rises. At the falling clock edge it rises only after the delay chain has
+* run down, long after wl_en has fallen, so wle never opens again after a read.
+XMGP1  wle_n   wl_en       vdd    vdd  sg13_lv_pmos  w=2u     l=0.13u  ng=2   $ any input low closes the line
+XMGP2  wle_n   done        vdd    vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1   $ done falls after wl_en, never first
+XMGP3  wle_n   se_early_n  vdd    vdd  sg13_lv_pmos  w=3u     l=0.13u  ng=3   $ wider than XMGP1, so the line closes soon after se
+XMGN1  wle_n   done        gate1  vss  sg13_lv_nmos  w=2.4u   l=0.13u  ng=2   $ done arrives last, so it sits next to the output
+XMGN2  gate1   wl_en       gate2  vss  sg13_lv_nmos  w=2.4u   l=0.13u  ng=2   $ stack of three
+XMGN3  gate2   se_early_n  vss    vss  sg13_lv_nmos  w=2.4u   l=0.13u  ng=2   $ same
 
 XMWP   wle     wle_n   vdd    vdd  sg13_lv_pmos  w=9u     l=0.15u  ng=9   $ 16 driver inputs, 17 precharge gates and wire, about 60 fF
 XMWN   wle     wle_n   vss    vss  sg13_lv_nmos  w=4u     l=0.13u  ng=4   $ closes the lines after se

@@ -98,8 +98,8 @@ def analog():
     lines += [f"XHD{bit}    wdata{bit}_c  hold  wdata{bit}  wdata{bit}_n  vdd vss ctrl_hold drive=1" for bit in range(BITS)]
     lines += ["", "* row path",
               f"XDEC    {rails} pre_n wle {decoded} done vdd vss row_decoder",
-              "XWLE    wl_en done se wle hold vdd vss wordline_enable",
-              "XSED    se_launch we_en_n se iso vdd vss sense_delay",
+              "XWLE    wl_en done se_early_n wle hold vdd vss wordline_enable",
+              "XSED    se_launch we_en_n se iso se_early_n vdd vss sense_delay",
               "XWREN   we_en done wr_en vdd vss write_enable"]
     lines += [f"XWLD{row:<3} dec{row:<3} wle  wl{row:<3} vdd vss wordline_driver" for row in range(ROWS)]
     lines += ["", "* array",
@@ -109,7 +109,7 @@ def analog():
     lines += [f"XCW{name.upper():<8} {name:<10} vss cparasitic c=9f" for name in
               ("pre_n", "col", "col_n", "se", "iso", "wr_en", "hold", "wle")]
     lines += ["", "* wires inside the row periphery (about 15 um)"]
-    lines += [f"XCW{name.upper():<8} {name:<10} vss cparasitic c=3f" for name in ("we_en", "done")]
+    lines += [f"XCW{name.upper():<8} {name:<10} vss cparasitic c=3f" for name in ("we_en", "done", "se_early_n")]
     lines += ["", ".ends kemram_analog"]
     return lines
 

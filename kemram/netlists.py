@@ -86,10 +86,11 @@ def analog():
     lines = banner("kemram_analog.sp", "analog macro: array, row path and buffers")
     lines += [f".subckt kemram_analog pre_n_c row3_c row2_c row1_c row0_c col_c wl_en_c we_en_c {data_in}",
               f"+ se_launch_c {outputs} vdd vss", "",
-              "* strobes",
+              "* strobes; the write enable and iso take the we_en buffer's first stage,",
+              "* one gate earlier than we_en, which drives nothing",
               "XBPRE   pre_n_c      pre_n      pre_n_x      vdd vss ctrl_buffer fanout=12",
               "XBWLEN  wl_en_c      wl_en      wl_en_x      vdd vss ctrl_buffer fanout=2 first=1",
-              "XBWEEN  we_en_c      we_en      we_en_n      vdd vss ctrl_buffer fanout=1 first=1",
+              "XBWEEN  we_en_c      we_en      we_en_n      vdd vss ctrl_buffer fanout=1 first=2",
               "XBSEL   se_launch_c  se_launch  se_launch_x  vdd vss ctrl_buffer fanout=2 first=1", "",
               "* row rails"]
     lines += [f"XBROW{bit}  row{bit}_c  ra{bit}  ra{bit}_n  vdd vss ctrl_buffer fanout=2" for bit in range(4)]
@@ -100,7 +101,7 @@ def analog():
               f"XDEC    {rails} pre_n wle {decoded} done vdd vss row_decoder",
               "XWLE    wl_en done se_early_n wle hold vdd vss wordline_enable",
               "XSED    se_launch we_en_n se iso se_early_n vdd vss sense_delay",
-              "XWREN   we_en done wr_en vdd vss write_enable"]
+              "XWREN   we_en_n done wr_en vdd vss write_enable"]
     lines += [f"XWLD{row:<3} dec{row:<3} wle  wl{row:<3} vdd vss wordline_driver" for row in range(ROWS)]
     lines += ["", "* array",
               f"XARRAY  {word_lines()} pre_n col col_n se iso wr_en {data}",
@@ -109,7 +110,7 @@ def analog():
     lines += [f"XCW{name.upper():<8} {name:<10} vss cparasitic c=9f" for name in
               ("pre_n", "col", "col_n", "se", "iso", "wr_en", "hold", "wle")]
     lines += ["", "* wires inside the row periphery (about 15 um)"]
-    lines += [f"XCW{name.upper():<8} {name:<10} vss cparasitic c=3f" for name in ("we_en", "done", "se_early_n")]
+    lines += [f"XCW{name.upper():<8} {name:<10} vss cparasitic c=3f" for name in ("we_en_n", "done", "se_early_n")]
     lines += ["", ".ends kemram_analog"]
     return lines
 

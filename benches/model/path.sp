@@ -44,6 +44,7 @@ XBROW3  row_c  ra3  ra3_n  vdd 0 ctrl_buffer fanout=2
 XDEC    ra3 ra3_n ra2 ra2_n ra1 ra1_n ra0 ra0_n pre_n wle dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 dec9 dec10 dec11 dec12 dec13 dec14 dec15 done vdd 0 row_decoder
 XWLE    wl_en done se_early_n wle hold vdd 0 wordline_enable
 XSED    se_launch vdd se iso se_early_n vdd 0 sense_delay
+XWREN   vdd done wr_en vdd 0 write_enable
 
 * array loads on pre_n, hold and done
 CPRE    pre_n 0 {cpre}

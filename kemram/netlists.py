@@ -15,12 +15,17 @@ ROWS = 16
 BITS = 8
 SLICES = 2              # slices in the abutment cell of the layout sign-off
 
-# Loads of the undrawn column, taken from Magic's extraction of the drawn one
-# (`signoff extract signoff/column_core.toml column_core`, every capacitor on
-# the net, coupling included): the commit and the figures of that run.
-EXTRACTION_RUN = "commit 5824233"
-BITLINE_FF = {"bl": 11.87, "blb": 11.64}
-WORDLINE_FF = [0.87, 0.96, 0.96, 0.96, 0.96, 0.96, 0.96, 0.87, 0.87, 0.96, 0.96, 0.96, 0.96, 0.96, 0.96, 0.86]
+# Loads of the undrawn column, taken from Magic's extraction of two abutted
+# slices (`signoff extract signoff/column_core.toml slice_pair`, every
+# capacitor on the net): the commit and the partner column's figures of that
+# run. The 1.08 fF between the core's bl and the partner's bl, across the
+# slice axis, is given in the slice as a capacitor of its own, so the partner's
+# bl carries its in-row figure less that coupling.
+EXTRACTION_RUN = "slice_pair, commit d432a59"
+NEIGHBOUR_FF = 1.08
+BITLINE_FF = {"bl": 19.62 - NEIGHBOUR_FF, "blb": 19.04}
+WORDLINE_FF = [0.943, 0.996, 0.996, 0.995, 0.995, 0.995, 0.995, 0.925,
+               0.925, 0.995, 0.995, 0.995, 0.995, 0.995, 0.995, 0.926]
 
 BANNER = "* " + "=" * 78
 
@@ -48,12 +53,13 @@ def column_cells():
 
 def column_wires():
     lines = banner("column_wires.sp", "wire loads of one undrawn column")
-    lines += ["* The drawn column's bit-line and word-line wiring as Magic extracted it",
-              f"* ({EXTRACTION_RUN}), so both columns of a slice carry the same loads.", ""]
+    lines += ["* The partner column's bit-line and word-line wiring as Magic extracted it in",
+              f"* two abutted slices ({EXTRACTION_RUN}); its coupling to the core's bl",
+              "* is a capacitor of the slice.", ""]
     lines += [f".subckt column_wires bl blb {word_lines()} vss", "", "* bit lines",
               f"XCBL   bl   vss  cparasitic c={BITLINE_FF['bl']:.2f}f",
               f"XCBLB  blb  vss  cparasitic c={BITLINE_FF['blb']:.2f}f", "", "* word lines"]
-    lines += [f"XCW{row:<3} wl{row:<3} vss  cparasitic c={WORDLINE_FF[row]:.2f}f" for row in range(ROWS)]
+    lines += [f"XCW{row:<3} wl{row:<3} vss  cparasitic c={WORDLINE_FF[row]:.3f}f" for row in range(ROWS)]
     lines += ["", ".ends column_wires"]
     return lines
 

@@ -160,6 +160,25 @@ lighter figures. kemram/netlists.py now types column_wires from the
 extraction of the drawn column, naming the run that gave the figures, and the
 model takes the drawn word line for both columns of a slice.
 
+1.11 Supply power on the core at the slice pitch
+------------------------------------------------
+
+The supply power was judged again once the core tiled: the sense and write
+block redrawn under the slice (section 3.7), bit-line shields on the column
+edges (section 3.6), the undrawn column on the loads of two abutted slices
+(section 1.10) and the drawn wiring on the corner's factor (section 2.10).
+The shields alone add about 7 fF to each bit line. Each attempt below was
+measured by rw_power at tt on the extracted core with 256 of 256 bits
+correct, on top of the one before it.
+
+1. Compact block with the cycle changes reviewed first (design review,
+   section 4): the decoupling PMOS on iso, which is se OR we_en, so the
+   latch stays off a written data line; wr_en made once as a NOR of we_en_n
+   and done_n, with two-device write stacks; and the word line closed from
+   the end of the sense-delay chain. 250.16 uW (signoff sim, rw_power at tt,
+   commit 852342a). read_access at ss_cold gave 3.164 ns with a split of
+   136.4 mV, and at sf_cold 2.663 ns and 152.2 mV.
+
 2. Simulation
 =============
 

@@ -149,6 +149,48 @@ A short reset pulse inside the clock-high half re-armed the strobes when rst_n
 rose, because each clock gate's latch still held its enable. The strobes are
 now gated by the synchronised reset (ready) as well as by rst_n.
 
+1.10 Isolated sense amplifier, gated write enable, word line closed at se
+-------------------------------------------------------------------------
+
+The core's decoupling PMOS take iso and its write drivers are two NMOS on
+wr_en (commit 7a5352e), and the periphery now makes both signals. iso is a
+NAND of the sense delay's se_n and the we_en buffer's first stage, so it rises
+beside se in a read and with we_en in a write. wr_en comes from the new
+write_enable cell, so done and we_en no longer run into the slices and their
+wires are periphery estimates of 3 fF. The word-line enable takes se_early_n,
+an inverter on the last node of the sense-delay chain, in place of its own
+inverter on se. se_n itself rises one gate after se_launch falls, which is
+about when wl_en falls, and could have reopened the word line after a read.
+
+Commit 7a5352e itself runs but is miswired: the old slice passes as many
+nodes to the new core as it has ports, so iso sat on sa and wr_en on done. The
+baseline was therefore the circuit of commit 5824233. Every step was measured
+on the core's schematic with a scratch copy of signoff/kemram.toml in which
+the core has no layout and the benches' initial conditions name the
+schematic's cells, since ngspice ignored the extraction's names, and signoff
+voided the runs. The core's schematic carries no wire, so these figures are
+below the extracted ones. The table gives rw_power at tt and read_access at
+ss_cold, each step on top of the one before.
+
+========  =============================================  ========  ====  ==========  ========
+commit    change                                         rw_power  bits  access      split
+========  =============================================  ========  ====  ==========  ========
+5824233   baseline                                       228.4 uW  256   2.97 ns     285 mV
+91a5c54   write_enable as NAND and inverter, iso on se   232.4 uW  256   2.97 ns     316 mV
+232ea2a   iso from the sense delay                       217.8 uW  256   failed      failed
+abc0f31   word line closed from se_early_n               215.7 uW  256   3.09 ns     350 mV
+d71cb93   wr_en as a NOR of we_en_n and done_n           209.2 uW  256   3.08 ns     352 mV
+========  =============================================  ========  ====  ==========  ========
+
+The first write enable made wr_en with a NAND and an inverter on we_en, two
+gates later than a we_en wired to the drivers, and rw_power rose by 3.9 uW.
+The drivers held their data line low while the data-line precharge turned on
+at the falling edge. The NOR of we_en_n and done_n falls one gate after the
+buffer's first stage, and took 6.5 uW off. read_access at ss_cold failed its
+operating point on commit 232ea2a (gmin and source stepping), and passed on
+the next two commits after dynamic gmin stepping. The access at ss_cold grew
+by 0.12 ns, and the split by 34 mV, because se_n now also drives the iso NAND.
+
 2. Simulation
 =============
 

@@ -28,9 +28,12 @@ SPICE on the kit's transistors.
                         v              ^ wle                 |   data-line precharge,         |
                +-----------------+     |                     |   sense_amp, write_driver,     |
   wl_en ------>| wordline_enable |-----+---- hold ---------->|   output_latch --> dout[b]     |
-  se ------+-->|                 |                           +--------------------------------+
-           |   +-----------------+                                   ^ se
-  se_launch --> sense_delay ----------------------------------------+
+           +-->|                 |                           +--------------------------------+
+           |   +-----------------+                               ^ se, iso        ^ wr_en
+           +--------------- se_early_n ---+                      |                |
+                                          |                      |                |
+  se_launch, we_en_n ---------------> sense_delay ---------------+                |
+  we_en_n, done --------------------> write_enable -------------------------------+
 ```
 
 ## 2. Results

@@ -210,7 +210,7 @@ XCWD7N  wdata7_n  0  cparasitic  c=5f
 * ------------------------------------------------------------------------------
 .options method=gear reltol=1e-4
 
-.save v(vdd_dec) v(pre_n) v(se_launch) v(done) v(wle) v(hold) v(se) v(col) v(xdec.replica)
+.save v(vdd_dec) v(pre_n) v(se_launch) v(done) v(wle) v(hold) v(se) v(col) v(xdec.replica0) v(xdec.replica1)
 .save i(vbuf) i(vdec) i(vwen) i(vdrv) i(vsen) i(vhld)
 .save v(dec0) v(dec1) v(dec2) v(dec3) v(dec4) v(dec5) v(dec6) v(dec7)
 .save v(dec8) v(dec9) v(dec10) v(dec11) v(dec12) v(dec13) v(dec14) v(dec15)
@@ -220,9 +220,10 @@ XCWD7N  wdata7_n  0  cparasitic  c=5f
 .control
 tran 10p 43n
 
-* selected row and read flag of each cycle
+* selected row, read flag and decoder bank of each cycle
 compose selected values 0 15 5 10
 compose reading  values 1 0 1 0
+compose banks    values 0 1 0 1
 
 let vs = v(vdd_dec)[length(v(vdd_dec)) - 1]
 let vh = vs/2
@@ -251,6 +252,8 @@ foreach cycle 0 1 2 3
   let tfall = tk + 5n
   let s = selected[k]
   set sel = $&s
+  let b = banks[k]
+  set bank = $&b
   let failures_before = failures
 
 * decoder, wle and selected word line
@@ -267,7 +270,7 @@ foreach cycle 0 1 2 3
   let thold = -1
   meas tran thold when v(hold)=$&vh fall=1 td=$&tk
   let trep = -1
-  meas tran trep when v(xdec.replica)=$&vh fall=1 td=$&tk
+  meas tran trep when v(xdec.replica$bank)=$&vh fall=1 td=$&tk
   let vkeep = -1
   meas tran vkeep min v(dec$sel) from=$&tk to=$&tfall
   let tcol = -1
@@ -308,21 +311,26 @@ foreach cycle 0 1 2 3
     end
   end
 
-* unselected rows: decoder fall against the replica, word-line peak
+* unselected rows: decoder fall against the replica, word-line peak; rows of
+* the other bank are already low at the edge and are not timed
   let tlast = 0
   let vpeak = 0
   let vdone = 0
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let r = $row
     if r <> s
-      let tr = -1
-      meas tran tr when v(dec$row)=$&vh fall=1 td=$&tk
-      if tr < 0
-        echo "error: cycle $cycle: row $row did not fall"
-        let failures = failures + 1
-      else
-        if tr > tlast
-          let tlast = tr
+      let vstart = -1
+      meas tran vstart find v(dec$row) at=$&tk
+      if vstart > vh
+        let tr = -1
+        meas tran tr when v(dec$row)=$&vh fall=1 td=$&tk
+        if tr < 0
+          echo "error: cycle $cycle: row $row did not fall"
+          let failures = failures + 1
+        else
+          if tr > tlast
+            let tlast = tr
+          end
         end
       end
       let vm = -1

@@ -220,6 +220,10 @@ correct, on top of the one before it.
    the end of the sense-delay chain. 250.16 uW (signoff sim, rw_power at tt,
    commit 852342a). read_access at ss_cold gave 3.164 ns with a split of
    136.4 mV, and at sf_cold 2.663 ns and 152.2 mV.
+2. Row decoder in two banks by address bit 3, each with its own foot,
+   replica and enable, so that only the addressed bank's eight rows
+   discharge and precharge in a cycle (section 1.11): 235.26 uW (signoff
+   sim, rw_power at tt, commit dd72b43).
 
 2. Simulation
 =============

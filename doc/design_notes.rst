@@ -190,6 +190,40 @@ buffer's first stage, and took 6.5 uW off. read_access at ss_cold failed its
 operating point on commit 232ea2a (gmin and source stepping), and passed on
 the next two commits after dynamic gmin stepping. The access at ss_cold grew
 by 0.12 ns, and the split by 34 mV, because se_n now also drives the iso NAND.
+macro_rw at tt on commit 0925f4b (the circuit of d71cb93) read 512 of 512
+bits, with the highest unselected word line at 0.52% of vdd and the lowest
+half-selected bit line 1.3 mV down.
+
+1.11 Decoder in two banks, and smaller precharge devices
+--------------------------------------------------------
+
+Fifteen of the decoder's rows discharged in every cycle. The rows now form two
+banks by address bit 3, and only the addressed bank is precharged, so the
+rows of the other bank rest low and 7 rows discharge in a cycle. Each bank has
+its own foot of 3 um and its own replica, whose precharge is gated like its
+rows, and done is a NOR of the two replicas. rw_power at tt then gave
+194.0 uW against 209.2 uW with 256 of 256 bits (commit 76983c8 against
+d71cb93, schematic core), and row_path at tt, whose rows alternate between
+the banks, gave 0.243 pJ a cycle for the decoder against 0.386 pJ and a
+replica 32 ps behind the last row of its bank. read_access at ss_cold gave
+3.08 ns and a split of 336 mV, 16 mV less than before, because done now
+waits for the NOR of the replicas.
+
+The first attempt kept one foot for both banks and gave only 0.3 uW. At every
+restore the precharging bank's rows charged the shared foot through their
+conducting pull-downs, the foot charged the idle rows through their bit-3
+pull-downs, and each idle row's keeper then pulled it to vdd. The idle rows
+therefore discharged in every cycle as before.
+
+The precharge and column-mux cells are frozen while the core is redrawn, so
+smaller precharge devices were measured in a scratch copy only: 0.35, 0.35 and
+0.2 um on the bit lines in place of 0.5, 0.5 and 0.3 um, and 0.3, 0.3 and
+0.15 um on the data lines, which with the isolated sense amplifier restore
+only the data line and help the selected bit line through the mux. Together
+they take about 11 um of gate off pre_n. rw_power at tt gave 204.3 uW against
+209.2 uW with 256 of 256 bits, and read_access at ss_cold 3.08 ns with a split
+of 357 mV and all 8 bits of its reset test, so the lines were restored in
+time at the slow corner.
 
 2. Simulation
 =============

@@ -35,7 +35,7 @@ XMFN2   fstack  pre_n    vss     vss  sg13_lv_nmos  w=1.2u   l=0.13u  ng=1  $ st
 XMEP    foot_en foot_n   vdd     vdd  sg13_lv_pmos  w=3.45u  l=0.15u  ng=3  $ both foot gates, about 15 fF, long L for leakage
 XMEN    foot_en foot_n   vss     vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1  $ foot off at once when pre_n falls
 
-XMFOOT0 foot0   foot_en  vss     vss  sg13_lv_nmos  w=3u     l=0.13u  ng=3  $ 12 pull-downs on at once, half of the single foot
+XMFOOT0 foot0   foot_en  vss     vss  sg13_lv_nmos  w=3u     l=0.13u  ng=3  $ 12 pull-downs on at once in the addressed bank
 XMFOOT1 foot1   foot_en  vss     vss  sg13_lv_nmos  w=3u     l=0.13u  ng=3  $ same
 XCFOOT0 foot0   vss      cparasitic  c=4f                                     $ virtual ground along 9 rows
 XCFOOT1 foot1   vss      cparasitic  c=4f                                     $ same
@@ -297,7 +297,7 @@ XMLR1N   vss     replica1 vss     vss  sg13_lv_nmos  w=0.7u   l=0.13u  ng=1
 * done = NOR(replica0, replica1), buffered
 * ------------------------------------------------------------------------------
 * done waits for both replicas. The one of the addressed bank falls last.
-XMR1P0   rep_p    replica0 vdd     vdd  sg13_lv_pmos  w=0.9u   l=0.13u  ng=1  $ series pair as strong as the former 0.45 um inverter PMOS, threshold below half the rail
+XMR1P0   rep_p    replica0 vdd     vdd  sg13_lv_pmos  w=0.9u   l=0.13u  ng=1  $ series pair, threshold below half the rail
 XMR1P1   rep_n    replica1 rep_p   vdd  sg13_lv_pmos  w=0.9u   l=0.13u  ng=1  $ same
 XMR1N0   rep_n    replica0 vss     vss  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1  $ same
 XMR1N1   rep_n    replica1 vss     vss  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1  $ same

@@ -205,7 +205,7 @@ macro_rw at tt on commit 0925f4b (the circuit of d71cb93) read 512 of 512
 bits, with the highest unselected word line at 0.52% of vdd and the lowest
 half-selected bit line 1.3 mV down.
 
-1.11 Decoder in two banks, and smaller precharge devices
+1.12 Decoder in two banks, and smaller precharge devices
 --------------------------------------------------------
 
 Fifteen of the decoder's rows discharged in every cycle. The rows now form two
@@ -236,7 +236,7 @@ they take about 11 um of gate off pre_n. rw_power at tt gave 204.3 uW against
 of 357 mV and all 8 bits of its reset test, so the lines were restored in
 time at the slow corner.
 
-1.12 Supply power on the core at the slice pitch
+1.13 Supply power on the core at the slice pitch
 ------------------------------------------------
 
 The supply power was judged again once the core tiled: the sense and write
@@ -256,7 +256,7 @@ correct, on top of the one before it.
    136.4 mV, and at sf_cold 2.663 ns and 152.2 mV.
 2. Row decoder in two banks by address bit 3, each with its own foot,
    replica and enable, so that only the addressed bank's eight rows
-   discharge and precharge in a cycle (section 1.11): 235.26 uW (signoff
+   discharge and precharge in a cycle (section 1.12): 235.26 uW (signoff
    sim, rw_power at tt, commit dd72b43).
 
 2. Simulation

@@ -326,7 +326,7 @@ tt, ss_cold and ff_hot, and reported the findings below.
      - More levers are taken: iso held through the data lines' restore
        (C4), the decoder in banks and the precharge sized to the lines.
        Each attempt is recorded with its figure in the design notes,
-       section 1.12.
+       section 1.13.
      - rw_power at tt (row ``supply_power``) after each change.
    * - C2
      - Bit lines of neighbouring columns face each other across the column

@@ -16,16 +16,37 @@ regeneration (its time constant tau and the logarithm of its swing ratio)
 together with the output latch and driver. The word-line branch sets how
 long the cell current has had to split the data lines by then:
 
-    t_wl  = t_ctrl + t_enable + T_WL
-    T_WL  = t_0 + ln 2 * (R_drv * N * C_wl + R_wl * C_wl * N (N + 1) / 2)
-    dV    = vdd * (1 - exp(-(t_se - t_wl) / tau_BL))
+    t_open = t_ctrl + t_enable + t_0
+    tau_WL = R_drv * N * C_wl + R_wl * C_wl * N (N + 1) / 2
+    V_WL(t) = vdd * (1 - exp(-(t - t_open) / tau_WL))
+    T_WL   = t_0 + ln 2 * tau_WL
     tau_BL = (vdd / I_cell) * C_line + R_bl * C_bl * N (N + 1) / 2
 
 with t_enable the control buffer, the decoder's evaluation, its replica and
-the word-line enable, and T_WL (to 50%) and tau_BL the Elmore forms of the
-word line and the bit line (thesis on a high-speed 2-kb SRAM, chapter 4,
-equations 3 to 6), with the cell's on resistance taken as vdd over its read
-current. The read failure probability weighs dV against the sense
+the word-line enable, and V_WL (the far end, with T_WL its 50% delay) and
+tau_BL the Elmore forms of the word line and the bit line (thesis on a
+high-speed 2-kb SRAM, chapter 4, equations 3 to 6), with the cell's on
+resistance taken as vdd over its read current. The cell current follows the
+word line, I(V_WL) being read at tenths of vdd in a slow ramp, so the line
+falls as
+
+    dV/dt  = (I(V_WL(t)) / I_cell) * (vdd - V) / tau_BL
+    dV     = vdd * (1 - exp(-t_dev / tau_BL))
+    t_dev  = integral from t_open to t_se of I(V_WL(t)) / I_cell dt
+
+with t_dev the time at the full cell current that moves the same charge.
+V is the lumped line (bit line, mux and data line). The data line reaches it
+through the column mux, and its partner follows a share k of its fall:
+
+    dV_DL/dt = (V - V_DL) / tau_mux
+    tau_mux  = tau_d * tau_b / (tau_d + tau_b)
+    dV_split = V_DL(t_se) / (1 + k)
+
+with tau_d and tau_b the lags of the data line behind a ramped bit line and of
+the bit line behind a ramped data line (the mux resistance times the far
+capacitance), and k the share of a ramp on one side that the floating
+partner data line follows.
+The read failure probability weighs dV against the sense
 amplifier's offset (kit mismatch coefficients over the drawn pair areas, root
 sum of squares) and its noise (an estimate from .noise). f_max is the highest
 clock at which the access and the restore after a write fit their half
@@ -102,14 +123,89 @@ def require(values, *names):
 # Equations
 # ------------------------------------------------------------------------------
 
-def elmore_wordline_ns(r_driver_kohm, c_segment_ff, r_segment_ohm, segments, t_intrinsic_ns, fraction=0.5):
-    """Time for the far end of a word line of equal segments to reach fraction of vdd."""
-    require(locals(), "r_driver_kohm", "c_segment_ff", "r_segment_ohm", "segments", "fraction")
-    if not 0 < fraction < 1 or not math.isfinite(t_intrinsic_ns):
-        raise ValueError("model: bad word-line fraction or intrinsic delay")
+def wordline_tau_ns(r_driver_kohm, c_segment_ff, r_segment_ohm, segments):
+    """Elmore time constant at the far end of a word line of equal segments."""
+    require(locals(), "r_driver_kohm", "c_segment_ff", "r_segment_ohm", "segments")
     tau_ps = (r_driver_kohm * 1e3 * segments * c_segment_ff * 1e-3
               + r_segment_ohm * c_segment_ff * 1e-3 * segments * (segments + 1) / 2)
-    return t_intrinsic_ns + tau_ps * 1e-3 * math.log(1 / (1 - fraction))
+    return tau_ps * 1e-3
+
+
+def elmore_wordline_ns(r_driver_kohm, c_segment_ff, r_segment_ohm, segments, t_intrinsic_ns, fraction=0.5):
+    """Time for the far end of a word line of equal segments to reach fraction of vdd."""
+    require(locals(), "fraction")
+    if not 0 < fraction < 1 or not math.isfinite(t_intrinsic_ns):
+        raise ValueError("model: bad word-line fraction or intrinsic delay")
+    tau_ns = wordline_tau_ns(r_driver_kohm, c_segment_ff, r_segment_ohm, segments)
+    return t_intrinsic_ns + tau_ns * math.log(1 / (1 - fraction))
+
+
+def wordline_v(t_ns, vdd, t_open_ns, tau_ns):
+    """Far-end word-line voltage, 0 V until the line starts to rise at t_open_ns."""
+    require(locals(), "vdd", "tau_ns")
+    if not math.isfinite(t_ns) or not math.isfinite(t_open_ns):
+        raise ValueError("model: bad word-line time")
+    return vdd * (1 - math.exp(-(t_ns - t_open_ns) / tau_ns)) if t_ns > t_open_ns else 0.0
+
+
+def current_ratio(currents_ua):
+    """Cell current over its value at vdd, as a function of the word line's fraction of vdd.
+
+    currents_ua maps fractions of vdd to read currents, the largest being 1.
+    The curve is linear between points and runs to zero at 0 V. A small
+    negative reading below threshold is the ramp coupling through the access
+    device and is taken as zero.
+    """
+    if not currents_ua or 1.0 not in currents_ua:
+        raise ValueError("model: the cell current at vdd is missing")
+    points = [(0.0, 0.0)]
+    for fraction in sorted(currents_ua):
+        current = currents_ua[fraction]
+        if not isinstance(current, (int, float)) or not math.isfinite(current) or not 0 < fraction <= 1:
+            raise ValueError(f"model: bad cell current {current!r} at {fraction!r} of vdd")
+        points.append((float(fraction), max(0.0, float(current))))
+    full = points[-1][1]
+    if full <= 0:
+        raise ValueError("model: the cell current at vdd is not positive")
+
+    def ratio(fraction):
+        if fraction >= 1:
+            return 1.0
+        for (low, i_low), (high, i_high) in zip(points, points[1:]):
+            if fraction <= high:
+                return (i_low + (i_high - i_low) * (fraction - low) / (high - low)) / full if fraction > low else i_low / full
+        return 1.0
+
+    return ratio
+
+
+def line_split_v(vdd, tau_bl_ns, tau_mux_ns, t_open_ns, t_se_ns, ratio, steps=4000):
+    """Fall of the lumped line and of the data line behind the mux at se, V."""
+    require(locals(), "vdd", "tau_bl_ns", "tau_mux_ns", "steps")
+    if not math.isfinite(t_open_ns) or not math.isfinite(t_se_ns):
+        raise ValueError("model: bad development window")
+    if t_se_ns <= t_open_ns:
+        return 0.0, 0.0
+    step = (t_se_ns - t_open_ns) / steps
+    line = data = 0.0
+    for index in range(steps):
+        # exact step of each first-order stage, the data line after the line's midpoint
+        start = line
+        line = vdd - (vdd - line) * math.exp(-ratio(t_open_ns + (index + 0.5) * step) * step / tau_bl_ns)
+        middle = (start + line) / 2
+        data = middle + (data - middle) * math.exp(-step / tau_mux_ns)
+    return line, data
+
+
+def development_ns(t_open_ns, t_se_ns, ratio, steps=4000):
+    """Time at the full cell current that moves the charge of the rising current from t_open to se."""
+    if not math.isfinite(t_open_ns) or not math.isfinite(t_se_ns):
+        raise ValueError("model: bad development window")
+    if t_se_ns <= t_open_ns:
+        return 0.0
+    step = (t_se_ns - t_open_ns) / steps
+    # midpoint sum, so that a step in the current costs at most half a step
+    return step * sum(ratio(t_open_ns + (index + 0.5) * step) for index in range(steps))
 
 
 def bitline_tau_ns(vdd, i_cell_ua, c_line_ff, r_segment_ohm, c_segment_ff, segments):
@@ -351,8 +447,11 @@ def run(header, netlist, folder, vdd):
     out = {}
 
     # cell current and loads
+    ramp = [f"i_wl{tenth}0_ua" for tenth in range(2, 11)]
     cell = simulate(folder, "cell", short_deck("cell", tokens),
-                    ["i_cell_ua", "c_gate_ff", "c_line_ff", "c_pre_ff", "i_restore_ua", "r_restore_kohm"])
+                    ["i_cell_ua", "c_gate_ff", "c_line_ff", "c_pre_ff", "i_restore_ua", "r_restore_kohm",
+                     "lag_data_ps", "lag_bit_ps", "coupling"] + ramp)
+    ratio = current_ratio({int(name[4:-5]) / 100: cell[name] for name in ramp})
     # The undrawn column carries the drawn one's loads, and the drawn wiring
     # follows the corner's capacitance factor as the benches simulate it.
     factor = wiring.cap_factor(Path(header).read_text())
@@ -377,9 +476,19 @@ def run(header, netlist, folder, vdd):
     t_wordline = elmore_wordline_ns(driver["r_driver_kohm"], c_wordline_segment_ff, r_wordline_segment,
                                     COLUMNS, driver["t_intrinsic_ns"])
     t_wl = t_ctrl + path["t_enable_ns"] + t_wordline
+    t_open = t_ctrl + path["t_enable_ns"] + driver["t_intrinsic_ns"]
+    tau_wordline = wordline_tau_ns(driver["r_driver_kohm"], c_wordline_segment_ff, r_wordline_segment, COLUMNS)
     tau_bl = bitline_tau_ns(vdd, cell["i_cell_ua"], cell["c_line_ff"], r_bitline_segment,
                             bitline_wire_ff / ROWS, ROWS)
-    split = split_v(vdd, tau_bl, t_se - t_wl)
+    t_develop_full = development_ns(t_open, t_se,
+                                    lambda time: ratio(wordline_v(time, vdd, t_open, tau_wordline) / vdd))
+    tau_mux = cell["lag_data_ps"] * cell["lag_bit_ps"] / (cell["lag_data_ps"] + cell["lag_bit_ps"]) * 1e-3
+    coupling = cell["coupling"]
+    if not 0 <= coupling < 1:
+        raise RuntimeError(f"model: the pair coupling {coupling:.3g} is out of range")
+    split_line, split_data = line_split_v(vdd, tau_bl, tau_mux, t_open, t_se,
+                                          lambda time: ratio(wordline_v(time, vdd, t_open, tau_wordline) / vdd))
+    split = split_data / (1 + coupling)
     if split <= 0:
         raise RuntimeError("model: the word line opens after se, so the data lines never split")
 
@@ -405,7 +514,9 @@ def run(header, netlist, folder, vdd):
                offset_sigma_mv=offset, noise_estimate_mv=noise["noise_uv"] * 1e-3,
                read_margin_sigma=split * 1e3 / sigma, log10_read_failure=log10_failure(split * 1e3, sigma),
                t_ctrl_ns=t_ctrl, t_buffer_se_ns=path["t_buffer_se_ns"], t_chain_ns=path["t_chain_ns"],
-               t_enable_ns=path["t_enable_ns"], t_wordline_ns=t_wordline, t_develop_ns=t_se - t_wl,
+               t_enable_ns=path["t_enable_ns"], t_wordline_ns=t_wordline, tau_wordline_ps=tau_wordline * 1e3,
+               t_develop_ns=t_se - t_wl, t_develop_full_ns=t_develop_full,
+               split_line_mv=split_line * 1e3, tau_mux_ps=tau_mux * 1e3, pair_coupling=coupling,
                t_sense_ns=t_sense, t_output_ns=path["t_output_ns"], tau_latch_ps=tau_latch * 1e3,
                tau_bitline_ns=tau_bl, restore_model_ns=restore,
                i_cell_ua=cell["i_cell_ua"], c_line_ff=cell["c_line_ff"], c_wordline_ff=c_wordline_ff,
@@ -419,6 +530,7 @@ def run(header, netlist, folder, vdd):
                t_se_transistor_ns=max(transistor["t_se0_ns"], transistor["t_se1_ns"]),
                t_wordline_transistor_ns=max(transistor["t_wordline0_ns"], transistor["t_wordline1_ns"]))
     out["access_error_pct"] = 100 * abs(access - transistor["t_access_ns"]) / transistor["t_access_ns"]
+    out["split_error_pct"] = 100 * abs(split * 1e3 - transistor["bl_diff_mv"]) / transistor["bl_diff_mv"]
     return out
 
 

@@ -28,6 +28,18 @@ VWLR   wl_read  0 pwl(0 0 0.2n 0 0.3n {vdd})
 .ic v(xread.q)=0 v(xread.qb)={vdd}
 
 * ------------------------------------------------------------------------------
+* Read current against the word line
+* ------------------------------------------------------------------------------
+* The same read with the word line ramped from 0 to vdd over 2 ns, slow enough
+* that the current follows the gate. It is read at each tenth of vdd from 0.2
+* to 1.0, and the state is set by .ic for the reason given above.
+XRAMP  bl_ramp vdd_ramp wl_ramp vdd 0 bitcell
+VBLP   bl_ramp  0 {vdd}
+VBLBP  vdd_ramp 0 {vdd}
+VWLP   wl_ramp  0 pwl(0 0 0.5n 0 2.5n {vdd})
+.ic v(xramp.q)=0 v(xramp.qb)={vdd}
+
+* ------------------------------------------------------------------------------
 * Word-line gate charge
 * ------------------------------------------------------------------------------
 XGATE  vdd vdd wl_gate vdd 0 bitcell
@@ -46,6 +58,30 @@ XOL    sa  sab  0  dout  vdd 0 output_latch
 VPRE   pre_n 0 pwl(0 0 0.5n 0 0.6n {vdd})
 VBL    bl    0 pwl(0 {vdd} 1n {vdd} 3n {vdd - 0.3})
 VBLB   blb   0 {vdd}
+
+* ------------------------------------------------------------------------------
+* Column-mux lag
+* ------------------------------------------------------------------------------
+* The load deck above ramps bl and lets dl follow through the mux, and this one
+* ramps dl and lets bl follow. Each lag behind a steady ramp is the mux
+* resistance times the capacitance on the far side.
+XCORED lbl lblb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0  pre_n  vdd  0  ldl  ldlb  0  0  lsa  lsab
++      0 vdd 0 vdd 0 column_core
+XOTHD  lobl loblb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0  pre_n  0  vdd  ldl  ldlb  vdd 0 column
+XOLD   lsa  lsab  0  ldout  vdd 0 output_latch
+VDL    ldl   0 pwl(0 {vdd} 1n {vdd} 3n {vdd - 0.3})
+VDLB   ldlb  0 {vdd}
+
+* ------------------------------------------------------------------------------
+* Coupling across the pair
+* ------------------------------------------------------------------------------
+* bl is ramped as in the load deck while blb and dlb float, and the share of
+* the ramp that dlb follows is the coupling of the pair.
+XCOREK kbl kblb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0  pre_n  vdd  0  kdl  kdlb  0  0  ksa  ksab
++      0 vdd 0 vdd 0 column_core
+XOTHK  kobl koblb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0  pre_n  0  vdd  kdl  kdlb  vdd 0 column
+XOLK   ksa  ksab  0  kdout  vdd 0 output_latch
+VBLK   kbl   0 pwl(0 {vdd} 1n {vdd} 3n {vdd - 0.3})
 
 * ------------------------------------------------------------------------------
 * Precharge load of one slice
@@ -74,6 +110,13 @@ tran 5p 3n
 meas tran i_read find i(vblr) at=0.9n
 let i_cell_ua = -i_read * 1e6
 print i_cell_ua
+foreach tenth 2 3 4 5 6 7 8 9 10
+  let at_time = 0.5e-9 + $tenth * 0.2e-9
+  unlet i_ramp
+  meas tran i_ramp find i(vblp) at=$&at_time
+  let i_wl{$tenth}0_ua = -i_ramp * 1e6
+  print i_wl{$tenth}0_ua
+end
 meas tran q_gate integ i(vwlg) from=0.5n to=3n
 meas tran q_line integ i(vbl) from=1n to=3n
 meas tran q_pre integ i(vprep) from=0.5n to=3n
@@ -83,6 +126,16 @@ let c_pre_ff = -q_pre / vsup * 1e15
 print c_gate_ff
 print c_line_ff
 print c_pre_ff
+meas tran v_dl find v(dl) at=2.5n
+meas tran v_bl find v(lbl) at=2.5n
+let lag_data_ps = (v_dl - (vsup - 0.225)) / 0.15e-3
+let lag_bit_ps = (v_bl - (vsup - 0.225)) / 0.15e-3
+print lag_data_ps
+print lag_bit_ps
+meas tran v_before find v(kdlb) at=1n
+meas tran v_after find v(kdlb) at=3n
+let coupling = (v_before - v_after) / 0.3
+print coupling
 dc vrest 0 $&vsup 0.01
 let near = vsup - 0.05
 meas dc i_zero find i(vrest) at=0

@@ -189,11 +189,11 @@ def line_split_v(vdd, tau_bl_ns, tau_mux_ns, t_open_ns, t_se_ns, ratio, steps=40
     step = (t_se_ns - t_open_ns) / steps
     line = data = 0.0
     for index in range(steps):
-        # exact step of each first-order stage, the data line after the line's midpoint
+        # exact step of each stage, the line taken as straight across the step
         start = line
         line = vdd - (vdd - line) * math.exp(-ratio(t_open_ns + (index + 0.5) * step) * step / tau_bl_ns)
-        middle = (start + line) / 2
-        data = middle + (data - middle) * math.exp(-step / tau_mux_ns)
+        lag = (line - start) / step * tau_mux_ns
+        data = line - lag + (data - start + lag) * math.exp(-step / tau_mux_ns)
     return line, data
 
 
@@ -447,11 +447,11 @@ def run(header, netlist, folder, vdd):
     out = {}
 
     # cell current and loads
-    ramp = [f"i_wl{tenth}0_ua" for tenth in range(2, 11)]
+    ramp = {tenth / 10: f"i_wl{tenth}0_ua" for tenth in range(2, 11)}
     cell = simulate(folder, "cell", short_deck("cell", tokens),
                     ["i_cell_ua", "c_gate_ff", "c_line_ff", "c_pre_ff", "i_restore_ua", "r_restore_kohm",
-                     "lag_data_ps", "lag_bit_ps", "coupling"] + ramp)
-    ratio = current_ratio({int(name[4:-5]) / 100: cell[name] for name in ramp})
+                     "lag_data_ps", "lag_bit_ps", "coupling", *ramp.values()])
+    ratio = current_ratio({fraction: cell[name] for fraction, name in ramp.items()})
     # The undrawn column carries the drawn one's loads, and the drawn wiring
     # follows the corner's capacitance factor as the benches simulate it.
     factor = wiring.cap_factor(Path(header).read_text())

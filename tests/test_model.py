@@ -41,6 +41,79 @@ def test_no_split_when_the_word_line_opens_late():
     assert model.split_v(1.2, 1.0, -0.2) == 0.0
 
 
+def test_wordline_waveform_meets_its_elmore_delay():
+    tau = model.wordline_tau_ns(1.0, 2.0, 2.0, 16)
+    assert tau == pytest.approx(32.544e-3, rel=1e-9)
+    t_half = model.elmore_wordline_ns(1.0, 2.0, 2.0, 16, 0.1)
+    assert model.wordline_v(t_half, 1.2, 0.1, tau) == pytest.approx(0.6, rel=1e-9)
+    assert model.wordline_v(0.05, 1.2, 0.1, tau) == 0.0
+    assert model.wordline_v(0.1 + tau, 1.2, 0.1, tau) == pytest.approx(1.2 * (1 - math.exp(-1)), rel=1e-9)
+
+
+def test_current_ratio_interpolates_to_zero_at_0_v():
+    ratio = model.current_ratio({0.5: 10.0, 1.0: 40.0})
+    assert ratio(1.0) == 1.0
+    assert ratio(0.75) == pytest.approx(0.625)
+    assert ratio(0.25) == pytest.approx(0.125)
+    assert ratio(0.0) == 0.0
+    # ramp coupling below threshold reads as no current
+    assert model.current_ratio({0.3: -0.05, 1.0: 40.0})(0.3) == 0.0
+
+
+@pytest.mark.parametrize("currents", [{}, {0.5: 10.0}, {0.5: 10.0, 1.0: -40.0}, {0.5: float("nan"), 1.0: 40.0},
+                                      {0.5: "10", 1.0: 40.0}, {1.5: 10.0, 1.0: 40.0}, {1.0: 0.0}])
+def test_a_bad_current_table_fails(currents):
+    with pytest.raises(ValueError):
+        model.current_ratio(currents)
+
+
+def test_full_current_develops_for_the_whole_window():
+    assert model.development_ns(1.0, 1.4, lambda time: 1.0) == pytest.approx(0.4, rel=1e-9)
+    assert model.development_ns(1.0, 1.4, lambda time: 0.5) == pytest.approx(0.2, rel=1e-9)
+    assert model.development_ns(1.4, 1.0, lambda time: 1.0) == 0.0
+
+
+def test_a_threshold_delays_the_start_by_its_crossing():
+    # the current is full once the line passes 60% of vdd, so development starts at the crossing
+    tau = 0.05
+    ratio = model.current_ratio({0.59999: 0.0, 0.6: 30.0, 1.0: 30.0})
+    crossing = 1.0 + tau * math.log(1 / 0.4)
+    t_develop = model.development_ns(1.0, 1.4, lambda time: ratio(model.wordline_v(time, 1.2, 1.0, tau) / 1.2))
+    assert t_develop == pytest.approx(1.4 - crossing, abs=2e-4)
+
+
+def test_line_split_with_constant_current_meets_the_closed_forms():
+    # one stage alone is the exponential form, two stages the two-pole step response
+    line, data = model.line_split_v(1.2, 1.5, 1e-6, 1.0, 1.4, lambda time: 1.0)
+    assert line == pytest.approx(model.split_v(1.2, 1.5, 0.4), rel=1e-6)
+    assert data == pytest.approx(line, rel=1e-4)
+    line, data = model.line_split_v(1.2, 1.5, 0.1, 1.0, 1.4, lambda time: 1.0)
+    expected = 1.2 * (1 - (1.5 * math.exp(-0.4 / 1.5) - 0.1 * math.exp(-0.4 / 0.1)) / (1.5 - 0.1))
+    assert data == pytest.approx(expected, rel=1e-4)
+    assert 0 < data < line
+    assert model.line_split_v(1.2, 1.5, 0.1, 1.4, 1.0, lambda time: 1.0) == (0.0, 0.0)
+
+
+def test_line_split_follows_the_current_ratio():
+    half = model.line_split_v(1.2, 1.5, 0.05, 1.0, 1.4, lambda time: 0.5)[0]
+    assert half == pytest.approx(model.split_v(1.2, 1.5, 0.2), rel=1e-6)
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), -0.1, 0.0])
+def test_a_bad_line_parameter_fails(bad):
+    with pytest.raises(ValueError):
+        model.line_split_v(1.2, 1.5, bad, 1.0, 1.4, lambda time: 1.0)
+    with pytest.raises(ValueError):
+        model.wordline_v(1.0, 1.2, 0.5, bad)
+
+
+def test_a_bad_development_window_fails():
+    with pytest.raises(ValueError):
+        model.development_ns(float("nan"), 1.4, lambda time: 1.0)
+    with pytest.raises(ValueError):
+        model.line_split_v(1.2, 1.5, 0.1, 1.0, float("inf"), lambda time: 1.0)
+
+
 def test_regeneration_time_constant_and_sense_delay():
     tau = model.regeneration_tau_ns(0.8, 0.7)
     assert tau == pytest.approx(0.1 / math.log(4), rel=1e-9)

@@ -26,31 +26,29 @@ with t_enable the control buffer, the decoder's evaluation, its replica and
 the word-line enable, and V_WL (the far end, with T_WL its 50% delay) and
 tau_BL the Elmore forms of the word line and the bit line (thesis on a
 high-speed 2-kb SRAM, chapter 4, equations 3 to 6), with the cell's on
-resistance taken as vdd over its read current. The cell current follows the
-word line, I(V_WL) being read at tenths of vdd in a slow ramp, so the line
-falls as
+resistance taken as vdd over its read current. The cell current I(V_WL)
+follows the word line and is read at tenths of vdd in a slow ramp. The
+lumped line (bit line, mux and data line) falls by dV_line, the data line
+behind the mux by dV_DL, and the partner data line follows a share k of the
+fall, so the split is
 
-    dV/dt  = (I(V_WL(t)) / I_cell) * (vdd - V) / tau_BL
-    dV     = vdd * (1 - exp(-t_dev / tau_BL))
-    t_dev  = integral from t_open to t_se of I(V_WL(t)) / I_cell dt
+    d(dV_line)/dt = (I(V_WL(t)) / I_cell) * (vdd - dV_line) / tau_BL
+    d(dV_DL)/dt   = (dV_line - dV_DL) / tau_mux
+    tau_mux       = tau_d * tau_b / (tau_d + tau_b)
+    dV            = dV_DL(t_se) / (1 + k)
+
+from t_open, with tau_d the lag of the data line behind a ramped bit line and
+tau_b that of the bit line behind a ramped data line (the mux resistance
+times the far capacitance each time). With no mux lag the line alone gives
+
+    dV_line = vdd * (1 - exp(-t_dev / tau_BL))
+    t_dev   = integral from t_open to t_se of I(V_WL(t)) / I_cell dt
 
 with t_dev the time at the full cell current that moves the same charge.
-V is the lumped line (bit line, mux and data line). The data line reaches it
-through the column mux, and its partner follows a share k of its fall:
-
-    dV_DL/dt = (V - V_DL) / tau_mux
-    tau_mux  = tau_d * tau_b / (tau_d + tau_b)
-    dV_split = V_DL(t_se) / (1 + k)
-
-with tau_d and tau_b the lags of the data line behind a ramped bit line and of
-the bit line behind a ramped data line (the mux resistance times the far
-capacitance), and k the share of a ramp on one side that the floating
-partner data line follows.
-The read failure probability weighs dV against the sense
-amplifier's offset (kit mismatch coefficients over the drawn pair areas, root
-sum of squares) and its noise (an estimate from .noise). f_max is the highest
-clock at which the access and the restore after a write fit their half
-periods at 50% duty.
+The read failure probability weighs dV against the sense amplifier's offset
+(kit mismatch coefficients over the drawn pair areas, root sum of squares)
+and its noise (an estimate from .noise). f_max is the highest clock at which
+the access and the restore after a write fit their half periods at 50% duty.
 
 Run as `python3 -m kemram.model` by the model bench of signoff, which sets
 SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD. The parameters
@@ -480,15 +478,17 @@ def run(header, netlist, folder, vdd):
     tau_wordline = wordline_tau_ns(driver["r_driver_kohm"], c_wordline_segment_ff, r_wordline_segment, COLUMNS)
     tau_bl = bitline_tau_ns(vdd, cell["i_cell_ua"], cell["c_line_ff"], r_bitline_segment,
                             bitline_wire_ff / ROWS, ROWS)
-    t_develop_full = development_ns(t_open, t_se,
-                                    lambda time: ratio(wordline_v(time, vdd, t_open, tau_wordline) / vdd))
+
+    def gain(time):
+        return ratio(wordline_v(time, vdd, t_open, tau_wordline) / vdd)
+
+    t_develop_full = development_ns(t_open, t_se, gain)
     tau_mux = cell["lag_data_ps"] * cell["lag_bit_ps"] / (cell["lag_data_ps"] + cell["lag_bit_ps"]) * 1e-3
     coupling = cell["coupling"]
     if not 0 <= coupling < 1:
         raise RuntimeError(f"model: the pair coupling {coupling:.3g} is out of range")
-    split_line, split_data = line_split_v(vdd, tau_bl, tau_mux, t_open, t_se,
-                                          lambda time: ratio(wordline_v(time, vdd, t_open, tau_wordline) / vdd))
-    split = split_data / (1 + coupling)
+    split_line = split_v(vdd, tau_bl, t_develop_full)
+    split = line_split_v(vdd, tau_bl, tau_mux, t_open, t_se, gain)[1] / (1 + coupling)
     if split <= 0:
         raise RuntimeError("model: the word line opens after se, so the data lines never split")
 

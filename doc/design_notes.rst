@@ -800,10 +800,8 @@ transistor access is the bench's cut of read_access on the extracted core.
    that the model and the transistor run share the integration error. At tt
    the model gives 2.31 ns against 2.36 ns (1.9% low).
 
-The model's split at se is larger than the transistor's at the slow corners,
-because it counts the full read current from the moment the far word line
-crosses vdd/2, while at ss the access device conducts little until the line
-is well above its threshold.
+The split at se that the model gave with these attempts ran high at the slow
+corners. Section 4.4 gives the cause and the present form.
 
 4.2 Noise of the sense amplifier
 --------------------------------
@@ -823,6 +821,108 @@ The path deck's operating point fails gmin stepping and is then found by
 source stepping. ngspice prints a warning that contains "failed", which the
 first version of the bench took for an error. Only error lines and aborted
 analyses now void a deck.
+
+4.4 Data-line split at se
+-------------------------
+
+The model gave 231.7 mV at se at ss_cold against 136.7 mV in the
+transistors, and with short_sense_delay it still gave 149.3 mV at ss_cold
+and 132.7 mV at sf_cold (transistors 78.8 and 76.2 mV), so model_split passed
+on the fault. Each attempt below was run at ss_cold with the model bench on
+the extracted core.
+
+1. The split counted the full read current (i_cell_ua, word line at vdd)
+   from the moment the far word line crossed vdd/2. A slow word-line ramp on
+   one cell at ss_cold gives 0.2 uA at 0.5 vdd, 2.1 uA at 0.6 vdd, 14.0 uA
+   at 0.8 vdd and 31.4 uA at vdd, so the access device conducts little until
+   the line is well up.
+2. The word line was taken as the Elmore exponential from the end of the
+   driver's intrinsic delay (tau_WL 54 ps), and the bit line was integrated
+   with the current of that ramp at each instant. The effective development
+   fell from 0.431 to 0.360 ns and the split to 197.7 mV, still 45% high. A
+   probe of the transistor run, with wl15, se and both bit and data lines of
+   slice 7 written to a raw file, showed the bit lines 190 mV apart at se
+   but the data lines only 137 mV. dlb was 55 mV behind blb through the
+   column mux, and the data line that holds 1 fell 16 mV along with its
+   partner. The probe also showed the precharge release lifting both bit
+   lines about 30 mV above vdd before the word line opens.
+3. The cell deck now also ramps bl with dl free and dl with bl free. The two
+   lags (135 and 100 ps at ss_cold) are the mux resistance times the
+   capacitance on each side, and the data line follows the lumped line with
+   the two in series (57 ps). A third copy ramps bl with the partner lines
+   floating, and the share that dlb follows (0.10) divides the split by
+   1.10. The model gave 153.0 mV, 11.9% high, and 74.8 mV on the fault.
+
+Two slips of the new code were met on the way. The first model run stopped
+at the cell deck because the fractions of vdd were cut from the ramp figure
+names with a wrong slice, so they are now read from a table of fraction and
+name. The data line first followed the midpoint of the lumped line in each
+integration step and so came half a step late, which the known answer with
+no mux lag caught (0.28086 against 0.28089 V). Each step now takes the line
+as straight and is exact for it.
+
+The figures of the model bench with this form at each corner follow
+(`signoff sim signoff/kemram.toml model --corner ...` on the extracted
+core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Split, model
+     - Split, transistors
+     - Split error
+     - Access, model
+     - Access, transistors
+     - Access error
+     - f_max, model
+   * - tt
+     - 273.1 mV
+     - 288.2 mV
+     - 5.3%
+     - 2.216 ns
+     - 2.253 ns
+     - 1.6%
+     - 225.6 MHz
+   * - ss_cold
+     - 153.0 mV
+     - 136.7 mV
+     - 11.9%
+     - 3.163 ns
+     - 3.193 ns
+     - 0.9%
+     - 158.1 MHz
+   * - ff_hot
+     - 380.8 mV
+     - 405.7 mV
+     - 6.1%
+     - 1.820 ns
+     - 1.885 ns
+     - 3.5%
+     - 274.7 MHz
+   * - sf_cold
+     - 161.0 mV
+     - 152.2 mV
+     - 5.8%
+     - 2.661 ns
+     - 2.663 ns
+     - 0.1%
+     - 187.9 MHz
+   * - fs_hot
+     - 280.9 mV
+     - 286.7 mV
+     - 2.0%
+     - 2.801 ns
+     - 2.885 ns
+     - 2.9%
+     - 178.5 MHz
+
+The rest of the error at ss_cold is mostly in the word-line branch. The
+model's wle rises 32 ps before the transistors' and its far word line
+reaches vdd/2 a further 26 ps early, because the driver's output is closer
+to a ramp than to the Elmore exponential. At ff_hot the share that the
+floating partner follows (0.16) also holds the leakage of the hot cells over
+the 2 ns ramp, so the model is low there.
 
 5. Controller flow
 ==================

@@ -919,10 +919,11 @@ core).
 
 The rest of the error at ss_cold is mostly in the word-line branch. The
 model's wle rises 32 ps before the transistors' and its far word line
-reaches vdd/2 a further 26 ps early, because the driver's output is closer
-to a ramp than to the Elmore exponential. At ff_hot the share that the
-floating partner follows (0.16) also holds the leakage of the hot cells over
-the 2 ns ramp, so the model is low there.
+reaches vdd/2 a further 26 ps early. The driver deck switches wle in 60 ps,
+while in the transistor run wle takes about 170 ps from 0 V to vdd. At
+ff_hot the share that the floating partner follows is 0.16 against 0.10 to
+0.11 elsewhere. It probably also holds the leakage of the hot cells over the
+2 ns ramp, which was not separated, and the model is 6.1% low there.
 
 5. Controller flow
 ==================

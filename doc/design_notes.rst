@@ -917,6 +917,12 @@ core).
      - 2.9%
      - 178.5 MHz
 
+With short_sense_delay applied to a copy of the tree, the model gave 145.8,
+74.8, 229.2, 66.8 and 157.5 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot
+against 162.7, 78.8, 242.6, 76.2 and 169.2 mV in the transistors, so
+model_split misses at ss_cold and sf_cold and the fault is caught. Its
+access stayed within 1.9% and f_max at ss_cold was 161.7 MHz.
+
 The rest of the error at ss_cold is mostly in the word-line branch. The
 model's wle rises 32 ps before the transistors' and its far word line
 reaches vdd/2 a further 26 ps early. The driver deck switches wle in 60 ps,

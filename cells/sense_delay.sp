@@ -71,32 +71,14 @@ XMTP    se_early_n pair8   vdd    vdd  sg13_lv_pmos  w=0.4u  l=0.13u  ng=1  $ ri
 XMTN    se_early_n pair8   vss    vss  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1  $ NAND3 gates in the word-line enable and wire, about 10 fF
 
 * ------------------------------------------------------------------------------
-* Late copy of we_en_n
-* ------------------------------------------------------------------------------
-* At the end of a write the written data line is still near 0 V while the
-* precharge restores it. iso waits for this copy, about 0.5 ns at ss_cold, so
-* the latch is joined to the data lines only once they are back near vdd.
-XMW1P   we_late1   we_en_n    vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.35u  ng=1  $ long L for delay
-XMW1N   we_late1   we_en_n    vss  vss  sg13_lv_nmos  w=0.15u  l=0.35u  ng=1  $ same
-XMW2P   we_late2   we_late1   vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.35u  ng=1  $ same
-XMW2N   we_late2   we_late1   vss  vss  sg13_lv_nmos  w=0.15u  l=0.35u  ng=1  $ same
-XMW3P   we_late3   we_late2   vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.35u  ng=1  $ same
-XMW3N   we_late3   we_late2   vss  vss  sg13_lv_nmos  w=0.15u  l=0.35u  ng=1  $ same
-XMW4P   we_late_n  we_late3   vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.35u  ng=1  $ same
-XMW4N   we_late_n  we_late3   vss  vss  sg13_lv_nmos  w=0.15u  l=0.35u  ng=1  $ same
-
-* ------------------------------------------------------------------------------
-* iso = se OR we_en OR late we_en
+* iso = se OR we_en
 * ------------------------------------------------------------------------------
 * iso is taken from se_n beside the se inverter, so in a read it rises with se
 * and ahead of each sense amplifier's tail, which follows se through two more
-* inverters. In a write it rises with the buffered we_en and falls after the
-* late copy.
+* inverters. In a write it rises with the buffered we_en.
 XMIP1   iso     se_n       vdd    vdd  sg13_lv_pmos  w=3u    l=0.18u  ng=3  $ 16 decoupling gates and wire, about 35 fF, as fast as se; long L for leakage
 XMIP2   iso     we_en_n    vdd    vdd  sg13_lv_pmos  w=1u    l=0.18u  ng=1  $ a write has until done to isolate the latch
-XMIP3   iso     we_late_n  vdd    vdd  sg13_lv_pmos  w=0.3u  l=0.18u  ng=1  $ only holds iso up, never raises it first
-XMIN1   iso     we_late_n  istack1 vss sg13_lv_nmos  w=1.5u  l=0.13u  ng=1  $ fall at the end of a write is not timed
-XMIN3   istack1 we_en_n    istack vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1  $ stack of three
-XMIN2   istack  se_n       vss    vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1  $ same; se_n rises last in a read
+XMIN1   iso     we_en_n    istack vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ fall at the clock edge is not timed
+XMIN2   istack  se_n       vss    vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ stack of two
 
 .ends sense_delay

@@ -258,6 +258,15 @@ correct, on top of the one before it.
    replica and enable, so that only the addressed bank's eight rows
    discharge and precharge in a cycle (section 1.12): 235.26 uW (signoff
    sim, rw_power at tt, commit dd72b43).
+3. iso held high after a write by a late copy of we_en_n (four inverters of
+   0.35 um length, about 0.5 ns at ss_cold), so that the latch nodes are not
+   joined to the written data line before the precharge has restored it:
+   236.76 uW (signoff sim, rw_power at tt, commit 237dc8d). The sag of sa and
+   sab at the end of a write is gone, but the late chain and the longer iso
+   pulse cost more than the recharge saved, and read_access at ss_cold fell
+   from 136.4 to 132.1 mV, so the change was taken out again.
+
+The row is met at 235.26 uW with the second attempt.
 
 2. Simulation
 =============

@@ -263,8 +263,9 @@ correct, on top of the one before it.
    joined to the written data line before the precharge has restored it:
    236.76 uW (signoff sim, rw_power at tt, commit 237dc8d). The sag of sa and
    sab at the end of a write is gone, but the late chain and the longer iso
-   pulse cost more than the recharge saved, and read_access at ss_cold fell
-   from 136.4 to 132.1 mV, so the change was taken out again.
+   pulse cost more than the recharge saved, so the change was taken out
+   again. read_access at ss_cold gave 3.223 ns and a split of 132.1 mV with
+   it.
 
 The row is met at 235.26 uW with the second attempt.
 

@@ -323,10 +323,11 @@ tt, ss_cold and ff_hot, and reported the findings below.
        undrawn column's true loads add 7.9 uW, which leaves about 243 uW
        even with no added wire.
      - high
-     - More levers are taken: iso held through the data lines' restore
-       (C4), the decoder in banks and the precharge sized to the lines.
-       Each attempt is recorded with its figure in the design notes,
-       section 1.13.
+     - The row decoder was split into two banks, so 7 rows discharge in a
+       cycle, not 15. With the compact block and the cycle changes the
+       extracted core gave 250.16 uW, and with the banks 235.26 uW. Each
+       attempt is recorded with its figure in the design notes, section
+       1.13.
      - rw_power at tt (row ``supply_power``) after each change.
    * - C2
      - Bit lines of neighbouring columns face each other across the column
@@ -349,9 +350,12 @@ tt, ss_cold and ff_hot, and reported the findings below.
        the written data line at 0 V, so sa and sab still sag to about
        0.8 V in every write and are recharged.
      - medium
-     - iso is held high after we_en falls until the data lines have been
-       restored.
-     - rw_power at tt, and column_read at tt, ss_cold and ff_hot.
+     - Tried and not kept: iso held high by a late copy of we_en_n keeps sa
+       and sab up, but rw_power at tt rose from 235.26 to 236.76 uW (design
+       notes, section 1.13). The sag moves no output, since se stays low and
+       the output latch holds through a write.
+     - rw_power at tt, and macro_rw at every corner, whose reads follow
+       writes of the other value.
    * - C5
      - A via stack from sel to the Metal3 col line, mirrored with the
        column, would select the partner with the core.

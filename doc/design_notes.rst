@@ -574,7 +574,11 @@ apart, against 1.5 fF now.
 
 In the row each bit line ran 0.32 um from the bit line of the mirrored
 neighbour and coupled 8.1 fF to it. The neighbour is half-selected in every
-read, so its bit line falls while the selected one should hold. Each column
+read, so its bit line falls while the selected one should hold. With 8.1 fF
+between the core's bl and the partner's bl added to the slice of commit
+5824233, read_access at ss_cold gave a split of 66.8 mV against 106.3 mV
+without it (signoff sim in a scratch checkout, wiring on the wcs factor), so
+the bitline_differential row would have failed in the tiled array. Each column
 edge now carries a vdd shield on Metal2, 0.2 um wide and centred on the edge,
 so that the neighbour draws the same shape over it. The shields run from the
 top tie row down to the lower end of the bit lines at the NMOS mux. The

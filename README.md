@@ -98,34 +98,67 @@ schematic and the two in the layout that brought the extracted figure from
 ### 2.2 Drawn column core
 
 `layout/column_core.py` draws the core of one slice with gdstk: sixteen
-bitcells mirrored in pairs, bit-line precharge and equalize, the mux pair,
-data-line precharge, the write driver and the sense amplifier. The input pair
-and both latch pairs of the sense amplifier are common-centroid with dummies,
-and every column over the matched rows is on the axis or mirrored. The data
-lines run on Metal5 risers, se and tail on Metal4, and every column that
-switches in a cycle has empty slots beside it (design notes, sections 3.3 and
-3.4). `make layout` writes build/layout/column_core.gds, and
-`doc/column_core.png` shows it. signoff/column_core.toml signs it off on its
-own, and signoff/kemram.toml simulates its extraction in every slice.
+bitcells mirrored in pairs, bit-line precharge and equalize, the mux pair, and
+under them the sense and write block with the data-line precharge, the sense
+amplifier and the write driver. The block is drawn in one tier under both
+columns of the slice, 5.44 by 26.13 um about the slice's centre line, so the
+core's column lies over its right half and the partner column over its left
+half. It is mirrored about that line with the nets of each pair exchanged.
+The latch PMOS and the quad of latch and input NMOS are common-centroid, two
+rows each with field-poly dummies at both ends, and every wire over the
+matched rows is on the axis or mirrored (design notes, section 3.7).
 
-The same script writes build/layout/slice_pair.gds, two slices side by side
-at the 5.44 um pitch. Each is the core beside its partner column, which is
-the core's column cell mirrored about the slice axis. Word lines, pre_n and
-the supply rails join at every column edge, the select lines stop short of
-it, and each column takes its selects from the col and col_n lines on Metal3
-(design notes, section 3.5). signoff/column_core.toml lists the cell so that
-DRC and LVS judge the joins, against the schematic cells/slice_pair.sp.
+The partner column is the same column cell mirrored about the slice axis, and
+neighbouring slices meet mirrored about their shared edge. Word lines, pre_n
+and the supply rails run from edge to edge, the select lines stop short of
+each edge and take col and col_n from a strap on Metal3 (section 3.5), and a
+vdd shield on Metal2 runs on every column edge, so that no bit line faces the
+bit line of a neighbouring column (section 3.6). The same script writes
+build/layout/slice_pair.gds, two slices side by side at the 5.44 um pitch,
+which signoff/column_core.toml lists beside the core so that DRC and LVS judge
+the joins against cells/slice_pair.sp. `doc/column_core.png` shows the core.
+
+The table gives the drawn core's figures. Run H is the whole of CI on a clean
+clone (section 4), whose column_core sign-off ran DRC, LVS, extraction,
+column_core_read at three corners and the layout fault.
 
 | item | figure | run |
 |---|---|---|
-| DRC (kit KLayout deck) | 0 errors | D |
-| LVS (Magic and netgen) | match, 125 devices | D |
-| area, bounding box | 1,007.19 um² (9.72 by 103.62 um: the 2.72 um column over the sense and write block) | D |
-| extracted wiring | 152.1 fF (dl and dlb 11.2 fF each, bl 11.9 fF, blb 11.6 fF, sa 15.1 fF, sab 14.9 fF) | D |
-| column_core_bits, extracted | 2 of 2 at tt, ss_cold and ff_hot | D |
-| data-line split at se, extracted | 432.8 mV tt, 250.6 mV ss_cold, 558.0 mV ff_hot | D |
-| LU.b, worst distance to a substrate tie | 12.47 um (limit 20 um), nothing uncovered | `make rules` in run D |
-| wide-metal spacing | 0 violations | `make rules` in run D |
+| DRC (kit KLayout deck), column_core and slice_pair | 0 errors | H |
+| LVS (Magic and netgen), column_core and slice_pair | match | H |
+| area of column_core, bounding box | 419.42 um² (5.64 by 74.37 um; 1,007.19 um² before) | H |
+| slice pitch and slice area | 5.44 um; 838.84 um² for two slices (slice_pair), 419.42 um² a slice | H |
+| sense and write block | 5.44 by 26.13 um (9.72 by 54.38 um before) | `signoff extract` on commit d432a59 |
+| column_core_bits, extracted | RUN_H_BITS | H |
+| LU.b, worst distance to a substrate tie | 9.845 um (limit 20 um), nothing uncovered, on both cells | `make rules` in run H |
+| wide-metal spacing | 0 violations on both cells | `make rules` in run H |
+
+The extraction gives the wire loads below, every capacitor on the net with
+coupling counted, before the redraw (commit 5824233) and now (commit d432a59,
+`signoff extract signoff/column_core.toml column_core slice_pair`). The
+budgets of the floorplan are at most 40 fF of switching wire in the sense
+block (sa, sab, tail, se and its copies) and at most 8 fF on each data line.
+
+| net | before | now, column_core | now, in slice_pair |
+|---|---|---|---|
+| dl, dlb | 11.18, 11.18 fF | 7.55, 7.81 fF | 8.38 to 8.86 fF, with the partner column's track and mux |
+| bl, blb | 11.87, 11.64 fF | 18.74, 18.08 fF | 19.71, 19.08 fF (partner 19.62, 19.04 fF) |
+| bl to the neighbour's bl | not drawn | none | 1.08 fF (8.10 fF before the shields) |
+| sa, sab | 15.12, 14.85 fF | 8.72, 8.83 fF | |
+| tail, n1, n2 | 8.35, 5.93, 6.28 fF | 1.41, 1.10, 1.18 fF | |
+| se, iso, se_b, se_d | 8.25, none, 2.99, 6.06 fF | 1.03, 0.98, 0.69, 1.21 fF | |
+| switching wire of the sense block | 55.6 fF | 22.9 fF | |
+| pre_n | 7.52 fF | 3.95 fF | |
+| wl0, wl15 (a column) | 0.87, 0.86 fF | 0.96, 0.95 fF | 0.94, 0.93 fF |
+
+Each data line carries 7.55 and 7.81 fF in the core, inside the 8 fF budget,
+and 8.4 to 8.9 fF in the slice, where it also reaches the partner column's
+mux, so the budget is missed there by up to 0.9 fF. The shields add about
+7 fF to each bit line against the unshielded column alone, and take the
+coupling between neighbouring bit lines from 8.10 to 1.08 fF. On the layout
+of commit 5824233 with 8.1 fF added between the core's and the partner's bit
+line, read_access at ss_cold gave a split of 66.8 mV against 106.3 mV
+(design notes, section 3.6).
 
 ### 2.3 Extracted core in the whole macro
 

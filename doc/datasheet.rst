@@ -527,25 +527,36 @@ reading 0 and 1 through the sense amplifier at tt.
 
 The core of one slice (column 15 with its precharge, mux pair, data-line
 precharge, write driver and sense amplifier) is drawn under the kit's ordinary
-logic rules with gdstk. The input pair and both latch pairs of the sense
-amplifier are common-centroid with dummies. The table gives its sign-off in
-run D.
+logic rules with gdstk, and tiles the array at the slice pitch. The sense and
+write block lies in one tier under both columns of the slice, the partner
+column is the same column cell mirrored, and vdd shields on the column edges
+keep each bit line from its neighbour's. The input pair and both latch pairs
+of the sense amplifier are common-centroid with dummies. The table gives its
+sign-off in run H (README, section 2.2), which also judged two abutted slices.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - Figure
-   * - DRC, kit KLayout deck
+   * - DRC, kit KLayout deck, core and two slices
      - 0 errors
-   * - LVS, Magic and netgen
-     - match, 125 devices
-   * - bounding box
-     - 1,007 um² (9.72 by 103.62 um)
-   * - wire on each data line, bit line, sa and sab
-     - 11.2, 11.9, 15.1 and 14.9 fF
+   * - LVS, Magic and netgen, core and two slices
+     - match
+   * - bounding box of the core
+     - 419.4 um² (5.64 by 74.37 um)
+   * - slice pitch, area of a slice
+     - 5.44 um, 419.4 um²
+   * - sense and write block
+     - 5.44 by 26.13 um
+   * - wire on each data line, bit line (in the row), sa and sab
+     - 7.55 and 7.81, 19.7 and 19.1, 8.72 and 8.83 fF
+   * - switching wire of the sense block
+     - 22.9 fF, budget 40 fF
+   * - coupling between neighbouring bit lines
+     - 1.08 fF
    * - worst distance to a substrate tie (LU.b)
-     - 12.47 um, limit 20 um
+     - 9.85 um, limit 20 um
 
 .. image:: column_core.png
    :width: 120px
@@ -601,14 +612,28 @@ its reason.
      - an address latch and a timing control block
      - latches transparent while clk is low, with col and wdata held again until every word line has closed
      - strobes never lead the address and data, and a new column never reaches an open word line
+   * - Sense amplifier isolation
+     - decoupling devices on the sense enable
+     - decoupling devices on iso, which is the sense enable OR we_en
+     - the latch nodes no longer follow a written data line, and the output latch draws no crowbar current in writes
+   * - Write enable
+     - write drivers enabled per column
+     - one wr_en, we_en AND the decoder's done, for all eight two-device write stacks
+     - done and we_en no longer run into the slices
+   * - Decoder banks
+     - one dynamic NOR decoder
+     - two banks by address bit 3, each with its own foot and replica, only the addressed bank precharged
+     - 7 rows discharge in a cycle, not 15
+   * - Bit-line shields
+     - not described
+     - a vdd track on every column edge
+     - a half-selected neighbour's falling bit line no longer couples into the selected high line
 
 11. Open items
 ==============
 
-The items below are not met or not built. Each stands in signoff/pending with
-its reason. Because of them the macro is not signed off: the release run of
-the sign-off after CI run E ended in ``SIGNOFF FAIL`` on supply_power alone
-(README, section 4).
+The items below are not built. Each stands in signoff/pending with its
+reason.
 
 .. list-table::
    :header-rows: 1
@@ -616,10 +641,6 @@ the sign-off after CI run E ended in ``SIGNOFF FAIL`` on supply_power alone
    * - Item
      - State
      - Reason
-   * - supply_power
-     - 283.8 uW at tt against 250 uW (extracted core, runs D and E)
-     - the wiring of the drawn sense and write block switches in every cycle;
-       six attempts are in the design notes, section 1.8, the best the last
    * - stuck row rail fault
      - not planted
      - a rail stuck low in bits 1 to 3 opens two rows that macro_rw's

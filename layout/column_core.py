@@ -626,6 +626,20 @@ def dummies(cell, device, gate_length, y0, y1):
     return [x + gate_length / 2 for x in xs]
 
 
+def quad_tracks(cell, device, tracks, columns):
+    """Join the quad row's sa, sab and data-line diffusions to their tracks,
+    and each track to its latch column or data-line riser."""
+    for net, y in tracks.items():
+        xs = reach(cell, device, net, y)
+        if net in columns:
+            xs.append(columns[net])
+            stack(cell, columns[net], y, top=3, bottom=2)
+        else:
+            xs.append(-RISER_X if net == "dl" else RISER_X)
+            stack(cell, xs[-1], y, bottom=2)
+        track(cell, y, xs)
+
+
 def draw_sense_write(library):
     cell = library.new_cell("sense_write")
     columns = {"sa": -LATCH_X, "sab": LATCH_X}
@@ -835,15 +849,7 @@ def draw_sense_write(library):
         tracks[net] = min(tracks.values()) - TRACK
     top = tracks["dl"] - GATE_TRACK
     upper = centred(cell, "n", top - SENSE_W, SENSE_W, SENSE_L, quad)
-    for net, y in tracks.items():
-        xs = reach(cell, upper, net, y)
-        if net in columns:
-            xs.append(columns[net])
-            stack(cell, columns[net], y, top=3, bottom=2)
-        else:
-            xs.append(-RISER_X if net == "dl" else RISER_X)
-            stack(cell, xs[-1], y, bottom=2)
-        track(cell, y, xs)
+    quad_tracks(cell, upper, tracks, columns)
     cross = [top - SENSE_W - 0.25 - index * 0.50 for index in range(3)]
     top = cross[2] - 0.25
     lower = centred(cell, "n", top - SENSE_W, SENSE_W, SENSE_L, quad[::-1])
@@ -861,15 +867,7 @@ def draw_sense_write(library):
     tracks = {"dlb": top - SENSE_W - GATE_TRACK}
     for net in ("sab", "sa", "dl"):
         tracks[net] = min(tracks.values()) - TRACK
-    for net, y in tracks.items():
-        xs = reach(cell, lower, net, y)
-        if net in columns:
-            xs.append(columns[net])
-            stack(cell, columns[net], y, top=3, bottom=2)
-        else:
-            xs.append(-RISER_X if net == "dl" else RISER_X)
-            stack(cell, xs[-1], y, bottom=2)
-        track(cell, y, xs)
+    quad_tracks(cell, lower, tracks, columns)
     for x in dummies(cell, upper, SENSE_L, top - SENSE_W - ENDCAP, dummy_y + 0.15):
         contact(cell, x, dummy_y, base="poly", metal=(0.05, 0.05))
         rect(cell, "m1", x - 0.13, dummy_y, x + 0.13, vss_low)

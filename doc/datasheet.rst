@@ -29,10 +29,10 @@ amplifiers and the output latches.
   ctrl_buffer, ctrl_hold
     |                 |                         |
   row_decoder --> wordline_enable --> 16 wordline_driver --> wl0..wl15
-    |  done           ^ se                                      |
-    |                 |                                         v
-  se_launch --> sense_delay --> se --> 8 slices: two columns, mux, precharge,
-                                       sense_amp, write_driver, output_latch --> dout
+  (two banks)  done  ^ se_early_n                               |
+    |                |                                          v
+  se_launch --> sense_delay --> se, iso --> 8 slices: two columns, mux, precharge,
+  done, we_en --> write_enable --> wr_en -->  sense_amp, write_driver, output_latch --> dout
 
 The macro has no feedback amplifier and no self-biased block. Every analog
 block is switched by the cycle and has no bias point of its own, so no
@@ -115,13 +115,16 @@ latches are not counted in either figure.
 ---------
 
 At the rising edge the controller's clock gates raise pre_n, wl_en and either
-we_en or se_launch. The decoder evaluates once its delayed foot turns on, and
-its replica row raises done when every unselected row has fallen. The
-word-line enable then opens the selected word line. In a read the sense
-enable fires a designed delay after se_launch, which closes the word line, and
-the output latch takes the sense amplifier's decision. In a write the driver
-pulls one data line of each bit to 0 while the word line is open for the whole
-access phase. At the falling edge every strobe falls, the word line closes,
+we_en or se_launch. The decoder bank of the addressed row evaluates once its
+delayed foot turns on, and its replica row raises done when every unselected
+row of the bank has fallen. The word-line enable then opens the selected word
+line. In a read the sense enable fires a designed delay after se_launch, iso
+rises with it and isolates each sense amplifier's latch from its data lines,
+the word line starts to close from the end of the sense-delay chain, and the
+output latch takes the sense amplifier's decision. In a write iso rises with
+we_en, so the latch stays off the data lines, and wr_en, which is we_en AND
+done, lets the driver pull one data line of each bit to 0 while the word line
+is open for the whole access phase. At the falling edge every strobe falls, the word line closes,
 and only then do the decoder precharge and the held column and data inputs
 move. A write cut short by reset leaves only the word being written undefined.
 

@@ -195,6 +195,10 @@ with the wire estimates of the core that the slice carried before the core was
 drawn. The total, 236.63 uW, equals rw_power's schematic figure of the same
 cells. The extracted core adds about 68 uW (section 2.3), most of it in the
 wiring of the sense amplifier's nets, which the schematic did not estimate.
+The split was not run again on the core at the slice pitch, with the isolated
+sense amplifier, the gated write enable and the decoder banks, so the table
+describes the circuit of commit d6fa6a3 only. The design notes (sections 1.11
+to 1.13) give the effect of each change on rw_power.
 
 | group | energy a cycle | share |
 |---|---|---|

@@ -162,29 +162,30 @@ line, read_access at ss_cold gave a split of 66.8 mV against 106.3 mV
 
 ### 2.3 Extracted core in the whole macro
 
-read_access, macro_rw, rw_power, standby and standby_toggle simulate Magic's
-extraction of the core in every slice (run D). The table sets the read figures
-beside those of the core's schematic with estimated wires (run C, and for the
-access at tt `sim read_access --corner tt` on commit a837ec2). The read access
-of run C was kept at ss_cold only, where the row is judged.
+read_access, macro_rw, rw_power, standby, standby_toggle and the model bench
+simulate Magic's extraction of the core in every slice. The copy that they
+simulate carries each capacitor on the corner's cap_cpara (`make wiring`), so
+ss_cold has the wcs wiring (1.1) and ff_hot the bcs wiring (0.9), and the
+undrawn column carries the partner column's loads from the extraction of two
+abutted slices. The table sets read_access of run H beside run E, the CI run
+of the landing before the core was redrawn, whose wiring was typical at every
+corner and whose undrawn column carried estimates.
 
-| corner | read access, extracted | read access, schematic | split at se, extracted | split at se, schematic |
+| corner | read access, run H | read access, run E | split at se, run H | split at se, run E |
 |---|---|---|---|---|
-| tt | 2.36 ns | 2.14 ns | 272 mV | 419 mV |
-| ss_cold | 3.29 ns | 2.96 ns | 115 mV | 182 mV |
-| ff_hot | 1.98 ns | not kept | 378 mV | 555 mV |
-| sf_cold | 2.77 ns | not kept | 121 mV | 193 mV |
-| fs_hot | 3.01 ns | not kept | 279 mV | 426 mV |
+| tt | 2.256 ns | 2.355 ns | 290.8 mV | 272 mV |
+| ss_cold | 3.210 ns | 3.289 ns | 128.8 mV | 115 mV |
+| ff_hot | 1.889 ns | 1.979 ns | 400.5 mV | 379 mV |
+| sf_cold | 2.687 ns | 2.770 ns | 142.5 mV | 121 mV |
+| fs_hot | 2.891 ns | 3.014 ns | 280.8 mV | 281 mV |
 
-The drawn read path carries more capacitance than the schematic estimated:
-each data line 11.2 fF of wire against 2 fF, each bit line 11.9 fF against
-5.8 fF. The split at ss_cold is 115 mV against the 90 mV of the row, a little
-under the 120 mV that the architecture budgets for the sense instant. The
-core's wiring also sets the supply power on the layout (283.8 uW against
-236.6 uW, design notes, section 1.8). The first extraction carried 28.9 fF on
-each data line and gave 87.8 mV at sf_cold, and its coupling capacitors made
-the runs several times slower until KLU was told to pivot again (design notes,
-sections 2.7, 3.3 and 3.4).
+The compact block takes each data line from 11.2 to 7.6 fF of wire, while the
+shielded bit lines carry 19.7 fF in the row against 11.9 fF before, so the
+split at ss_cold rose from 115 to 129 mV, above the 120 mV that the
+architecture budgets for the sense instant, with the wcs wiring and the
+neighbour's coupling included. On the layout of commit 5824233 the wcs factor
+alone had taken the split at ss_cold from 114.9 to 106.3 mV (design notes,
+section 2.10).
 
 ### 2.4 Power by block group
 

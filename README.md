@@ -234,24 +234,26 @@ under the 10 mV of the row. Redrawing the same sample moved the offset by at
 most 0.005 uV. `doc/offset_histogram.png` shows the three runs.
 
 The crossings ran each block's shortest bench once at each corner below.
-column_read, sa_offset (two samples) and read_snm ran on commit dca4754 on the
-schematic. read_access ran again on commit d6fa6a3, with the extracted core
-whose data lines are on risers but before the switching wiring of the sense
-block was cut (section 2.2), and standby on commit 40953ca with the final
-extracted core. No bench failed and no row was missed.
+read_access, standby and column_read ran again on the core at the slice pitch
+(`signoff sim sweeps/kemram_sweeps.toml BENCH --corner` with the five
+crossings, on commit e05ef5d, the commit of run H, with the extracted core on
+the corner's wiring factor). sa_offset (two samples) and read_snm ran on
+commit dca4754 on the schematic and were not run again, because the devices of
+the sense amplifier and the bitcell have not changed since. No bench failed
+and no row was missed.
 
 | crossing | read access, extracted | split, extracted | standby, extracted | read SNM mean, sigma | offset sigma, 2 samples |
 |---|---|---|---|---|---|
-| ss, 1.08 V, 125 °C | 3.84 ns | 229 mV | 0.12 uA | 205.6, 5.5 mV | 4.50 mV |
-| ff, 1.08 V, 125 °C | 2.68 ns | 282 mV | 3.05 uA | 139.0, 8.7 mV | 4.01 mV |
-| ff, 1.32 V, -40 °C | 1.74 ns | 308 mV | 0.04 uA | 215.8, 9.0 mV | 4.97 mV |
-| ss with bcs passives | 2.93 ns | 271 mV | 0.004 uA | 249.4, 6.0 mV | 4.93 mV |
-| ff with wcs passives | 2.12 ns | 296 mV | 0.12 uA | 184.7, 8.7 mV | 5.29 mV |
+| ss, 1.08 V, 125 °C | 3.48 ns | 208 mV | 0.12 uA | 205.6, 5.5 mV | 4.50 mV |
+| ff, 1.08 V, 125 °C | 2.42 ns | 298 mV | 3.11 uA | 139.0, 8.7 mV | 4.01 mV |
+| ff, 1.32 V, -40 °C | 1.60 ns | 341 mV | 0.04 uA | 215.8, 9.0 mV | 4.97 mV |
+| ss with bcs passives | 2.63 ns | 282 mV | 0.004 uA | 249.4, 6.0 mV | 4.93 mV |
+| ff with wcs passives | 1.95 ns | 278 mV | 0.12 uA | 184.7, 8.7 mV | 5.29 mV |
 
-The worst read access over the operating range is at ss, 1.08 V and 125 °C
-(3.84 ns on that layout), above the figure of the specification's ss_cold
-corner (section 2.1). On the schematic the same point gave 3.19 ns.
-column_read read both bits at every crossing.
+The worst read access over the operating range is at ss, 1.08 V and 125 °C,
+3.48 ns, above the 3.21 ns of the specification's ss_cold corner (section
+2.1), and 3.84 ns on the layout of commit d6fa6a3. column_read read both bits
+at every crossing.
 
 `doc/access_corners.png` plots read_access of CI run D and of these crossings
 against temperature. It was drawn with the command below, after run.sp and

@@ -181,11 +181,11 @@ same run to 3 ps.
      - 281 mV
      - 304 mV
 
-Over the whole operating range the slowest read found is 3.84 ns at ss,
-1.08 V and 125 °C, on an earlier layout of the sense block (README, section
-2.5). The plot gives the read access at every sign-off and crossing corner
-against temperature. Filled markers are CI run D on commit d32c04d, and open
-markers are the crossing runs on the layout of commit d6fa6a3.
+Over the whole operating range the slowest read found is 3.48 ns at ss,
+1.08 V and 125 °C (README, section 2.5). The plot gives the read access at
+every sign-off and crossing corner against temperature. Filled markers are CI
+run H on commit e05ef5d, and open markers are the crossing runs on the same
+commit.
 
 .. image:: access_corners.png
    :width: 700px

@@ -255,14 +255,13 @@ The worst read access over the operating range is at ss, 1.08 V and 125 °C,
 2.1), and 3.84 ns on the layout of commit d6fa6a3. column_read read both bits
 at every crossing.
 
-`doc/access_corners.png` plots read_access of CI run D and of these crossings
-against temperature. It was drawn with the command below, after run.sp and
-run.log of each read_access run folder of the two runs were copied into
-build/access.
+`doc/access_corners.png` plots read_access of CI run H and of these crossings
+against temperature. It was drawn from the two runs' folders with the command
+below.
 
     python3 -m kemram.plots access doc/access_corners.png \
-        build/access/ci_run_d "CI run D on commit d32c04d" \
-        build/access/crossings_d6fa6a3 "crossing corners on the layout of commit d6fa6a3, before the switching-wire change of commit 40953ca"
+        /work/ci_clone/build/signoff/kemram "CI run H on commit e05ef5d" \
+        build/sweeps/crossings_read_access "crossing corners on commit e05ef5d"
 
 ### 2.6 Model
 

@@ -257,10 +257,10 @@ at every crossing.
 
 `doc/access_corners.png` plots read_access of CI run H and of these crossings
 against temperature. It was drawn from the two runs' folders with the command
-below.
+below, where CLONE is the clean clone in which run H ran.
 
     python3 -m kemram.plots access doc/access_corners.png \
-        /work/ci_clone/build/signoff/kemram "CI run H on commit e05ef5d" \
+        CLONE/build/signoff/kemram "CI run H on commit e05ef5d" \
         build/sweeps/crossings_read_access "crossing corners on commit e05ef5d"
 
 ### 2.6 Model

@@ -240,7 +240,10 @@ def stimulus(cycles, clock=True):
 # With the extracted core's coupling capacitors, KLU kept its first pivots
 # and lost accuracy, so Newton took about 30 iterations a time point against
 # 3 on the schematic; pivrel=1 makes it pivot on the largest entry again.
-LONG_RUN = "method=gear reltol=1e-3 klu pivrel=1"
+# The operating point at ss_cold failed its gmin and source stepping once the
+# sense-delay chain was shortened by the planted fault; 300 Newton iterations
+# a step in place of 100 let the dynamic gmin stepping converge.
+LONG_RUN = "method=gear reltol=1e-3 klu pivrel=1 itl1=300"
 XSPICE_TRTOL = "set xtrtol=7"
 
 

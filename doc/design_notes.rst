@@ -404,6 +404,21 @@ in a scratch checkout of that commit with the copy named by ``extracted``).
 The model reads the same copy and applies the factor of the corner's CAP
 section.
 
+2.11 Operating point under the planted sense-delay fault
+--------------------------------------------------------
+
+CI run H (README, section 4) caught two of the three planted faults of the
+macro. With short_sense_delay applied, the model bench's transistor cut of
+read_access failed its operating point at ss_cold (dynamic gmin, true gmin and
+source stepping all failed, with trouble at clk_i), so model_split had no
+value there. signoff counts a row that gives no value as an error and not as
+a catch, although the model's split at sf_cold was 40.7 mV. The same deck
+converged by dynamic gmin stepping with itl1=300, 300 Newton iterations a step
+in place of ngspice's 100, and the long decks now carry it. With it the fault's
+model split was 32.9 mV at ss_cold and 40.7 mV at sf_cold (signoff sim, model
+at ss_cold and sf_cold, in a scratch copy with the decks of commit 78dd400 and the patch
+applied).
+
 3. Layout
 =========
 

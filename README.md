@@ -54,46 +54,51 @@ cells.spice), as its note on the cells simulated without a layout shows.
 
 The table gives each row of the specification and of the project, with its
 limit, its worst figure, the corner of that figure and the run that made it.
-Run E is the whole of CI (`.ci/run`) on a clean clone of commit e1e8e5f
-(section 4); the model bench and the controller flow ran in it too. Run D is
-the earlier CI run of commit d32c04d, on the same circuits and layout, and
-run C the CI run of commit 92fa3cb, whose whole-macro benches simulated the
-core's schematic with estimated wires.
+Run I is the whole of CI (`.ci/run`) on a clean clone of commit 78dd400
+(section 4), with the core at the slice pitch in every slice; the model bench
+and the controller flow ran in it too. Run E is the CI run of commit e1e8e5f,
+before the core was redrawn.
 
 | row | limit | figure | where | source | run |
 |---|---|---|---|---|---|
-| function_typical | at least 512 bits | 512 | tt | extracted core | E |
-| function_corners | at least 512 bits | 512 at every corner | all five | extracted core | E |
-| read_access | at most 4.5 ns | 3.29 ns (2.36 tt, 1.98 ff_hot, 2.77 sf_cold, 3.01 fs_hot) | ss_cold | extracted core | E |
-| bitline_differential | at least 90 mV | 115 mV (272 tt, 378 ff_hot, 121 sf_cold, 279 fs_hot) | ss_cold | extracted core | E |
-| sense_offset_sigma | at most 10 mV | 4.31 mV, 40 samples | tt | schematic under mismatch | E |
-| read SNM, mean minus 4 sigma, slow | at least 50 mV | 174 mV (mean 209.6, sigma 8.8, 40 samples) | ss, 1.08 V, 125 °C | schematic under mismatch | E |
-| read SNM, mean minus 4 sigma, fast | at least 50 mV | 107 mV (mean 142.1, sigma 8.7, 40 samples) | ff, 1.08 V, 125 °C | schematic under mismatch | E |
-| standby_current | at most 4 uA | 3.47 uA | ff_hot | extracted core | E |
-| supply_power | at most 250 uW | 283.8 uW, missed and listed in `signoff/pending` (236.6 uW on the schematic, run C; the same 283.8 uW in run D) | tt | extracted core | E |
-| retention_supply (stretch) | at most 600 mV | 120 mV, 40 samples | tt, 125 °C | schematic under mismatch | E |
-| model_access_agreement | at most 15% | 3.2% (1.8 tt, 0.1 ss_cold, 2.9 ff_hot, 0.04 sf_cold) | fs_hot | model against extracted core | E |
-| model_150mhz (stretch) | at least 150 MHz | 151.8 MHz | ss_cold | model | E |
-| controller_bench | 0 failures | 0 | | Icarus | E |
-| controller_reset | 0 unknown outputs | 0 | | Icarus | E |
-| controller_route | 0 violations | 0 | slow and fast | OpenROAD | E |
-| controller_slack | at least 0 ns | 0.052 ns, hold on pre_n | fast | OpenROAD with OpenSTA | E |
-| controller_period | at most 10 ns | 10 ns | slow and fast | OpenROAD | E |
-| controller_derate | at least 5% | 5% | slow and fast | OpenROAD with OpenSTA | E |
-| rw_power_bits (project) | at least 256 bits | 256 | tt | extracted core | E |
-| unselected_wordline (project) | at most 10% of vdd | 0.89% | ff_hot | extracted core | E |
-| half_selected_bitline (project) | at most 100 mV | 0.58 mV | tt | extracted core | E |
-| reset_neighbour (project) | 8 bits | 8 at every corner | all five | extracted core | E |
-| column_read_bits (project) | 2 bits | 2 at every corner | all five | schematic | E |
-| sa_offset_same_draw (project) | at most 1 uV | 0.005 uV, 40 samples | tt | schematic under mismatch | E |
-| standby_toggle_current (project, stretch) | compared with 4 uA | 5.18 uA with addr0 and din0 toggling at 10 MHz | ff_hot | extracted core | E |
-| column_core_bits (column_core) | 2 bits | 2 at tt, ss_cold and ff_hot | three | extracted layout | E |
-| model_split (project) | at least 90 mV | 152 mV (292 tt, 153 ss_cold, 382 ff_hot, 304 fs_hot) | sf_cold | model | E |
+| function_typical | at least 512 bits | 512 | tt | extracted core | I |
+| function_corners | at least 512 bits | 512 at every corner | all five | extracted core | I |
+| read_access | at most 4.5 ns | 3.21 ns (2.26 tt, 1.89 ff_hot, 2.69 sf_cold, 2.89 fs_hot) | ss_cold | extracted core | I |
+| bitline_differential | at least 90 mV | 128.8 mV (290.8 tt, 400.5 ff_hot, 142.5 sf_cold, 280.8 fs_hot) | ss_cold | extracted core | I |
+| sense_offset_sigma | at most 10 mV | 4.60 mV, 40 samples | tt | schematic under mismatch | I |
+| read SNM, mean minus 4 sigma, slow | at least 50 mV | 174 mV (mean 209.6, sigma 8.8, 40 samples) | ss, 1.08 V, 125 °C | schematic under mismatch | I |
+| read SNM, mean minus 4 sigma, fast | at least 50 mV | 107 mV (mean 142.1, sigma 8.7, 40 samples) | ff, 1.08 V, 125 °C | schematic under mismatch | I |
+| standby_current | at most 4 uA | 3.54 uA | ff_hot | extracted core | I |
+| supply_power | at most 250 uW | 235.26 uW (283.8 uW in run E) | tt | extracted core | I |
+| retention_supply (stretch) | at most 600 mV | 120 mV, 40 samples | tt, 125 °C | schematic under mismatch | I |
+| model_access_agreement | at most 15% | 2.7% (1.3 tt, 0.03 ss_cold, 0.1 sf_cold, 2.4 fs_hot) | ff_hot | model against extracted core | I |
+| model_150mhz (stretch) | at least 150 MHz | 155.9 MHz | ss_cold | model | I |
+| controller_bench | 0 failures | 0 | | Icarus | I |
+| controller_reset | 0 unknown outputs | 0 | | Icarus | I |
+| controller_route | 0 violations | 0 | slow and fast | OpenROAD | I |
+| controller_slack | at least 0 ns | 0.052 ns, hold on pre_n | fast | OpenROAD with OpenSTA | I |
+| controller_period | at most 10 ns | 10 ns | slow and fast | OpenROAD | I |
+| controller_derate | at least 5% | 5% | slow and fast | OpenROAD with OpenSTA | I |
+| rw_power_bits (project) | at least 256 bits | 256 | tt | extracted core | I |
+| unselected_wordline (project) | at most 10% of vdd | 0.75% | ff_hot | extracted core | I |
+| half_selected_bitline (project) | at most 100 mV | 0.60 mV | tt | extracted core | I |
+| reset_neighbour (project) | 8 bits | 8 at every corner | all five | extracted core | I |
+| column_read_bits (project) | 2 bits | 2 at every corner | all five | schematic | I |
+| sa_offset_same_draw (project) | at most 1 uV | 0.005 uV, 40 samples | tt | schematic under mismatch | I |
+| standby_toggle_current (project, stretch) | compared with 4 uA | 5.36 uA with addr0 and din0 toggling at 10 MHz | ff_hot | extracted core | I |
+| column_core_bits (column_core) | 2 bits | 2 at tt, ss_cold and ff_hot | three | extracted layout | I |
+| model_split (project) | at least 90 mV | 116.5 mV (244.3 tt, 349.8 ff_hot, 130.3 sf_cold, 279.0 fs_hot) | ss_cold | model | I |
 
 The supply power was 264 uW in the first landing. The design notes
 (section 1.8) give the four attempts that brought it to 236.6 uW on the
 schematic and the two in the layout that brought the extracted figure from
-304.4 to 283.8 uW.
+304.4 to 283.8 uW. On the core at the slice pitch, with the undrawn column's
+true loads and the bit-line shields, three more attempts followed (design
+notes, section 1.13): the compact block with the isolated sense amplifier,
+the gated write enable and the earlier word-line close gave 250.16 uW, the
+decoder in two banks 235.26 uW, and iso held after a write 236.76 uW, which
+was not kept. standby_toggle_current stays over 4 uA, because the input
+latches are not gated by cs (signoff/pending).
 
 ### 2.2 Drawn column core
 
@@ -129,7 +134,7 @@ column_core_read at three corners and the layout fault.
 | area of column_core, bounding box | 419.42 um² (5.64 by 74.37 um; 1,007.19 um² before) | H |
 | slice pitch and slice area | 5.44 um; 838.84 um² for two slices (slice_pair), 419.42 um² a slice | H |
 | sense and write block | 5.44 by 26.13 um (9.72 by 54.38 um before) | `signoff extract` on commit d432a59 |
-| column_core_bits, extracted | RUN_H_BITS | H |
+| column_core_bits, extracted | 2 of 2 at tt, ss_cold and ff_hot | H |
 | LU.b, worst distance to a substrate tie | 9.845 um (limit 20 um), nothing uncovered, on both cells | `make rules` in run H |
 | wide-metal spacing | 0 violations on both cells | `make rules` in run H |
 

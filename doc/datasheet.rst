@@ -133,13 +133,13 @@ move. A write cut short by reset leaves only the word being written undefined.
 
 The table gives the clock-to-dout time of a read of the far column (bit 7 of
 word 31, the worse of reading 1 and 0) at each corner of the sign-off. The
-transistor figure is the whole macro with the extracted core in every slice
-and the controller co-simulated with the kit cells' delays at the slow
-Liberty corner. The model figure is kemram/model.py with parameters from
-short decks at the same corner (section 6.2). Both come from the model bench
-in CI run E of the README (commit e1e8e5f), whose transistor run is the cut
-of read_access that holds its two reads; they agree with read_access of the
-same run to 3 ps.
+transistor figure is the whole macro with the extracted core in every slice,
+its wiring on the corner's capacitance factor, and the controller
+co-simulated with the kit cells' delays at the slow Liberty corner. The model
+figure is kemram/model.py with parameters from short decks at the same corner
+(section 6.2). Both come from the model bench in CI run I of the README
+(commit 78dd400), whose transistor run is the cut of read_access that holds
+its two reads; they agree with read_access of the same run to 8 ps.
 
 .. list-table::
    :header-rows: 1
@@ -151,35 +151,35 @@ same run to 3 ps.
      - Split at se, transistors
      - Split at se, model
    * - tt (1.20 V, 27 °C)
-     - 2.355 ns
-     - 2.313 ns
-     - 1.8%
-     - 272 mV
-     - 292 mV
+     - 2.261 ns
+     - 2.231 ns
+     - 1.3%
+     - 290.8 mV
+     - 244.3 mV
    * - ss_cold (1.08 V, -40 °C)
-     - 3.289 ns
-     - 3.294 ns
-     - 0.1%
-     - 115 mV
-     - 153 mV
+     - 3.205 ns
+     - 3.206 ns
+     - 0.03%
+     - 130.9 mV
+     - 116.5 mV
    * - ff_hot (1.32 V, 125 °C)
-     - 1.979 ns
-     - 1.921 ns
-     - 2.9%
-     - 379 mV
-     - 382 mV
+     - 1.884 ns
+     - 1.832 ns
+     - 2.7%
+     - 400.5 mV
+     - 349.8 mV
    * - sf_cold (1.08 V, -40 °C)
-     - 2.770 ns
-     - 2.771 ns
-     - 0.04%
-     - 121 mV
-     - 152 mV
+     - 2.687 ns
+     - 2.690 ns
+     - 0.1%
+     - 142.2 mV
+     - 130.3 mV
    * - fs_hot (1.08 V, 125 °C)
-     - 3.014 ns
-     - 2.917 ns
-     - 3.2%
-     - 281 mV
-     - 304 mV
+     - 2.883 ns
+     - 2.815 ns
+     - 2.4%
+     - 280.8 mV
+     - 279.0 mV
 
 Over the whole operating range the slowest read found is 3.48 ns at ss,
 1.08 V and 125 °C (README, section 2.5). The plot gives the read access at
@@ -229,7 +229,7 @@ of each slice start from 0 V. The model gives the restore as the controller's
 falling delay, the pre_n buffer and the precharge of the data-line load,
 first at the precharge's full current and then as an RC, to within 10 mV of
 vdd. Only 5 ns halves (100 MHz) are simulated on transistors. The least times
-below are model figures from the model bench of CI run E.
+below are model figures from the model bench of CI run I.
 
 .. list-table::
    :header-rows: 1
@@ -239,32 +239,32 @@ below are model figures from the model bench of CI run E.
      - Least clock low (restore)
      - f_max at 50% duty
    * - tt
-     - 2.31 ns
-     - 0.85 ns
-     - 216 MHz
+     - 2.23 ns
+     - 0.81 ns
+     - 224 MHz
    * - ss_cold
-     - 3.29 ns
-     - 1.05 ns
-     - 152 MHz
+     - 3.21 ns
+     - 1.03 ns
+     - 156 MHz
    * - ff_hot
-     - 1.92 ns
-     - 0.74 ns
-     - 260 MHz
+     - 1.83 ns
+     - 0.69 ns
+     - 273 MHz
    * - sf_cold
-     - 2.77 ns
-     - 0.87 ns
-     - 180 MHz
+     - 2.69 ns
+     - 0.83 ns
+     - 186 MHz
    * - fs_hot
-     - 2.92 ns
-     - 1.02 ns
-     - 171 MHz
+     - 2.82 ns
+     - 0.98 ns
+     - 178 MHz
 
 5. Electrical characteristics
 =============================
 
 The table gives every row of the specification with its limit, the worst
 figure over the corners at which the row is judged, that corner, the source
-of the figure and the run that made it. Run E is CI on commit e1e8e5f (README,
+of the figure and the run that made it. Run I is CI on commit 78dd400 (README,
 section 4), which also ran the model bench and the controller flow. Stretch rows gate nothing.
 
 .. list-table::
@@ -281,125 +281,124 @@ section 4), which also ran the model bench and the controller flow. Stretch rows
      - 512
      - tt
      - extracted core
-     - E
+     - I
    * - function_corners
      - at least 512 bits
      - 512
      - every corner
      - extracted core
-     - E
+     - I
    * - read_access
      - at most 4.5 ns
-     - 3.29 ns
+     - 3.21 ns
      - ss_cold
      - extracted core
-     - E
+     - I
    * - bitline_differential
      - at least 90 mV
-     - 115 mV
+     - 128.8 mV
      - ss_cold
      - extracted core
-     - E
+     - I
    * - sense_offset_sigma
      - at most 10 mV
-     - 4.31 mV (40 samples)
+     - 4.60 mV (40 samples)
      - tt
      - schematic under mismatch
-     - E
+     - I
    * - read_snm_mean_slow (mean minus 4 sigma)
      - at least 50 mV
      - 174 mV
      - ss, 1.08 V, 125 °C
      - schematic under mismatch
-     - E
+     - I
    * - read_snm_sigma_slow (stretch)
      - as locked
      - 8.8 mV
      - ss, 1.08 V, 125 °C
      - schematic under mismatch
-     - E
+     - I
    * - read_snm_mean_fast (mean minus 4 sigma)
      - at least 50 mV
      - 107 mV
      - ff, 1.08 V, 125 °C
      - schematic under mismatch
-     - E
+     - I
    * - read_snm_sigma_fast (stretch)
      - as locked
      - 8.7 mV
      - ff, 1.08 V, 125 °C
      - schematic under mismatch
-     - E
+     - I
    * - standby_current
      - at most 4 uA
-     - 3.47 uA
+     - 3.54 uA
      - ff_hot
      - extracted core
-     - E
+     - I
    * - supply_power
      - at most 250 uW
-     - 283.8 uW, not met
+     - 235.3 uW
      - tt
      - extracted core
-     - E
+     - I
    * - retention_supply (stretch)
      - at most 600 mV
      - 120 mV
      - tt, 125 °C
      - schematic under mismatch
-     - E
+     - I
    * - model_access_agreement
      - at most 15%
-     - 3.2%
-     - fs_hot
+     - 2.7%
+     - ff_hot
      - model against extracted core
-     - E
+     - I
    * - model_150mhz (stretch)
      - at least 150 MHz
-     - 152 MHz
+     - 155.9 MHz
      - ss_cold
      - model
-     - E
+     - I
    * - controller_bench
      - 0 failures
      - 0
      - none (logic)
      - Icarus
-     - E
+     - I
    * - controller_reset
      - 0 unknown outputs
      - 0
      - none (logic)
      - Icarus
-     - E
+     - I
    * - controller_route
      - 0 violations
      - 0
      - slow and fast
      - OpenROAD
-     - E
+     - I
    * - controller_slack
      - at least 0 ns
      - 0.052 ns (hold on pre_n)
      - fast
      - OpenROAD with OpenSTA
-     - E
+     - I
    * - controller_period
      - at most 10 ns
      - 10 ns
      - slow and fast
      - OpenROAD
-     - E
+     - I
    * - controller_derate
      - at least 5%
      - 5%
      - slow and fast
      - OpenROAD with OpenSTA
-     - E
+     - I
 
 The controller_flow figures come from `signoff sim signoff/kemram.toml
-controller_flow` on the flow's first commit. The supply power misses its limit
-and stands in signoff/pending (section 11).
+controller_flow` on the flow's first commit, and run I gave the same.
 
 6. Read margin
 ==============
@@ -413,11 +412,11 @@ sigma of its three matched pairs (input pair, latch NMOS and latch PMOS, each
 1 um² per device), from the kit's mismatch coefficients: 8.40 mV. It takes
 every pair at full weight, so it is about twice the 4.40 mV that 300
 mismatch samples gave (section 8). The noise is an estimate from .noise at
-the sense instant and is not a transient noise figure: 0.8 to 2.1 mV over the
-corners. With the model's own split, the margin is at least 18.0 sigma
-and the base-10 logarithm of the read failure probability at most
--71.9, at sf_cold. The same split taken from the transistors (115 mV at
-ss_cold) gives 13.6 sigma. Such a probability is far below any useful bound
+the sense instant and is not a transient noise figure: 0.9 to 1.8 mV over the
+corners in run I. With the model's own split, the margin is at least 13.8
+sigma and the base-10 logarithm of the read failure probability at most -43,
+at ss_cold. The split of the transistors at the same corner (128.8 mV)
+gives 15.3 sigma. Such a probability is far below any useful bound
 and gates nothing.
 
 6.2 Model
@@ -437,15 +436,16 @@ that extraction.
 - The word line opens after the controller, the buffer, the decoder and its
   replica and the word-line enable, plus the Elmore delay of the driver and
   the line (thesis on a high-speed 2-kb SRAM, chapter 4, equations 3 and 4).
-- The split is the cell's read current, as an on resistance, into the
-  data-line load from that moment to the sense instant (equations 5 and 6).
+- The split is the cell's read current, read against the word-line voltage
+  and integrated along the word line's Elmore waveform from the moment the
+  access device turns on, into the bit line (equations 5 and 6), followed by
+  the data line's lag through the mux and less the share of the fall that
+  the other data line follows.
 
-The model counts the full read current from the moment the word line
-crosses vdd/2, so its split is larger than the transistors' at the slow
-corners (153 against 115 mV at ss_cold), where the access device conducts
-little until the line is well above its threshold. The access time depends
-on the split only through the logarithm of the regeneration and stays within
-3.3% at every corner.
+In run I the model's split lies below the transistors' at every corner, by
+0.6% at fs_hot to 16.0% at tt (11.0% at ss_cold). The access time depends on
+the split only through the logarithm of the regeneration and stays within
+2.7% at every corner.
 
 7. Power by block group
 =======================
@@ -453,9 +453,11 @@ on the split only through the logarithm of the regeneration and stays within
 The energy a cycle of each block group in rw_power's pattern (writes and reads
 alternating at 100 MHz, tt) is given below. It was measured on the schematic
 with each group on a supply port of its own (energy_split, commit d6fa6a3),
-with estimated wires in the core, at a total of 236.6 uW. The extracted core
-adds the wiring of the sense and write block, which brings the macro to the
-supply power of section 5.
+with estimated wires in the core, at a total of 236.6 uW. It was not run
+again on the core at the slice pitch with the isolated sense amplifier, the
+gated write enable and the decoder banks, which bring the extracted macro to
+the 235.3 uW of section 5, so the table describes that earlier circuit
+only.
 
 .. list-table::
    :header-rows: 1

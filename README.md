@@ -273,31 +273,33 @@ below, where CLONE is the clean clone in which run H ran.
 `kemram/model.py` predicts the read access, the data-line split at se, the
 read failure probability and f_max from parameters that short decks
 (`benches/model`) measure at the corner on the netlist that signoff writes,
-with the drawn core as extracted (datasheet, section 6.2). The model bench
-runs it at each corner together with a cut of read_access that holds its two
-reads, and prints both. The table is run E (section 2.1), CI on commit e1e8e5f.
+with the drawn core as extracted on the corner's wiring factor (datasheet,
+section 6.2). The data lines split from the moment the access device turns
+on: the model integrates the cell current, read against the word-line
+voltage, along its own Elmore word-line waveform, and adds the lag of the
+data line behind the bit line through the mux and the share of the fall that
+the other data line follows (design notes, section 4.4). The model bench runs
+it at each corner together with a cut of read_access that holds its two
+reads, and prints both. The table is run I (section 2.1).
 
-| corner | access, transistors | access, model | difference | split, transistors | split, model | f_max, model | log10 of read failure, model |
-|---|---|---|---|---|---|---|---|
-| tt | 2.355 ns | 2.313 ns | 1.8% | 272 mV | 292 mV | 216 MHz | -255 |
-| ss_cold | 3.289 ns | 3.294 ns | 0.1% | 115 mV | 153 mV | 152 MHz | -73 |
-| ff_hot | 1.979 ns | 1.921 ns | 2.9% | 379 mV | 382 mV | 260 MHz | -423 |
-| sf_cold | 2.770 ns | 2.771 ns | 0.04% | 121 mV | 152 mV | 180 MHz | -72 |
-| fs_hot | 3.014 ns | 2.917 ns | 3.2% | 281 mV | 304 mV | 171 MHz | -277 |
+| corner | access, transistors | access, model | difference | split, transistors | split, model | split difference | f_max, model | log10 of read failure, model |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.261 ns | 2.231 ns | 1.3% | 290.8 mV | 244.3 mV | 16.0% | 224.1 MHz | -177 |
+| ss_cold | 3.205 ns | 3.206 ns | 0.03% | 130.9 mV | 116.5 mV | 11.0% | 155.9 MHz | -43 |
+| ff_hot | 1.884 ns | 1.832 ns | 2.7% | 400.5 mV | 349.8 mV | 12.7% | 272.9 MHz | -364 |
+| sf_cold | 2.687 ns | 2.690 ns | 0.1% | 142.2 mV | 130.3 mV | 8.4% | 185.9 MHz | -53 |
+| fs_hot | 2.883 ns | 2.815 ns | 2.4% | 280.8 mV | 279.0 mV | 0.6% | 177.6 MHz | -234 |
 
-The failure probability uses the model's split against an offset of 8.40 mV
-(root-sum-square of the three matched pairs) and noise that is an estimate
-from .noise. The model's first cut was 12.2% low at tt; design notes,
-section 4.1, give its three attempts. The planted fault short_sense_delay
-draws the last two pairs of the sense-delay chain at minimum length. On it
-the model at ss_cold gives a split of 79.9 mV against 153.1 mV (the
-transistors 38.0 against 114.9 mV) and at sf_cold 70.4 against 151.9 mV
-(40.9 against 121.5 mV), so the row model_split misses. At ss_cold the access
-moved from 3.294 to 3.257 ns, f_max from 151.8 to 153.5 MHz and the base-10
-logarithm of the read failure from -73.1 to -20.8, and the agreement was
-2.7%; at tt the split fell from 292 to 182 mV. These are the fault's runs in
-run E; a run of the bench's command by hand on commit 768e3ce gave the same
-figures at ss_cold.
+The model's split now lies below the transistors' at every corner, by 16.0%
+at tt and at most 12.7% elsewhere. Before, it started the development at the
+word line's 50% point with the full cell current and read 231.7 against
+136.7 mV at ss_cold, which let the planted fault pass (design notes, section
+4.4). The failure probability uses the model's split against an offset of
+8.40 mV (root-sum-square of the three matched pairs) and noise that is an
+estimate from .noise.
+
+The planted fault short_sense_delay draws the last two pairs of the
+sense-delay chain at minimum length. FAULT_FIGURES
 
 ### 2.7 Controller flow
 

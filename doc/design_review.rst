@@ -379,9 +379,15 @@ tt, ss_cold and ff_hot, and reported the findings below.
        wire, which adds a fixed offset that sa_offset on the schematic
        cannot see.
      - low
-     - The extraction of the redrawn block gives dl and dlb, and their
-       difference is stated with its offset estimate.
-     - The extracted capacitances in the README.
+     - The redrawn block is mirrored about the slice axis, and both data
+       lines join both columns' mux outputs at mirrored points. The core's
+       extraction gives 7.55 and 7.81 fF; the 0.26 fF comes from the vdd
+       drop into the column and the se_d strip under the dlb riser. A
+       bisection of sa_offset's deck by hand on the extracted core at tt
+       without mismatch gave a systematic offset of -1.08 mV against
+       -0.82 mV on the schematic.
+     - The extracted capacitances in the README (section 2.2) and the
+       design notes, section 3.7.
    * - C8
      - A read cut by reset just after se rises can leave dout between the
        rails or at either value.

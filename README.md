@@ -336,14 +336,16 @@ Two commands set the macro up and run it:
 
 | command | what it does |
 |---|---|
-| `make typical` | builds the controller library for d_cosim and runs macro_rw at the typical corner, printing its figures |
+| `make typical` | builds the controller library for d_cosim, draws and extracts the core, and runs macro_rw at the typical corner, printing its figures |
 | `make test` | the test command of CI (`.ci/run`): the Python tests, then `signoff run` on each configuration in `signoff/` |
 
 `make tables` rebuilds the device and delay tables in `doc/tables/`, `make
 netlists` and `make benches` retype the generated netlists and decks, and
 `rtl/tb/run.sh` runs the controller's Icarus benches. `make layout` draws the
-column core and `make rules` measures LU.b and the wide-metal spacing on it
-(both run in CI). `make energy`, `make offset`, `make snm` and `make crossings`
+column core and the two abutted slices, `make wiring` extracts the core with
+`signoff extract` and types the copy of its extraction whose capacitors follow
+the corner's factor, and `make rules` measures LU.b and the wide-metal spacing
+on both cells (all three run in CI). `make energy`, `make offset`, `make snm` and `make crossings`
 run the sweeps of sections 2.4 and 2.5 outside CI; the last three take about
 an hour each on two cores.
 

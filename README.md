@@ -39,9 +39,11 @@ SPICE on the kit's transistors.
 ## 2. Results
 
 The whole-macro figures below come from the transistor netlist with Magic's
-extraction of the drawn column core (section 2.2) in all eight slices; the
-other column of each slice and the periphery keep their estimated wire loads.
-They are labelled extracted. The statistical rows come from benches of the
+extraction of the drawn column core (section 2.2) in all eight slices, its
+capacitors on the corner's wiring factor; the other column of each slice
+carries the partner column's loads from the extraction of two abutted slices,
+and the periphery keeps its estimated wire loads. They are labelled
+extracted. The statistical rows come from benches of the
 sense path and the bitcell alone, which are schematic. The model's figures
 are labelled model (section 2.6). Each figure names the run that made it:
 `sim` is `signoff sim signoff/kemram.toml BENCH --corner CORNER`, `run` is the

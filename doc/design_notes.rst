@@ -776,7 +776,7 @@ every switching net of the block                     81.8      36.7
 ===================================================  ========  ========
 
 Every switching net couples to sa and sab within 0.02 fF of each other. The
-sa_offset bisection, run by hand on the extracted core at tt without
+sa_offset bisection, run directly in ngspice on the extracted core at tt without
 mismatch, gives a systematic offset of -1.08 mV against -0.82 mV on the
 schematic. dlb carries 0.23 fF more than dl, from the supply drop in the
 column and 0.047 fF from the se_d strip between the inverter rows, which lies

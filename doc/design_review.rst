@@ -383,10 +383,9 @@ tt, ss_cold and ff_hot, and reported the findings below.
        lines join both columns' mux outputs at mirrored points. The core's
        extraction gives 7.55 and 7.81 fF; the 0.26 fF comes from the vdd
        drop into the column and the se_d strip under the dlb riser. A
-       bisection of sa_offset's deck, run directly in ngspice on the extracted
-       core at tt
-       without mismatch gave a systematic offset of -1.08 mV against
-       -0.82 mV on the schematic.
+       bisection of sa_offset's deck, run directly in ngspice on the
+       extracted core at tt without mismatch, gave a systematic offset of
+       -1.08 mV against -0.82 mV on the schematic.
      - The extracted capacitances in the README (section 2.2) and the
        design notes, section 3.7.
    * - C8

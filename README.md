@@ -301,7 +301,14 @@ word line's 50% point with the full cell current and read 231.7 against
 estimate from .noise.
 
 The planted fault short_sense_delay draws the last two pairs of the
-sense-delay chain at minimum length. FAULT_FIGURES
+sense-delay chain at minimum length. On it the model gives a
+split of 32.9 mV at ss_cold against 116.5 mV (the transistors 65.7 against
+130.9 mV) and 40.7 against 130.3 mV at sf_cold (the transistors 55.0 against
+142.2 mV), so the row model_split misses. At ss_cold the model's access moved
+from 3.206 to 3.178 ns, f_max from 155.9 to 157.3 MHz and the base-10
+logarithm of the read failure from -43 to -4, and the agreement of the access
+was 2.1%; at tt the split fell from 244.3 to 117.3 mV. These are the fault's
+runs in run I.
 
 ### 2.7 Controller flow
 

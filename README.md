@@ -371,35 +371,45 @@ and `set xtrtol=7`, which undoes the drop of trtol to 1 that ngspice makes for
 a circuit with XSPICE models (design notes, sections 2.1 and 2.7). macro_rw
 has 90 minutes and rw_power 45.
 
-The whole of CI (`.ci/run` on a clean clone of commit e1e8e5f with an empty
-HOME, run E) took 40.6 minutes of wall time and 210.5 minutes of CPU (user;
-1.0 minutes system) on 8 cores with nothing else on the machine, and ended in
-`SIGNOFF PASS` for the column core and `SIGNOFF OPEN` for the macro, with
-supply_power its only failed row, standing in `signoff/pending`. The macro's
-spec check took 28 minutes: the five macro_rw runs side by side took 24 to 28
-minutes each, rw_power 13.4, read_access 2.3 to 2.8 and the model bench 2.4
-to 2.9 minutes at each corner (its short decks and its own cut of
-read_access), the controller flow 1.0 and the 40 offset samples about 25 s
-each. The three planted faults of the macro took 12 minutes side by side and
-were all caught: the swap of data bits read 224 of 256 bits in one rw_power
-run at tt, strobes_without_ready gave 6 failures in controller_bench, and
-short_sense_delay moved model_split (section 2.6). The CPU time is over
-the target of 180 minutes by 31 minutes: the five macro_rw runs alone hold
-about 127 minutes of it.
+The whole of CI (`.ci/run` on a clean clone of commit 78dd400 with an empty
+HOME, run I) took 44.3 minutes of wall time and 248.5 minutes of CPU (user;
+1.1 minutes system) on 8 cores with nothing else on the machine, and ended in
+`SIGNOFF PASS` for the column core (DRC, LVS and extraction of column_core and
+slice_pair, column_core_read at three corners, the layout fault caught) and
+`SIGNOFF PASS` for the macro, with 23 of 23 spec items and all three planted
+faults of the macro caught: the swap of data bits read 224 of 256 bits in one
+rw_power run at tt, strobes_without_ready gave 6 failures in controller_bench,
+and short_sense_delay took the model's split to 32.9 mV at ss_cold (section
+2.6). The 245 Python tests passed. The two parts listed in `signoff/pending`
+under keys of the project's own (the stuck-row-rail fault and the gating of
+idle inputs) are not built and are not checks of signoff. The macro's spec
+check took 30.7 minutes: the five macro_rw runs side by side took 25.9 to
+30.7 minutes each (139.5 minutes together), rw_power 14.8, read_access 3.1 to
+4.0 and the model bench 3.3 to 3.7 minutes at each corner, the 40 offset
+samples 22.4 minutes together, the controller flow 1.2 and standby_toggle
+1.7. The three faults took 12.6 minutes side by side. The later commits of
+this record change documents only.
 
-CI ran once more on a clean clone of commit ae74021 (run G), after the
-model bench's .spiceinit came to be written by the table builder's function
-and the design notes gained section 6: 40.1 minutes of wall time and 209.6
-minutes of CPU (user; 1.0 minutes system), the same verdicts, the same
-failed row and every model figure equal to run E's to the printed digits.
+Run H, the CI run before it on commit e05ef5d, took 49.8 minutes of wall time
+and 272.2 minutes of CPU (user), with the crossing runs of section 2.5 on five
+cores beside it for its last 20 minutes. It gave every figure of run I to the
+printed digits, and `SIGNOFF FAIL` for the macro on one fault:
+short_sense_delay made the model bench's transistor cut fail its operating
+point at ss_cold, so model_split gave no value there (design notes, section
+2.11). Commit 78dd400 gives the long decks 300 Newton iterations a step. The
+CPU time has grown from the 210.5 minutes of run E by the heavier model cell
+deck (run at every corner and again under the fault), the extraction of two
+slices and the shielded bit lines of every whole-macro run.
 
-`signoff run signoff/kemram.toml --release`, run once after run E in the
-same clone (38.7 minutes of wall time, 203.4 minutes of CPU), ended in
-`SIGNOFF FAIL kemram (not signed off): 3 passed; failed: spec`. Its spec
-check passed 22 of 23 items and failed supply_power (283.75 uW at tt against
-250 uW): a release run takes no pending row as open. Its three planted faults
-were caught, as in run E. The macro is therefore not signed off; only
-`SIGNOFF PASS` is.
+Run E, on commit e1e8e5f before the core was redrawn, took 40.6 minutes of
+wall time and 210.5 minutes of CPU (user; 1.0 minutes system) and ended in
+`SIGNOFF OPEN` for the macro on supply_power (283.8 uW), with 22 of 23 spec
+items and the three faults of the macro caught. CI ran once more on a clean
+clone of commit ae74021 (run G), with the same verdicts and figures.
+`signoff run signoff/kemram.toml --release`, run once after run E in the same
+clone (38.7 minutes of wall time, 203.4 minutes of CPU), ended in `SIGNOFF
+FAIL kemram (not signed off): 3 passed; failed: spec`, on supply_power alone.
+No release run has been made on the core at the slice pitch.
 
 The earlier run D (commit d32c04d, the same circuits and layout, without the
 model bench and the flow) took 73 minutes of wall time and 341 minutes of CPU
@@ -408,7 +418,8 @@ beside it for its last 25 minutes; its macro_rw runs took about 47 minutes
 each. No solver set-up that was tried cut macro_rw by more than 10% (design
 notes, section 2.9), and the extracted core makes every whole-macro run about
 1.4 times longer than the schematic. On a machine with 2 cores run E's CPU
-time alone comes to about 105 minutes of wall time. The earlier run C (commit
+time alone comes to about 105 minutes of wall time, and run I's about 124
+minutes, over the 120 minutes that a CI run may take. The earlier run C (commit
 92fa3cb, schematic core) took 64 minutes of wall time and 322 minutes of CPU
 and ended in `SIGNOFF FAIL` on five macro_rw time-outs at 40 minutes.
 

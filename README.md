@@ -125,20 +125,20 @@ build/layout/slice_pair.gds, two slices side by side at the 5.44 um pitch,
 which signoff/column_core.toml lists beside the core so that DRC and LVS judge
 the joins against cells/slice_pair.sp. `doc/column_core.png` shows the core.
 
-The table gives the drawn core's figures. Run H is the whole of CI on a clean
+The table gives the drawn core's figures. Run I is the whole of CI on a clean
 clone (section 4), whose column_core sign-off ran DRC, LVS, extraction,
 column_core_read at three corners and the layout fault.
 
 | item | figure | run |
 |---|---|---|
-| DRC (kit KLayout deck), column_core and slice_pair | 0 errors | H |
-| LVS (Magic and netgen), column_core and slice_pair | match | H |
-| area of column_core, bounding box | 419.42 um² (5.64 by 74.37 um; 1,007.19 um² before) | H |
-| slice pitch and slice area | 5.44 um; 838.84 um² for two slices (slice_pair), 419.42 um² a slice | H |
+| DRC (kit KLayout deck), column_core and slice_pair | 0 errors | I |
+| LVS (Magic and netgen), column_core and slice_pair | match | I |
+| area of column_core, bounding box | 419.42 um² (5.64 by 74.37 um; 1,007.19 um² before) | I |
+| slice pitch and slice area | 5.44 um; 838.84 um² for two slices (slice_pair), 419.42 um² a slice | I |
 | sense and write block | 5.44 by 26.13 um (9.72 by 54.38 um before) | `signoff extract` on commit d432a59 |
-| column_core_bits, extracted | 2 of 2 at tt, ss_cold and ff_hot | H |
-| LU.b, worst distance to a substrate tie | 9.845 um (limit 20 um), nothing uncovered, on both cells | `make rules` in run H |
-| wide-metal spacing | 0 violations on both cells | `make rules` in run H |
+| column_core_bits, extracted | 2 of 2 at tt, ss_cold and ff_hot | I |
+| LU.b, worst distance to a substrate tie | 9.845 um (limit 20 um), nothing uncovered, on both cells | `make rules` in run I |
+| wide-metal spacing | 0 violations on both cells | `make rules` in run I |
 
 The extraction gives the wire loads below, every capacitor on the net with
 coupling counted, before the redraw (commit 5824233) and now (commit d432a59,
@@ -174,11 +174,11 @@ simulate Magic's extraction of the core in every slice. The copy that they
 simulate carries each capacitor on the corner's cap_cpara (`make wiring`), so
 ss_cold has the wcs wiring (1.1) and ff_hot the bcs wiring (0.9), and the
 undrawn column carries the partner column's loads from the extraction of two
-abutted slices. The table sets read_access of run H beside run E, the CI run
+abutted slices. The table sets read_access of run I beside run E, the CI run
 of the landing before the core was redrawn, whose wiring was typical at every
 corner and whose undrawn column carried estimates.
 
-| corner | read access, run H | read access, run E | split at se, run H | split at se, run E |
+| corner | read access, run I | read access, run E | split at se, run I | split at se, run E |
 |---|---|---|---|---|
 | tt | 2.256 ns | 2.355 ns | 290.8 mV | 272 mV |
 | ss_cold | 3.210 ns | 3.289 ns | 128.8 mV | 115 mV |

@@ -132,11 +132,12 @@ column_core_read at three corners and the layout fault.
 | item | figure | run |
 |---|---|---|
 | DRC (kit KLayout deck), column_core and slice_pair | 0 errors | I |
-| LVS (Magic and netgen), column_core and slice_pair | match | I |
+| LVS (Magic and netgen), column_core and slice_pair | match, 123 and 452 devices | I |
 | area of column_core, bounding box | 419.42 um² (5.64 by 74.37 um; 1,007.19 um² before) | I |
 | slice pitch and slice area | 5.44 um; 838.84 um² for two slices (slice_pair), 419.42 um² a slice | I |
-| sense and write block | 5.44 by 26.13 um (9.72 by 54.38 um before) | `signoff extract` on commit d432a59 |
+| sense and write block | 5.44 by 26.13 um (9.72 by 54.38 um before) | layout/column_core.py, commit d432a59 |
 | column_core_bits, extracted | 2 of 2 at tt, ss_cold and ff_hot | I |
+| data-line split at se, extracted (column_core_read) | 424.6 mV tt, 242.6 mV ss_cold, 541.0 mV ff_hot | I |
 | LU.b, worst distance to a substrate tie | 9.845 um (limit 20 um), nothing uncovered, on both cells | `make rules` in run I |
 | wide-metal spacing | 0 violations on both cells | `make rules` in run I |
 

@@ -432,7 +432,7 @@ and ended in `SIGNOFF FAIL` on five macro_rw time-outs at 40 minutes.
 | `benches/` | ngspice decks; the whole-macro decks are typed out by `kemram/benches.py`; `benches/model` holds the model's short decks |
 | `rtl/` | the controller, its d_cosim wrapper and build script, and its Icarus benches |
 | `flow/` | the controller's OpenROAD flow script with its configuration, SDC and hooks |
-| `kemram/` | table builder, netlist and bench generators, SNM extractor, post scripts, energy split, the layout rule script, the model, the flow report reader and the plots |
+| `kemram/` | table builder, netlist and bench generators, SNM extractor, post scripts, energy split, the layout rule script, the copy of the extraction on the corner's wiring factor, the model, the flow report reader and the plots |
 | `layout/` | the gdstk script of the drawn column core and of two abutted slices |
 | `sweeps/` | the configuration of the runs outside CI, with the crossing corners and the energy bench |
 | `signoff/` | the locked limits, the configuration and the open items |

@@ -44,14 +44,12 @@ def scale_capacitors(text):
     return "\n".join(lines) + "\n"
 
 
-def cap_factor(header_text, pdk_root=None):
+def cap_factor(header_text):
     """cap_cpara of the CAP section that a simulation header selects."""
     match = re.search(r"^\s*\.lib\s+(\S*cornerCAP\.lib)\s+(\S+)", header_text, re.M | re.I)
     if not match:
         raise ValueError("wiring: the header selects no CAP section")
     path, section = Path(match.group(1)), match.group(2)
-    if pdk_root is not None and not path.is_absolute():
-        path = Path(pdk_root) / path
     library = path.read_text()
     block = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl", library, re.M | re.S | re.I)
     if not block:

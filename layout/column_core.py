@@ -40,7 +40,6 @@ M1_WIDTH    = 0.16     # M1.a
 M1_END      = 0.05     # M1.c1, V1.c1
 VIA         = 0.19     # V1.a, V2.a
 M2_WIDTH    = 0.20     # M2.a
-M2_SPACE    = 0.21     # M2.b
 POLY_ACTIV  = 0.07     # Gat.d
 PSD_ACTIV   = 0.18     # pSD.c
 PSD_GATE    = 0.30     # pSD.i

@@ -242,8 +242,11 @@ def stimulus(cycles, clock=True):
 # 3 on the schematic; pivrel=1 makes it pivot on the largest entry again.
 # The operating point at ss_cold failed its gmin and source stepping once the
 # sense-delay chain was shortened by the planted fault; 300 Newton iterations
-# a step in place of 100 let the dynamic gmin stepping converge.
-LONG_RUN = "method=gear reltol=1e-3 klu pivrel=1 itl1=300"
+# a step in place of 100 let the dynamic gmin stepping converge. The direct
+# Newton solve that comes first spent its 300 iterations and failed at tt and
+# at ss_cold, so noopiter goes to gmin stepping at once: about 30 s less for
+# every whole-macro run, with the same transient.
+LONG_RUN = "noopiter method=gear reltol=1e-3 klu pivrel=1 itl1=300"
 XSPICE_TRTOL = "set xtrtol=7"
 
 

@@ -35,14 +35,21 @@ tables:
 # Layout of the drawn column core and two abutted slices, with a picture
 # ------------------------------------------------------------------------------
 
-layout:
+GDS    = build/layout/column_core.gds build/layout/slice_pair.gds
+WIRING = build/extracted/column_core_corner.spice
+
+layout: $(GDS)
+
+$(GDS) &: layout/column_core.py
 	$(PYTHON) layout/column_core.py
 
 # Magic's extraction of the core, copied with every capacitor on the corner's
 # factor for the whole-macro benches
-wiring: layout
+wiring: $(WIRING)
+
+$(WIRING): build/layout/column_core.gds kemram/wiring.py
 	signoff extract signoff/column_core.toml column_core
-	$(PYTHON) -m kemram.wiring build/extracted/column_core.spice build/extracted/column_core_corner.spice
+	$(PYTHON) -m kemram.wiring build/extracted/column_core.spice $@
 
 # ------------------------------------------------------------------------------
 # Checks
@@ -57,7 +64,7 @@ test: cosim rules
 	    signoff run $$config || exit 1; \
 	done
 
-rules: layout
+rules: $(GDS)
 	$(PYTHON) -m kemram.rules build/layout/column_core.gds column_core
 	$(PYTHON) -m kemram.rules build/layout/slice_pair.gds slice_pair
 

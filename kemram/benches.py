@@ -8,6 +8,7 @@ macro pins from PWL sources through kit sg13g2_buf_2 cells, runs the controller
 in d_cosim, and measures the analog macro on its own supply.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -229,6 +230,37 @@ def stimulus(cycles, clock=True):
     return lines
 
 
+def localise(text, header, netlist, folder):
+    """A generated deck with a sign-off run's corner header and netlist in place of its models and cells.
+
+    Cells that the netlist holds are dropped from the includes, the others are
+    taken from cells/, and the controller's bridges are copied into folder
+    with the project's root filled in.
+    """
+    root = Path(__file__).resolve().parent.parent
+    cells = set(re.findall(r"^\.subckt\s+(\w+)", Path(netlist).read_text(), re.M | re.I))
+    controller = Path(folder, "controller.inc")
+    controller.write_text(Path(root, "benches", "controller.inc").read_text().replace("$ROOT", str(root)))
+    lines, placed = [], False
+    for line in text.splitlines():
+        include = re.match(r"\.include\s+\.\./cells/(\w+)\.sp", line)
+        if line.startswith(".lib ") or line.startswith(".param vdd="):
+            if not placed:
+                lines += [f".include {header}", f".include {netlist}"]
+                placed = True
+        elif include and include.group(1) in cells:
+            continue
+        elif include:
+            lines.append(f".include {root / 'cells' / include.group(1)}.sp")
+        elif line.strip() == ".include controller.inc":
+            lines.append(f".include {controller}")
+        else:
+            lines.append(line)
+    if not placed:
+        raise ValueError("benches: the deck has no model lines to replace")
+    return "\n".join(lines) + "\n"
+
+
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
@@ -263,12 +295,15 @@ def header(name, description):
 
 
 def macro(cycles, words, clock=True, extracted_core=True):
+    return rule("Stimulus and macro") + stimulus(cycles, clock) + macro_body(words, extracted_core)
+
+
+def macro_body(words, extracted_core=True):
+    """The analog macro on its own supply, its dout loads and its power-up state."""
     data = " ".join(f"wdata{bit}_c" for bit in reversed(range(BITS)))
     read_pins = " ".join(f"dout{bit}" for bit in reversed(range(BITS)))
-    lines = rule("Stimulus and macro")
-    lines += stimulus(cycles, clock)
-    lines += ["", f"XDUT pre_n_c row3_c row2_c row1_c row0_c col_c wl_en_c we_en_c {data}",
-              f"+ se_launch_c {read_pins} vdd_macro 0 kemram_analog", "", "* dout loads: 20 fF, a kit buffer and its wire"]
+    lines = ["", f"XDUT pre_n_c row3_c row2_c row1_c row0_c col_c wl_en_c we_en_c {data}",
+             f"+ se_launch_c {read_pins} vdd_macro 0 kemram_analog", "", "* dout loads: 20 fF, a kit buffer and its wire"]
     for bit in range(BITS):
         lines += [f"CDOUT{bit}   dout{bit} 0 20f",
                   f"XCWDOUT{bit} dout{bit} 0 cparasitic c=5f",

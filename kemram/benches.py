@@ -26,7 +26,7 @@ MAX_STEP_NS = 0.5
 LEAVES = ["bitcell", "precharge", "column_mux", "write_driver", "sense_amp", "output_latch",
           "row_decoder", "wordline_enable", "wordline_driver", "sense_delay", "write_enable", "ctrl_buffer",
           "ctrl_hold"]
-LEVELS = ["column_cells", "column_wires", "column", "column_core", "slice", "array", "kemram_analog"]
+LEVELS = ["column_cells", "column_wires", "column", "column_core", "slice", "array", "row_path", "kemram_analog"]
 PINS = ["rst_n", "cs", "we"] + [f"addr{bit}" for bit in reversed(range(5))] + [f"din{bit}" for bit in reversed(range(BITS))]
 
 BANNER = "* " + "=" * 78
@@ -401,12 +401,12 @@ def model_access():
               "* for the model's stage sums.", ""]
     lines += macro(cycles, inverse_checkerboard())
     lines += [""] + rule("Analysis and figures")
-    lines += [f".save v(clk_i) v(dout7) {DATA_LINE} {DATA_LINE_BAR} v(xdut.se) v(xdut.wl15) v(xdut.wle)", ".control"]
+    lines += [f".save v(clk_i) v(dout7) {DATA_LINE} {DATA_LINE_BAR} v(xdut.se) v(xdut.wl15) v(xdut.xrow.wle)", ".control"]
     lines += transient(cycles)
     lines += access_measures(cycles)
     for number, index in enumerate(reads):
         start = edge(index)
-        for name, node in (("se", "v(xdut.se)"), ("wle", "v(xdut.wle)"), ("wordline", "v(xdut.wl15)")):
+        for name, node in (("se", "v(xdut.se)"), ("wle", "v(xdut.xrow.wle)"), ("wordline", "v(xdut.wl15)")):
             lines += [f"meas tran t_{name}{number} trig v(clk_i) val=$&half rise=1 td={start - 1:g}n "
                       f"targ {node} val=$&half rise=1 td={start:g}n",
                       f"let t_{name}{number}_ns = t_{name}{number} * 1e9",

@@ -1,8 +1,8 @@
 # ==============================================================================
 # netlists.py  -  types out the regular levels of the macro
 # ==============================================================================
-"""Write the column, array and analog-macro levels, whose instances repeat,
-and the two-slice cell that the layout sign-off checks for abutment.
+"""Write the column, array, row-path and analog-macro levels, whose instances
+repeat, and the two-slice cell that the layout sign-off checks for abutment.
 
 Run as `python3 -m kemram.netlists` from the project root. The leaf blocks and
 the short levels (column_core, slice) are hand-written.
@@ -12,6 +12,7 @@ import sys
 from pathlib import Path
 
 ROWS = 16
+ROW_BITS = 4
 BITS = 8
 SLICES = 2              # slices in the abutment cell of the layout sign-off
 
@@ -85,40 +86,55 @@ def array():
     return lines
 
 
+def row_path():
+    rails = " ".join(f"ra{bit} ra{bit}_n" for bit in reversed(range(ROW_BITS)))
+    decoded = " ".join(f"dec{row}" for row in range(ROWS))
+    inputs = " ".join(f"row{bit}_c" for bit in reversed(range(ROW_BITS)))
+    lines = banner("row_path.sp", "row-rail buffers, decoder, word-line enable and drivers")
+    lines += [f".subckt row_path {inputs} pre_n wl_en se_early_n {word_lines()}", "+ done hold vdd vss", "",
+              "* row rails"]
+    lines += [f"XBROW{bit}  row{bit}_c  ra{bit}  ra{bit}_n  vdd vss ctrl_buffer fanout=2" for bit in range(ROW_BITS)]
+    lines += ["", "* decoder and word-line enable",
+              f"XDEC    {rails} pre_n wle {decoded} done vdd vss row_decoder",
+              "XWLE    wl_en done se_early_n wle hold vdd vss wordline_enable", "", "* drivers"]
+    lines += [f"XWLD{row:<3} dec{row:<3} wle  wl{row:<3} vdd vss wordline_driver" for row in range(ROWS)]
+    lines += ["", "* wires of wle along the drivers and the row precharge (about 45 um) and of",
+              "* done to the word-line and write enables (about 15 um)",
+              "XCWWLE      wle        vss cparasitic c=9f",
+              "XCWDONE     done       vss cparasitic c=3f", "", ".ends row_path"]
+    return lines
+
+
 def analog():
     data_in = " ".join(f"wdata{bit}_c" for bit in reversed(range(BITS)))
     outputs = " ".join(f"dout{bit}" for bit in reversed(range(BITS)))
-    rails = " ".join(f"ra{bit} ra{bit}_n" for bit in reversed(range(4)))
-    decoded = " ".join(f"dec{row}" for row in range(ROWS))
+    inputs = " ".join(f"row{bit}_c" for bit in reversed(range(ROW_BITS)))
     data = " ".join(f"wdata{bit} wdata{bit}_n" for bit in range(BITS))
     lines = banner("kemram_analog.sp", "analog macro: array, row path and buffers")
-    lines += [f".subckt kemram_analog pre_n_c row3_c row2_c row1_c row0_c col_c wl_en_c we_en_c {data_in}",
+    lines += [f".subckt kemram_analog pre_n_c {inputs} col_c wl_en_c we_en_c {data_in}",
               f"+ se_launch_c {outputs} vdd vss", "",
               "* strobes; the write enable and iso take the we_en buffer's first stage,",
               "* one gate earlier than we_en, which drives nothing",
               "XBPRE   pre_n_c      pre_n      pre_n_x      vdd vss ctrl_buffer fanout=12",
               "XBWLEN  wl_en_c      wl_en      wl_en_x      vdd vss ctrl_buffer fanout=2 first=1",
               "XBWEEN  we_en_c      we_en      we_en_n      vdd vss ctrl_buffer fanout=1 first=2",
-              "XBSEL   se_launch_c  se_launch  se_launch_x  vdd vss ctrl_buffer fanout=2 first=1", "",
-              "* row rails"]
-    lines += [f"XBROW{bit}  row{bit}_c  ra{bit}  ra{bit}_n  vdd vss ctrl_buffer fanout=2" for bit in range(4)]
-    lines += ["", "* column and data, held while a word line may be open",
+              "XBSEL   se_launch_c  se_launch  se_launch_x  vdd vss ctrl_buffer fanout=2 first=1", ""]
+    lines += ["* column and data, held while a word line may be open",
               "XHCOL   col_c  hold  col  col_n  vdd vss ctrl_hold"]
     lines += [f"XHD{bit}    wdata{bit}_c  hold  wdata{bit}  wdata{bit}_n  vdd vss ctrl_hold drive=1" for bit in range(BITS)]
-    lines += ["", "* row path",
-              f"XDEC    {rails} pre_n wle {decoded} done vdd vss row_decoder",
-              "XWLE    wl_en done se_early_n wle hold vdd vss wordline_enable",
+    lines += ["", "* row path, sense delay and write enable",
+              f"XROW    {inputs} pre_n wl_en se_early_n {word_lines()}",
+              "+ done hold vdd vss row_path",
               "XSED    se_launch we_en_n se iso se_early_n vdd vss sense_delay",
               "XWREN   we_en_n done wr_en vdd vss write_enable"]
-    lines += [f"XWLD{row:<3} dec{row:<3} wle  wl{row:<3} vdd vss wordline_driver" for row in range(ROWS)]
     lines += ["", "* array",
               f"XARRAY  {word_lines()} pre_n col col_n se iso wr_en {data}",
               f"+ {' '.join(f'dout{bit}' for bit in range(BITS))} vdd vss array", "",
-              "* wires of the strobes across the 16 columns (about 45 um) and the row path"]
+              "* wires of the strobes across the 16 columns (about 45 um)"]
     lines += [f"XCW{name.upper():<8} {name:<10} vss cparasitic c=9f" for name in
-              ("pre_n", "col", "col_n", "se", "iso", "wr_en", "hold", "wle")]
+              ("pre_n", "col", "col_n", "se", "iso", "wr_en", "hold")]
     lines += ["", "* wires inside the row periphery (about 15 um)"]
-    lines += [f"XCW{name.upper():<8} {name:<10} vss cparasitic c=3f" for name in ("we_en_n", "done", "se_early_n")]
+    lines += [f"XCW{name.upper():<8} {name:<10} vss cparasitic c=3f" for name in ("we_en_n", "se_early_n")]
     lines += ["", ".ends kemram_analog"]
     return lines
 
@@ -141,7 +157,8 @@ def slice_pair():
 
 def main(root="."):
     for name, text in (("column_cells", column_cells()), ("column_wires", column_wires()), ("column", column()),
-                       ("array", array()), ("kemram_analog", analog()), ("slice_pair", slice_pair())):
+                       ("array", array()), ("row_path", row_path()), ("kemram_analog", analog()),
+                       ("slice_pair", slice_pair())):
         Path(root, "cells", f"{name}.sp").write_text("\n".join(text) + "\n")
 
 

@@ -91,13 +91,13 @@ def test_every_group_supply_is_a_port_and_vdd_is_gone(copy):
     ("xarray.xs2.xcore.xdpre", "precharge", "data_precharge"),
     ("xarray.xs5.xcore.xsa", "sense_amp", "sense_amps"),
     ("xarray.xs1.xol", "output_latch", "output_latches"),
-    ("xdec", "row_decoder", "decoder"),
-    ("xwld9", "wordline_driver", "wordline_drivers"),
-    ("xwle", "wordline_enable", "wordline_enable"),
+    ("xrow.xdec", "row_decoder", "decoder"),
+    ("xrow.xwld9", "wordline_driver", "wordline_drivers"),
+    ("xrow.xwle", "wordline_enable", "wordline_enable"),
     ("xsed", "sense_delay", "sense_delay"),
     ("xwren", "write_enable", "write_enable"),
     ("xbpre", "ctrl_buffer", "strobe_buffers"),
-    ("xbrow2", "ctrl_buffer", "row_rail_buffers"),
+    ("xrow.xbrow2", "ctrl_buffer", "row_rail_buffers"),
     ("xhd4", "ctrl_hold", "holds"),
 ])
 def test_leaf_supply_reaches_its_group_port(copy, cells, path_start, model, group):
@@ -136,7 +136,7 @@ XN y a vss vss sg13_lv_nmos w=1u l=0.13u
 def test_unclaimed_leaf_stops_the_copy():
     netlist = energy_split.parse(LEAF + """
 .subckt kemram_analog a y vdd vss
-XDEC a y vdd vss inv
+XSED a y vdd vss inv
 XSTRAY a y vdd vss inv
 .ends kemram_analog
 """)
@@ -147,7 +147,7 @@ XSTRAY a y vdd vss inv
 def test_supply_on_a_signal_pin_stops_the_copy():
     netlist = energy_split.parse(LEAF + """
 .subckt kemram_analog a y vdd vss
-XDEC vdd y vdd vss inv
+XSED vdd y vdd vss inv
 .ends kemram_analog
 """)
     with pytest.raises(NetlistError, match="not a supply"):
@@ -157,12 +157,12 @@ XDEC vdd y vdd vss inv
 def test_claimed_leaf_moves_to_its_group():
     netlist = energy_split.parse(LEAF + """
 .subckt kemram_analog a y vdd vss
-XDEC a y vdd vss inv
+XSED a y vdd vss inv
 .ends kemram_analog
 """)
     ports, lines = energy_split.split(netlist)["kemram_analog"]
-    assert ports == ["a", "y", "vdd_decoder", "vss"]
-    assert lines == ["XDEC a y vdd_decoder vss inv"]
+    assert ports == ["a", "y", "vdd_sense_delay", "vss"]
+    assert lines == ["XSED a y vdd_sense_delay vss inv"]
 
 
 def test_unclosed_subcircuit_fails():

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
     ("column_wires", netlists.column_wires()),
     ("column", netlists.column()),
     ("array", netlists.array()),
+    ("row_path", netlists.row_path()),
     ("kemram_analog", netlists.analog()),
     ("slice_pair", netlists.slice_pair()),
 ])

@@ -11,6 +11,8 @@ in d_cosim, and measures the analog macro on its own supply.
 import sys
 from pathlib import Path
 
+from kemram import netlists
+
 ROWS = 16
 BITS = 8
 WORDS = 32
@@ -417,6 +419,164 @@ def model_access():
     return lines
 
 
+# ------------------------------------------------------------------------------
+# Row path alone
+# ------------------------------------------------------------------------------
+
+# Controller output delays after the clock edge, from the kit cells of
+# benches/controller.inc at the slow Liberty corner: the clock gate for the
+# strobes (0.256 ns rising, 0.224 ns falling) and the latch for the row bits
+# (0.44 ns), each with the 20 ps of the bridges and the library.
+ROW_FIRST_EDGE_NS = 5.0
+STROBE_RISE_NS = 0.276
+STROBE_FALL_NS = 0.244
+ROW_BIT_NS = 0.46
+BRIDGE_EDGE_NS = 0.05
+ROW_BITS = 4
+ACCESS_WIDTH_UM = 0.2     # access device of cells/bitcell.sp
+COLUMNS = 16
+
+
+def row_edge(address):
+    """The rising clock edge of the cycle that opens address, in ns."""
+    return ROW_FIRST_EDGE_NS + address * PERIOD_NS
+
+
+def row_stop_ns():
+    return row_edge(ROWS)
+
+
+def bridge_pwl(points, start=0):
+    """points are (ns, 0 or 1) in time order; each change gets the bridge's 50 ps edge."""
+    words, level = ["0", "{vdd}" if start else "0"], start
+    for time, value in points:
+        if value != level:
+            words += [f"{time:g}n", "{vdd}" if level else "0", f"{time + BRIDGE_EDGE_NS:g}n", "{vdd}" if value else "0"]
+            level = value
+    return " ".join(words)
+
+
+def row_path_stimulus():
+    strobe = []
+    for address in range(ROWS):
+        strobe += [(row_edge(address) + STROBE_RISE_NS, 1), (row_edge(address) + PERIOD_NS / 2 + STROBE_FALL_NS, 0)]
+    lines = ["VDD     vdd      0  pwl(0 0 0.2n {vdd})",
+             f"VPRE    pre_n_c  0  pwl({bridge_pwl(strobe)})",
+             f"VWLEN   wl_en_c  0  pwl({bridge_pwl(strobe)})"]
+    for bit in reversed(range(ROW_BITS)):
+        changes = [(row_edge(address) - PERIOD_NS / 2 + ROW_BIT_NS, (address >> bit) & 1) for address in range(ROWS)]
+        lines.append(f"VROW{bit}   row{bit}_c   0  pwl({bridge_pwl(changes)})")
+    return lines
+
+
+def row_path_loads():
+    gates = ACCESS_WIDTH_UM * COLUMNS
+    lines = ["* pre_n: the bit-line and data-line precharge gates of 16 columns and",
+             "* 8 slices (1.3 um of PMOS each) and the wire across the array",
+             "XLPRE   vdd  pre_n  vdd  vdd  sg13_lv_pmos  w=31.2u  l=0.13u  ng=24",
+             "XCWPRE  pre_n  0  cparasitic c=9f", "",
+             "* hold: the clock gates of the nine holds (0.9 um of PMOS and 0.3 um of",
+             "* NMOS each) and the wire across the array",
+             "XLHOLDP vdd  hold   vdd  vdd  sg13_lv_pmos  w=8.1u   l=0.13u  ng=9",
+             "XLHOLDN 0    hold   0    0    sg13_lv_nmos  w=2.7u   l=0.13u  ng=9",
+             "XCWHOLD hold  0  cparasitic c=9f", "",
+             "* done: the write enable at rest, as in a read",
+             "XWREN   vdd  done  wr_en  vdd 0 write_enable",
+             "XCWWREN wr_en  0  cparasitic c=9f", "",
+             "* Word lines: in each column one access gate sees its cell node at 0 and the",
+             "* other at vdd. Each group of 16 is one device of 16 fingers, with its",
+             "* source and drain on the rail of the cell node so that no bit-line current",
+             "* flows. The wire is the extracted figure of the partner column, taken for",
+             "* all 16 columns (the drawn core's own lines read 0.93 to 0.96 fF a column)."]
+    for row in range(ROWS):
+        wire = COLUMNS * netlists.WORDLINE_FF[row]
+        lines += [f"XLZ{row:<3} 0    wl{row:<3} 0    0    sg13_lv_nmos  w={gates:g}u  l=0.13u  ng={COLUMNS}",
+                  f"XLO{row:<3} vdd  wl{row:<3} vdd  0    sg13_lv_nmos  w={gates:g}u  l=0.13u  ng={COLUMNS}",
+                  f"XCWL{row:<2} wl{row:<3} 0  cparasitic c={wire:.2f}f"]
+    return lines
+
+
+def row_path_measures():
+    """Control lines: addresses that open their own line alone, and the highest other line.
+
+    A cycle's window runs from its rising edge to the next one. A line is open
+    when it rises above half of vdd. A failed measure prints an error and
+    leaves both figures out.
+    """
+    numbers = " ".join(str(number) for number in range(ROWS))
+    return ["let failures = 0", "let rows_single = 0", "let highest_other = 0",
+            f"foreach address {numbers}",
+            "  let selected = $address",
+            f"  let start = {ROW_FIRST_EDGE_NS * 1e-9:g} + selected * {PERIOD_NS * 1e-9:g}",
+            f"  let stop = start + {PERIOD_NS * 1e-9:g}",
+            "  let lines_open = 0",
+            "  let own_open = 0",
+            f"  foreach row {numbers}",
+            "    let line = $row",
+            "    let peak = -1e3",
+            "    meas tran peak max v(wl$row) from=$&start to=$&stop",
+            "    if peak lt -1",
+            "      echo \"error: address $address: no peak of wl$row\"",
+            "      let failures = failures + 1",
+            "    end",
+            "    if peak gt supply/2",
+            "      let lines_open = lines_open + 1",
+            "    end",
+            "    if line eq selected",
+            "      if peak gt supply/2",
+            "        let own_open = 1",
+            "      end",
+            "    else",
+            "      if peak gt highest_other",
+            "        let highest_other = peak",
+            "      end",
+            "    end",
+            "  end",
+            "  if (lines_open eq 1) & (own_open eq 1)",
+            "    let rows_single = rows_single + 1",
+            "  else",
+            "    echo \"address $address: $&lines_open lines open, its own $&own_open\"",
+            "  end",
+            "end",
+            "if failures eq 0",
+            "  let wl_other_pct = 100 * highest_other / supply",
+            "  print rows_single",
+            "  print wl_other_pct",
+            "else",
+            "  echo \"error: $&failures measures failed, no figures\"",
+            "end"]
+
+
+def row_path():
+    lines = ["row_path  -  each row address opens its own word line alone", BANNER,
+             "* row_path.sp  -  each row address opens its own word line alone", BANNER,
+             "* Generated by kemram/benches.py; edit the generator, not this file.", "",
+             ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
+             ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ"]
+    lines += [f".include ../cells/{cell}.sp" for cell in
+              ("ctrl_buffer", "row_decoder", "wordline_enable", "wordline_driver", "write_enable", "row_path")]
+    lines += ["", ".param vdd=1.2", ".csparam supply={vdd}", ".options method=gear reltol=1e-4", "",
+              "* The macro's row path opens the sixteen row addresses in turn at 100 MHz,",
+              "* with the strobes and row bits as the controller gives them. Every cycle is",
+              "* a write as far as the row path can tell: the sense delay rests, so",
+              "* se_early_n stays high and each line is open for the whole access phase.",
+              "* The supply ramps from 0 V, because the dynamic rows and keepers have no",
+              "* unique operating point at ss_cold.", ""]
+    lines += rule("Controller outputs") + row_path_stimulus() + [""]
+    lines += rule("Strobe buffers and row path, as in kemram_analog")
+    lines += ["XBPRE   pre_n_c  pre_n  pre_n_x  vdd 0 ctrl_buffer fanout=12",
+              "XBWLEN  wl_en_c  wl_en  wl_en_x  vdd 0 ctrl_buffer fanout=2 first=1",
+              f"XROW    {' '.join(f'row{bit}_c' for bit in reversed(range(ROW_BITS)))} pre_n wl_en vdd "
+              f"{' '.join(f'wl{row}' for row in range(ROWS))}",
+              "+ done hold vdd 0 row_path", ""]
+    lines += rule("Loads of the array") + row_path_loads() + [""]
+    lines += rule("Analysis and figures")
+    lines += [f".save {' '.join(f'v(wl{row})' for row in range(ROWS))}", ".control",
+              f"tran {STEP_NS:g}n {row_stop_ns():g}n 0 {MAX_STEP_NS:g}n"]
+    lines += row_path_measures() + [".endc", "", ".end"]
+    return lines
+
+
 TOGGLE_PERIOD_NS = 100
 TOGGLED_PINS = ("addr0", "din0")
 
@@ -458,8 +618,8 @@ def standby_toggle():
 def main(root="."):
     for name, lines in (("macro_rw", macro_rw()), ("rw_power", rw_power()),
                         ("read_access", read_access()), ("model_access", model_access()),
-                        ("standby", standby()),
-                        ("standby_toggle", standby_toggle())):
+                        ("standby", standby()), ("standby_toggle", standby_toggle()),
+                        ("row_path", row_path())):
         Path(root, "benches", f"{name}.sp").write_text("\n".join(lines) + "\n")
 
 

@@ -29,6 +29,7 @@ def test_committed_netlist_is_current(name, lines):
     ("rw_power", benches.rw_power),
     ("read_access", benches.read_access),
     ("standby", benches.standby),
+    ("row_path", benches.row_path),
 ])
 def test_committed_bench_is_current(name, make):
     assert (ROOT / "benches" / f"{name}.sp").read_text() == "\n".join(make()) + "\n"

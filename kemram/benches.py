@@ -1,11 +1,13 @@
 # ==============================================================================
-# benches.py  -  types out the whole-macro benches
+# benches.py  -  types out the whole-macro and row-path benches
 # ==============================================================================
-"""Write benches/macro_rw.sp, rw_power.sp, read_access.sp, model_access.sp and the standby decks.
+"""Write benches/macro_rw.sp, rw_power.sp, read_access.sp, model_access.sp, the
+standby decks and row_path.sp.
 
-Run as `python3 -m kemram.benches` from the project root. Each deck drives the
-macro pins from PWL sources through kit sg13g2_buf_2 cells, runs the controller
-in d_cosim, and measures the analog macro on its own supply.
+Run as `python3 -m kemram.benches` from the project root. Each whole-macro deck
+drives the macro pins from PWL sources through kit sg13g2_buf_2 cells, runs the
+controller in d_cosim, and measures the analog macro on its own supply.
+row_path drives the row path alone with the controller's outputs as PWL sources.
 """
 
 import sys

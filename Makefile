@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all cosim netlists benches tables layout wiring test typical rules energy offset snm crossings clean
+.PHONY: all cosim netlists benches tables layout wiring test typical rules energy offset snm crossings setup_hold clean
 
 all: cosim wiring
 
@@ -97,6 +97,12 @@ offset:
 	$(SIM) sa_offset --corner tt --samples 300 --out $(SWEEP_OUT)/offset_tt > $(SWEEP_OUT)/offset_tt.log 2>&1; \
 	    status=$$?; cat $(SWEEP_OUT)/offset_tt.log; exit $$status
 	$(PYTHON) -m kemram.plots offset $(SWEEP_OUT)/offset_tt $(SWEEP_OUT)/offset_corners doc/offset_histogram.png
+
+# About 40 minutes on four cores: the setup and hold decks of both corners run side by side
+setup_hold: cosim wiring
+	@mkdir -p $(SWEEP_OUT)
+	$(SIM) setup_hold --corner ss_cold,ff_hot --out $(SWEEP_OUT)/setup_hold > $(SWEEP_OUT)/setup_hold.log 2>&1; \
+	    status=$$?; cat $(SWEEP_OUT)/setup_hold.log; exit $$status
 
 snm:
 	@mkdir -p $(SWEEP_OUT)

@@ -184,16 +184,21 @@ def inverse_checkerboard():
 # ------------------------------------------------------------------------------
 
 def levels(cycles):
-    """Each pin's value for every cycle; a pin takes its new value INPUT_CHANGE_NS after the previous edge."""
+    """Each pin's value for every cycle; a pin takes its new value INPUT_CHANGE_NS after the previous edge.
+
+    An idle cycle holds addr and din at 0, a bus cycle is idle with its
+    address and data on the pins.
+    """
     values = {pin: [] for pin in PINS}
     for cycle in cycles:
-        active = cycle.kind != "idle"
+        active = cycle.kind in ("read", "write")
+        driven = active or cycle.kind == "bus"
         values["cs"].append(int(active))
         values["we"].append(int(cycle.kind == "write"))
         for bit in range(5):
-            values[f"addr{bit}"].append((cycle.address >> bit) & 1 if active else 0)
+            values[f"addr{bit}"].append((cycle.address >> bit) & 1 if driven else 0)
         for bit in range(BITS):
-            values[f"din{bit}"].append((cycle.data >> bit) & 1 if cycle.kind == "write" else 0)
+            values[f"din{bit}"].append((cycle.data >> bit) & 1 if cycle.kind in ("write", "bus") else 0)
     return values
 
 
@@ -655,11 +660,53 @@ def standby_toggle():
                         "i_toggle_ua", 300, TOGGLED_PINS)
 
 
+ENERGY_GROUP = 4
+
+
+def cycle_energy_cycles():
+    """Writes that flip every bit, reads that move every dout bit, idle cycles, idle cycles under a busy bus."""
+    first, second = 9, 9 ^ 0x1F
+    cycles = start()
+    cycles += [Cycle("write", word, own_byte(word)) for word in (first, second, 13, 18)]
+    cycles += [Cycle("read", word, own_byte(word)) for word in (second, first, second, first, second)]
+    cycles += [Cycle("read", 0, 0x00)]
+    cycles += [Cycle("idle") for _ in range(ENERGY_GROUP)]
+    cycles += [Cycle("bus", word, 0xFF if index % 2 else 0x00) for index, word in enumerate((31, 0, 31, 0))]
+    cycles += [Cycle("idle")]
+    return cycles, {word: own_byte(word) ^ 0xFF for word in range(WORDS)} | {0: 0x00}
+
+
+def cycle_energy():
+    cycles, words = cycle_energy_cycles()
+    kinds = [cycle.kind for cycle in cycles]
+    groups = {"write": kinds.index("write"), "read": kinds.index("read") + 1,
+              "idle": kinds.index("idle", SYNC_CYCLES), "bus": kinds.index("bus")}
+    lines = header("cycle_energy", "energy of one read, write and idle cycle")
+    lines += ["* Four writes that flip all eight bits of their words, then reads that",
+              "* alternate between words 9 and 22, whose bytes differ in every bit, so each",
+              "* of the four counted reads moves all eight dout bits. A read of word 0",
+              "* (0x00) leaves the pins at 0 before four clocked cycles with cs low",
+              "* and static pins, and four with cs low while addr and din toggle between",
+              "* words 31 and 0 and bytes 0xFF and 0x00. Each group's charge from the",
+              "* analog macro's supply, times vdd, over its four cycles gives the energy",
+              "* of one cycle of that kind.", ""]
+    lines += macro(cycles, words)
+    lines += [""] + rule("Analysis and figures")
+    lines += [".save v(vdd) i(vmacro)", ".control"] + transient(cycles)
+    lines += [f"meas tran v_supply avg v(vdd) from={edge(SYNC_CYCLES):g}n to={stop_ns(cycles):g}n"]
+    for name, first in groups.items():
+        lines += [f"meas tran q_{name} integ i(vmacro) from={edge(first):g}n to={edge(first + ENERGY_GROUP):g}n",
+                  f"let e_{name}_pj = 1e12 * q_{name} * v_supply / {ENERGY_GROUP}",
+                  f"print e_{name}_pj"]
+    lines += [".endc", "", ".end"]
+    return lines
+
+
 def main(root="."):
     for name, lines in (("macro_rw", macro_rw()), ("rw_power", rw_power()),
                         ("read_access", read_access()), ("model_access", model_access()),
                         ("standby", standby()), ("standby_toggle", standby_toggle()),
-                        ("row_path", row_path())):
+                        ("row_path", row_path()), ("cycle_energy", cycle_energy())):
         Path(root, "benches", f"{name}.sp").write_text("\n".join(lines) + "\n")
 
 

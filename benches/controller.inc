@@ -51,8 +51,10 @@ Actrl [ctrl_clk ctrl_rst_n ctrl_cs ctrl_we
 * sg13g2_lgcp_1, CLK to GCLK
 .model kemram_ctrl_strobe d_buffer rise_delay=0.2559n fall_delay=0.2243n input_load=1f
 
-* sg13g2_dllrq_1, D to Q
-.model kemram_ctrl_latch  d_buffer rise_delay=0.4396n fall_delay=0.3879n input_load=1f
+* row, col and wdata move when clk falls and their latches open. Synthesis
+* gates the latches with sg13g2_a21oi_1 (B1 to Y, 0.3089 ns rising) in front of
+* sg13g2_dlhq_1 (GATE to Q, 0.3773 ns rising and 0.3845 ns falling).
+.model kemram_ctrl_latch  d_buffer rise_delay=0.6862n fall_delay=0.6934n input_load=1f
 
 Actrl_pre_n     ctrl_pre_n_z     ctrl_pre_n     kemram_ctrl_strobe
 Actrl_wl_en     ctrl_wl_en_z     ctrl_wl_en     kemram_ctrl_strobe

@@ -448,8 +448,9 @@ def standby():
 
 def standby_toggle():
     notes = ["* As standby, but addr0 and din0 toggle at 10 MHz from 100 ns, as a shared",
-             "* bus might while the macro is idle. The input latches are open while clk",
-             "* is low, so the edges reach the column and data holds. Only the analog",
+             "* bus might while the macro is idle. The address and data latches follow",
+             "* the pins only while cs is high or rst_n is low, so they close when rst_n",
+             "* rises at 2 ns and the edges stop at the controller. Only the analog",
              "* macro's current is measured; the controller is co-simulated logic."]
     return idle_current("standby_toggle", "idle current with two inputs toggling", notes, 30,
                         "i_toggle_ua", 300, TOGGLED_PINS)

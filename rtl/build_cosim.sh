@@ -31,5 +31,8 @@ if ! ngspice vlnggen -- -sv --top-module kemram_ctrl_cosim \
     exit 1
 fi
 
+# Copied beside the target and renamed over it, because a bench that is
+# running keeps the old library mapped and crashes if it is rewritten in place.
 mkdir -p "$(dirname "$output")"
-cp kemram_ctrl_cosim.so "$output"
+cp kemram_ctrl_cosim.so "$output.new"
+mv -f "$output.new" "$output"

@@ -53,6 +53,7 @@ module kemram_ctrl (
     output logic       se_launch
 );
 
+  logic       capture;
   logic       cs_latched;
   logic       we_latched;
   logic [1:0] reset_sync;
@@ -65,17 +66,31 @@ module kemram_ctrl (
   logic       we_gated;
   logic       se_gated;
 
-  // Input latches, transparent while clk is low
+  // Input latches
+  // Address, data and we follow the pins only while clk is low and cs is
+  // high, so a bus that toggles while the macro is deselected stops here.
+  // cs gates their clock and must be steady before clk falls. They also
+  // follow while rst_n is low, or a bus that holds cs low through reset would
+  // leave them unknown until the first access. ready cannot replace rst_n
+  // because it never rises with the clock stopped, so the latches would stay
+  // open. The cs latch opens whenever clk is low. Gated by its own value it
+  // would never reopen after an idle cycle, and gated by the cs pin it would
+  // keep 1 and repeat the last access.
   // No reset here on purpose. A reset that cuts a write short must not change
   // col or wdata while the word line is still closing, or the neighbouring
   // word would be written too. Only the interrupted word is left undefined.
+  assign capture = !clk && (cs || !rst_n);
+
   always_latch begin
-    if (!clk) begin
+    if (capture) begin
       {row, col} = addr;
       wdata      = din;
-      cs_latched = cs;
       we_latched = we;
     end
+  end
+
+  always_latch begin
+    if (!clk) cs_latched = cs;
   end
 
   // Reset synchroniser

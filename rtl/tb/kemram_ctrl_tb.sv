@@ -63,19 +63,32 @@ module kemram_ctrl_tb;
 
   always @(negedge rst_n) edges_since_release = 0;
 
+  // Address, data and we follow the pins while clk is low and cs is high or
+  // rst_n is low, and otherwise keep their value exactly. cs follows its pin
+  // whenever clk is low.
+  logic [4:0] addr_held;
+  logic [7:0] din_held;
+  logic       we_held;
+  logic       cs_held;
+
+  always @(clk, rst_n, cs, we, addr, din) begin
+    if (clk === 1'b0 && (cs === 1'b1 || rst_n === 1'b0)) begin
+      addr_held = addr;
+      din_held  = din;
+      we_held   = we;
+    end
+    if (clk === 1'b0) cs_held = cs;
+  end
+
   task automatic report(input string message);
     failures++;
     if (failures <= REPORT_LIMIT) $display("mismatch at %0t ps: %s", $time, message);
   endtask
 
   task automatic check();
-    logic       access;
-    logic [4:0] addr_expected;
-    logic [7:0] din_expected;
+    logic access;
 
-    access        = clk && rst_n && edges_since_release >= 3 && cs_at_edge;
-    addr_expected = clk ? addr_at_edge : addr;
-    din_expected  = clk ? din_at_edge : din;
+    access = clk && rst_n && edges_since_release >= 3 && cs_at_edge;
 
     if (pre_n !== access) report($sformatf("pre_n is %b, expected %b", pre_n, access));
     if (wl_en !== access) report($sformatf("wl_en is %b, expected %b", wl_en, access));
@@ -83,10 +96,15 @@ module kemram_ctrl_tb;
       report($sformatf("we_en is %b, expected %b", we_en, access && we_at_edge));
     if (se_launch !== (access && !we_at_edge))
       report($sformatf("se_launch is %b, expected %b", se_launch, access && !we_at_edge));
-    if ({row, col} !== addr_expected)
-      report($sformatf("row, col is %h, %b, expected %h, %b", row, col, addr_expected[4:1],
-                       addr_expected[0]));
-    if (wdata !== din_expected) report($sformatf("wdata is %h, expected %h", wdata, din_expected));
+    if (access && (addr_held !== addr_at_edge || din_held !== din_at_edge || we_held !== we_at_edge))
+      report("an access met latches that did not hold the pins of its rising edge");
+    if ({row, col} !== addr_held)
+      report($sformatf("row, col is %h, %b, expected %h, %b", row, col, addr_held[4:1], addr_held[0]));
+    if (wdata !== din_held) report($sformatf("wdata is %h, expected %h", wdata, din_held));
+    if (dut.we_latched !== we_held)
+      report($sformatf("latched we is %b, expected %b", dut.we_latched, we_held));
+    if (dut.cs_latched !== cs_held)
+      report($sformatf("latched cs is %b, expected %b", dut.cs_latched, cs_held));
   endtask
 
   // ----------------------------------------------------------------------------
@@ -133,6 +151,8 @@ module kemram_ctrl_tb;
 
   always @(row, col, wdata) begin
     if ($realtime > 0.0 && clk !== 1'b0) report("row, col or wdata moved while clk was high");
+    if ($realtime > 0.0 && cs === 1'b0 && rst_n === 1'b1)
+      report("row, col or wdata moved while the macro was deselected");
   end
 
   // ----------------------------------------------------------------------------
@@ -143,11 +163,13 @@ module kemram_ctrl_tb;
     return low + int'({$random(seed)} % (high - low + 1));
   endfunction
 
-  // Wait a random time inside the current half period, clear of both edges.
-  // Steps of 10 ps keep every change off the sampling instants, which lie
-  // 1 ps after an edge or a change and 2.501 ns after an edge.
+  // Wait a random time inside what is left of the current half period, clear
+  // of both edges. Steps of 10 ps keep every change off the sampling instants,
+  // which lie 1 ps after an edge or a change and 2.501 ns after an edge.
   task automatic wait_inside_phase(output int waited_ps);
-    waited_ps = 10 * random_range(EDGE_GUARD_PS / 10, (HALF_PS - 2 * EDGE_GUARD_PS) / 10);
+    int left_ps;
+    left_ps   = HALF_PS - int'(longint'($realtime * 1000.0) % HALF_PS);
+    waited_ps = 10 * random_range(EDGE_GUARD_PS / 10, (left_ps - 2 * EDGE_GUARD_PS) / 10);
     #(waited_ps * 1ps);
   endtask
 
@@ -160,25 +182,36 @@ module kemram_ctrl_tb;
     #0.001 check();
   endtask
 
-  task automatic apply_random();
-    apply(random_range(0, 1), random_range(0, 1), random_range(0, 31), random_range(0, 255));
-  endtask
-
-  // One cycle from its clock-low half: the inputs are set during the low half,
-  // and in the high half they are optionally replaced by random ones, which
-  // the controller must ignore until clk falls.
+  // One cycle, from the clock-high half before its rising edge to that edge.
+  // cs is set in the clock-high half and held through the clock-low half, as
+  // its clock gating requires. The other pins are set with it, or replaced by
+  // random ones when scrambled, and set again in the clock-low half.
   task automatic cycle(input logic cs_value, input logic we_value, input logic [4:0] addr_value,
                        input logic [7:0] din_value, input bit scramble);
     int waited_ps;
-    if (clk !== 1'b0) @(negedge clk);
+    if (clk !== 1'b1) @(posedge clk);
+    wait_inside_phase(waited_ps);
+    if (scramble) apply(cs_value, random_range(0, 1), random_range(0, 31), random_range(0, 255));
+    else          apply(cs_value, we_value, addr_value, din_value);
+    @(negedge clk);
     wait_inside_phase(waited_ps);
     apply(cs_value, we_value, addr_value, din_value);
     @(posedge clk);
-    if (scramble) begin
-      wait_inside_phase(waited_ps);
-      apply_random();
-    end
+  endtask
+
+  // A deselected cycle on a busy bus: we, addr and din take random values in
+  // the clock-high half and change again several times while clk is low.
+  task automatic idle_cycle(input int changes);
+    int waited_ps;
+    if (clk !== 1'b1) @(posedge clk);
+    wait_inside_phase(waited_ps);
+    apply(1'b0, random_range(0, 1), random_range(0, 31), random_range(0, 255));
     @(negedge clk);
+    repeat (changes) begin
+      #(10 * random_range(10, 100) * 1ps);
+      apply(1'b0, ~we, ~addr ^ 5'(random_range(0, 31)), ~din ^ 8'(random_range(0, 255)));
+    end
+    @(posedge clk);
   endtask
 
   task automatic set_reset(input logic level);
@@ -214,27 +247,44 @@ module kemram_ctrl_tb;
     cycle(1'b1, 1'b1, 5'd21, 8'h5A, 1'b1);
     cycle(1'b1, 1'b0, 5'd10, 8'hC3, 1'b1);
 
+    // A write, a deselected cycle on a busy bus, and a read of the same word
+    cycle(1'b1, 1'b1, 5'd9, 8'hA5, 1'b0);
+    idle_cycle(4);
+    cycle(1'b1, 1'b0, 5'd9, 8'h5A, 1'b0);
+
+    // Several deselected cycles after a read, then a write
+    repeat (3) idle_cycle(random_range(1, 4));
+    cycle(1'b1, 1'b1, 5'd22, 8'h96, 1'b1);
+
     // Reset pulse inside one clock-high half during a write
-    apply(1'b1, 1'b1, 5'd9, 8'h3C);
-    @(posedge clk);
+    cycle(1'b1, 1'b1, 5'd9, 8'h3C, 1'b0);
     #1.0 set_reset(1'b0);
     #2.0 set_reset(1'b1);
     repeat (5) cycle(1'b1, 1'b1, 5'd9, 8'h3C, 1'b0);
 
     // Reset during a write, released in a later clock-high half
-    @(posedge clk);
     #1.5 set_reset(1'b0);
     repeat (2) @(posedge clk);
     #2.2 set_reset(1'b1);
     repeat (5) cycle(1'b1, 1'b0, 5'd9, 8'h00, 1'b1);
 
     // Reset asserted in a clock-low half, released in a clock-high half
+    @(negedge clk);
     #1.0 set_reset(1'b0);
     @(posedge clk);
     #0.7 set_reset(1'b1);
     repeat (5) cycle(1'b1, 1'b0, 5'd31, 8'hFF, 1'b0);
 
-    // Random cycles with occasional reset pulses
+    // Reset pulse while deselected, the bus still busy
+    idle_cycle(2);
+    @(negedge clk);
+    #1.2 set_reset(1'b0);
+    #2.0 set_reset(1'b1);
+    repeat (4) idle_cycle(3);
+    cycle(1'b1, 1'b0, 5'd9, 8'h00, 1'b0);
+
+    // Random cycles with occasional reset pulses; one in four is deselected,
+    // and half of those see a busy bus
     repeat (RANDOM_CYCLES) begin
       if (random_range(0, 49) == 0) begin
         fork
@@ -249,8 +299,14 @@ module kemram_ctrl_tb;
           end
         join_none
       end
-      cycle(random_range(0, 3) != 0, random_range(0, 1), random_range(0, 31),
-            random_range(0, 255), random_range(0, 1));
+      if (random_range(0, 3) != 0)
+        cycle(1'b1, random_range(0, 1), random_range(0, 31), random_range(0, 255),
+              random_range(0, 1));
+      else if (random_range(0, 1) == 0)
+        idle_cycle(random_range(1, 4));
+      else
+        cycle(1'b0, random_range(0, 1), random_range(0, 31), random_range(0, 255),
+              random_range(0, 1));
     end
 
     wait fork;

@@ -269,6 +269,28 @@ correct, on top of the one before it.
 
 The row is met at 235.26 uW with the second attempt.
 
+1.14 Input latches on an idle bus
+---------------------------------
+
+The address, data and we latches were open whenever clk was low, so a bus
+that toggled while the macro was deselected switched row, col and wdata in the
+array. With addr0 and din0 toggling at 10 MHz, cs low and the clock stopped,
+the analog macro drew 5.36 uA at ff_hot against the 4 uA of the standby row
+(standby_toggle, extracted core, run I). These latches now open only while clk
+is low and cs is high, or while rst_n is low. The cs latch still opens
+whenever clk is low. Without the rst_n term, a controller whose bus holds cs
+low through reset kept its 13 row, col and wdata outputs unknown until the
+first access (controller_reset on a scratch copy without the term). With the
+change, standby_toggle at ff_hot gives 3.538 uA, the same as standby to within
+0.1 nA (signoff sim, standby_toggle and standby at ff_hot, commit d0641d9,
+extracted core with the other blocks as schematics).
+
+The latch clock now depends on cs, so cs must be steady before clk falls
+(datasheet, section 4.3). The controller bench used to set every pin inside
+the clock-low half, which that rule no longer allows for cs. Its cycles now
+set cs in the clock-high half before the cycle and the other pins again while
+clk is low.
+
 2. Simulation
 =============
 
@@ -418,6 +440,16 @@ in place of ngspice's 100, and the long decks now carry it. With it the fault's
 model split was 32.9 mV at ss_cold and 40.7 mV at sf_cold (signoff sim, model
 at ss_cold and sf_cold, in a scratch copy with the decks of commit 78dd400 and the patch
 applied).
+
+2.12 Co-simulation library rebuilt under a running bench
+---------------------------------------------------------
+
+A run of make cosim while standby and standby_toggle were running at ff_hot
+stopped both ngspice runs with exit code -11. build_cosim.sh copied the new
+library over the old one in place, while ngspice still had the old file
+mapped. The script now writes the library beside the target and renames it
+over the target, so a running bench keeps the old file. A rebuild during
+read_access at tt then left that run going.
 
 3. Layout
 =========
@@ -1066,6 +1098,20 @@ The worst hold path runs from clk through the clock gate of pre_n to the
 output, so the clock is the data. report_checks then folds the clock network
 into one row and shows no cell arc, so the report that reads the applied
 derate expands the clock path.
+
+5.4 Clock gating of the input latches
+-------------------------------------
+
+Synthesis makes the enable of the address, data and we latches from one
+sg13g2_a21oi_1 with clk on B1 and an inverter on cs, and maps the latches to
+sg13g2_dlhq_1. OpenSTA infers a clock-gating check on that gate, with setup of
+cs and rst_n against the falling clk edge. Its hold check on the same gate
+pairs the launch of one cycle with the rising edge of the cycle before, so its
+reported slack is one period high (10.26 ns at the fast corner). Taken against
+the rising edge of the launch, the report's own arrivals give 0.26 ns at the
+fast corner and 0.56 ns at the slow one. The worst slack of the run (0.118 ns,
+hold of cs at its own latch) is below both, so controller_slack is not
+affected and the constraints are unchanged.
 
 6. Test patterns
 ================

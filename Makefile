@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all cosim netlists benches tables layout wiring test typical rules energy offset snm crossings setup_hold clean
+.PHONY: all cosim netlists benches tables layout wiring test typical rules energy offset snm crossings characterise clean
 
 all: cosim wiring
 
@@ -98,11 +98,20 @@ offset:
 	    status=$$?; cat $(SWEEP_OUT)/offset_tt.log; exit $$status
 	$(PYTHON) -m kemram.plots offset $(SWEEP_OUT)/offset_tt $(SWEEP_OUT)/offset_corners doc/offset_histogram.png
 
-# About 40 minutes on four cores: the setup and hold decks of both corners run side by side
-setup_hold: cosim wiring
+# The integrator's figures of the datasheet: setup and hold of the pins at
+# ss_cold and ff_hot (about 40 minutes on four cores), the fastest dout with
+# the fast controller at ff_hot, the energy of each kind of cycle, and standby
+# at tt and ss_cold beside the ff_hot of CI.
+characterise: cosim wiring
 	@mkdir -p $(SWEEP_OUT)
-	$(SIM) setup_hold --corner ss_cold,ff_hot --out $(SWEEP_OUT)/setup_hold > $(SWEEP_OUT)/setup_hold.log 2>&1; \
-	    status=$$?; cat $(SWEEP_OUT)/setup_hold.log; exit $$status
+	@failed=""; \
+	for run in setup_hold:ss_cold,ff_hot clock_to_dout:ff_hot cycle_energy:tt,ss_cold,ff_hot standby:tt,ss_cold; do \
+	    set -- $$(echo $$run | tr : ' '); \
+	    echo "$(SIM) $$1 --corner $$2"; \
+	    $(SIM) $$1 --corner $$2 --out $(SWEEP_OUT)/$$1 > $(SWEEP_OUT)/$$1.log 2>&1 || failed="$$failed $$1"; \
+	    cat $(SWEEP_OUT)/$$1.log; \
+	done; \
+	test -z "$$failed" || { echo "failed:$$failed"; exit 1; }
 
 snm:
 	@mkdir -p $(SWEEP_OUT)

@@ -239,17 +239,28 @@ def stimulus(cycles, clock=True):
     return lines
 
 
-def localise(text, header, netlist, folder):
+def controller_delays(text, delays):
+    """controller.inc with the rise and fall delays of the named d_buffer models replaced, in ns."""
+    for name, (rise, fall) in delays.items():
+        pattern = rf"(^\.model\s+{name}\s+d_buffer\s+)rise_delay=\S+\s+fall_delay=\S+"
+        text, count = re.subn(pattern, rf"\g<1>rise_delay={rise:g}n fall_delay={fall:g}n", text, flags=re.M)
+        if count != 1:
+            raise ValueError(f"benches: controller.inc has no d_buffer model {name}")
+    return text
+
+
+def localise(text, header, netlist, folder, delays=None):
     """A generated deck with a sign-off run's corner header and netlist in place of its models and cells.
 
     Cells that the netlist holds are dropped from the includes, the others are
     taken from cells/, and the controller's bridges are copied into folder
-    with the project's root filled in.
+    with the project's root filled in and, if given, other output delays.
     """
     root = Path(__file__).resolve().parent.parent
     cells = set(re.findall(r"^\.subckt\s+(\w+)", Path(netlist).read_text(), re.M | re.I))
     controller = Path(folder, "controller.inc")
-    controller.write_text(Path(root, "benches", "controller.inc").read_text().replace("$ROOT", str(root)))
+    bridges = Path(root, "benches", "controller.inc").read_text().replace("$ROOT", str(root))
+    controller.write_text(controller_delays(bridges, delays or {}))
     lines, placed = [], False
     for line in text.splitlines():
         include = re.match(r"\.include\s+\.\./cells/(\w+)\.sp", line)

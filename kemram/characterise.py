@@ -17,10 +17,14 @@ the others earlier (setup) or later (hold), because d_cosim loses the output
 change of the first of two input events in one analog time step. The figure
 is therefore that of bit 0 of addr and din.
 
-Run as `python3 -m kemram.characterise setup_hold` by the bench of that name
-in sweeps/kemram_sweeps.toml, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_DIR. Every step's offsets and verdicts go to setup_hold.log in the run
-folder, failures too.
+`python3 -m kemram.characterise clock_to_dout` times the fastest and the
+slowest dout bit over reads that move all eight, with the controller's output
+delays of the fast Liberty corner in place of the slow ones that the other
+benches use, for the hold of the register that captures dout.
+
+Both run as benches of sweeps/kemram_sweeps.toml, which sets SIGNOFF_HEADER,
+SIGNOFF_NETLIST and SIGNOFF_DIR. Every step's offsets and verdicts go to
+setup_hold.log in the run folder, failures too.
 """
 
 import os
@@ -41,6 +45,14 @@ BOUNDS_NS = {"setup": (-0.4, 1.6), "hold": (-0.6, 1.0)}   # (failing, passing)
 RESOLUTION_NS = 0.0625
 SAMPLE_BEFORE_EDGE_NS = 0.3
 HIGH_SHARE, LOW_SHARE = 0.7, 0.3
+
+# Fast Liberty corner (1.32 V, -40 C), at the entry of the slow values in
+# benches/controller.inc (input slew 0.0966 ns, load 0.0234 pF): sg13g2_lgcp_1
+# CLK to GCLK, and sg13g2_a21oi_1 B1 to Y (0.1489 ns rising) before
+# sg13g2_dlhq_1 GATE to Q (0.1704 ns rising, 0.1741 ns falling).
+FAST_DELAYS_NS = {"kemram_ctrl_strobe": (0.1206, 0.1096), "kemram_ctrl_latch": (0.3193, 0.3230)}
+DOUT_WORDS = (9, 22)
+DOUT_READS = 4
 
 
 # ------------------------------------------------------------------------------
@@ -260,9 +272,52 @@ def search(kind, header, netlist, folder, vdd, record):
     return bounds
 
 
+# ------------------------------------------------------------------------------
+# Clock to dout with the fast controller
+# ------------------------------------------------------------------------------
+
+def dout_deck():
+    """Reads that alternate between two words whose bytes differ in every bit."""
+    first, second = DOUT_WORDS
+    words = {word: stored(word) for word in range(benches.WORDS)}
+    words[second] = words[first] ^ 0xFF
+    reads = [benches.Cycle("read", (second, first)[index % 2], words[(second, first)[index % 2]])
+             for index in range(DOUT_READS + 1)]
+    cycles = benches.start() + reads + [benches.Cycle("idle")]
+    lines = benches.header("clock_to_dout", "fastest and slowest dout bit")
+    lines += benches.macro(cycles, words)
+    lines += [""] + benches.rule("Analysis and figures")
+    lines += [f".save v(clk_i) {' '.join(benches.outputs())}", ".control", benches.XSPICE_TRTOL,
+              f"tran {benches.STEP_NS:g}n {benches.stop_ns(cycles):g}n 0 {benches.MAX_STEP_NS:g}n"]
+    for read in range(1, DOUT_READS + 1):
+        start = benches.edge(benches.SYNC_CYCLES + read)
+        for bit in range(benches.BITS):
+            lines += [f"meas tran t_r{read}_b{bit} trig v(clk_i) val=$&half rise=1 td={start - 1:g}n "
+                      f"targ v(dout{bit}) val=$&half cross=1 td={start:g}n"]
+    lines += [".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dout_times(found):
+    """Fastest and slowest clk-to-dout over every counted read and bit, in ns; a missing one raises."""
+    times = []
+    for read in range(1, DOUT_READS + 1):
+        for bit in range(benches.BITS):
+            name = f"t_r{read}_b{bit}"
+            if name not in found:
+                raise RuntimeError(f"clock_to_dout: no measure {name}")
+            times.append(found[name] * 1e9)
+    return min(times), max(times)
+
+
+def clock_to_dout(header, netlist, folder):
+    text = benches.localise(dout_deck(), header, netlist, folder, FAST_DELAYS_NS)
+    return dout_times(run_deck(folder, "clock_to_dout", text))
+
+
 def main(argv):
-    if argv[1:] != ["setup_hold"]:
-        print("usage: python3 -m kemram.characterise setup_hold", file=sys.stderr)
+    if argv[1:] not in (["setup_hold"], ["clock_to_dout"]):
+        print("usage: python3 -m kemram.characterise setup_hold|clock_to_dout", file=sys.stderr)
         return 2
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -271,6 +326,16 @@ def main(argv):
         print(f"setup_hold: the bench environment is incomplete ({error})", file=sys.stderr)
         return 1
     model.write_spiceinit(folder)
+    if argv[1] == "clock_to_dout":
+        try:
+            fastest, slowest = clock_to_dout(header, netlist, folder)
+        except (RuntimeError, OSError, ValueError) as error:
+            print(error, file=sys.stderr)
+            return 1
+        print("* controller output delays of the fast Liberty corner")
+        print(f"t_dout_min_ns = {fastest:.4f}")
+        print(f"t_dout_max_ns = {slowest:.4f}")
+        return 0
     log = Path(folder, "setup_hold.log")
     log.write_text("")
 

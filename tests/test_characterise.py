@@ -133,3 +133,46 @@ def test_main_needs_its_bench_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     assert characterise.main(["characterise", "setup_hold"]) == 1
     assert characterise.main(["characterise"]) == 2
+
+
+# ------------------------------------------------------------------------------
+# Clock to dout
+# ------------------------------------------------------------------------------
+
+def dout_found(times_ns):
+    return {f"t_r{read}_b{bit}": times_ns[(read - 1) * benches.BITS + bit] * 1e-9
+            for read in range(1, characterise.DOUT_READS + 1) for bit in range(benches.BITS)}
+
+
+def test_dout_times_picks_the_fastest_and_slowest_in_both_orders():
+    count = characterise.DOUT_READS * benches.BITS
+    rising = [1.0 + 0.01 * index for index in range(count)]
+    assert characterise.dout_times(dout_found(rising)) == pytest.approx((1.0, 1.0 + 0.01 * (count - 1)))
+    assert characterise.dout_times(dout_found(rising[::-1])) == pytest.approx((1.0, 1.0 + 0.01 * (count - 1)))
+
+
+def test_dout_times_missing_measure_raises():
+    found = dout_found([1.2] * (characterise.DOUT_READS * benches.BITS))
+    del found["t_r3_b5"]
+    with pytest.raises(RuntimeError):
+        characterise.dout_times(found)
+
+
+def test_dout_reads_move_every_bit():
+    first, second = characterise.DOUT_WORDS
+    deck = characterise.dout_deck()
+    assert deck.count("meas tran t_r") == characterise.DOUT_READS * benches.BITS
+    assert first ^ second == 0x1F
+
+
+def test_fast_delays_replace_the_slow_ones():
+    text = open("benches/controller.inc").read()
+    fast = benches.controller_delays(text, characterise.FAST_DELAYS_NS)
+    assert "rise_delay=0.1206n fall_delay=0.1096n" in fast
+    assert "rise_delay=0.3193n fall_delay=0.323n" in fast
+    assert fast.count("d_buffer") == text.count("d_buffer")
+
+
+def test_delays_of_an_unknown_model_raise():
+    with pytest.raises(ValueError):
+        benches.controller_delays(open("benches/controller.inc").read(), {"kemram_ctrl_nothing": (0.1, 0.1)})

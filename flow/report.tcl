@@ -56,3 +56,13 @@ foreach scene $::env(CORNERS) {
     report_checks -from $port -path_delay min_max -scenes $scene -digits 4 -format full >> $report
   }
 }
+
+# ------------------------------------------------------------------------------
+# Input pins
+# ------------------------------------------------------------------------------
+
+# Each input's load as the macro presents it: the cells it drives and its wire
+heading $report "pins"
+foreach port [all_inputs] {
+  report_net -digits 4 [get_full_name $port] >> $report
+}

@@ -4,7 +4,8 @@
 """Read the figures of the controller's flow run from its own reports and logs.
 
 The reports directory holds 6_kemram.rpt, which flow/report.tcl writes at the
-end of the flow, and the logs directory holds the router's log and the final
+end of the flow (timing, and the load of every input pin; a bus prints its
+largest bit), and the logs directory holds the router's log and the final
 metrics. Any report that is missing, or any part of one that does not read as
 expected, raises FlowReportError, and no figure is printed for it.
 """
@@ -275,6 +276,28 @@ def input_window(paths, period):
 VIOLATIONS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$")
 
 
+def pin_loads(text):
+    """Total capacitance of each input port's net, the larger end of its range, in fF."""
+    loads, net = {}, None
+    for line in text.splitlines():
+        heading = re.match(r"^Net\s+(\S+)\s*$", line)
+        if heading:
+            net = heading.group(1)
+            continue
+        total = re.match(r"^\s*Total capacitance:\s*(\S+)\s*$", line)
+        if total:
+            if net is None or net in loads:
+                raise FlowReportError(f"pins: a total capacitance without its net ({line.strip()})")
+            ends = total.group(1).split("-")
+            if len(ends) > 2:
+                raise FlowReportError(f"pins: capacitance '{total.group(1)}' of {net}")
+            loads[net] = 1000 * max(number(end, f"capacitance of {net}") for end in ends)
+            net = None
+    if not loads or net is not None:
+        raise FlowReportError("pins: no net with its total capacitance")
+    return loads
+
+
 def route_violations(text):
     """The detailed router's count after its last iteration."""
     if "[INFO DRT-0198] Complete detail routing." not in text:
@@ -360,6 +383,12 @@ def figures(reports, logs, corners=("slow", "fast"), seconds=None):
         "input_setup_ns": setup,
         "input_hold_ns": hold,
     }
+    loads = pin_loads(section(found, "pins"))
+    for port in ("clk", "rst_n", "cs", "we", "addr", "din"):
+        nets = [net for net in loads if re.fullmatch(rf"{port}(\[\d+\])?", net)]
+        if not nets:
+            raise FlowReportError(f"pins: no load of {port}")
+        result[f"pin_{port}_ff"] = max(loads[net] for net in nets)
     if seconds is not None:
         result["flow_minutes"] = seconds / 60
     corners_of = {"input_setup_ns": setup_corner, "input_hold_ns": hold_corner}
@@ -376,6 +405,7 @@ FORMATS = {
     "flow_minutes": "{:.2f}",
     "input_setup_ns": "{:.3f}",
     "input_hold_ns": "{:.3f}",
+    **{f"pin_{port}_ff": "{:.2f}" for port in ("clk", "rst_n", "cs", "we", "addr", "din")},
 }
 
 

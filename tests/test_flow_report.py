@@ -2,8 +2,9 @@
 # test_flow_report.py  -  tests of the flow report reader
 # ==============================================================================
 """The case in cases/flow is a trimmed copy of one flow run: the timing report
-with three inputs kept, the router's iteration lines and some final metrics.
-The expected figures were worked out by hand from its rows.
+with three inputs kept, the router's iteration lines and some final metrics,
+and the pins section of a later run, on the controller that gates its input
+latches by cs. The expected figures were worked out by hand from its rows.
 """
 
 import re
@@ -70,8 +71,56 @@ def test_printed_figures(case, capsys):
         "area_um2": "1199.3",
         "input_setup_ns": "5.084",
         "input_hold_ns": "0.300",
+        "pin_clk_ff": "12.10",
+        "pin_rst_n_ff": "6.80",
+        "pin_cs_ff": "8.40",
+        "pin_we_ff": "3.20",
+        "pin_addr_ff": "6.00",
+        "pin_din_ff": "5.70",
         "flow_minutes": "1.50",
     }
+
+
+# ------------------------------------------------------------------------------
+# Pin loads
+# ------------------------------------------------------------------------------
+
+def test_pin_loads_take_the_upper_end_of_each_range(case):
+    result, _ = figures(case)
+    # addr[4]: 0.0059-0.0060 pF, the largest of the bus; cs 0.0080-0.0084
+    assert result["pin_addr_ff"] == pytest.approx(6.0)
+    assert result["pin_cs_ff"] == pytest.approx(8.4)
+
+
+@pytest.mark.parametrize("first, last, expected", [("0.0059-0.0060", "0.0033-0.0035", 6.0),
+                                                   ("0.0033-0.0035", "0.0059-0.0060", 6.0)])
+def test_largest_bit_of_a_bus_in_both_orders(case, first, last, expected):
+    edit(case, "6_kemram.rpt", "Total capacitance: 0.0059-0.0060", "Total capacitance: FIRST")
+    edit(case, "6_kemram.rpt", "Net addr[0]\n Pin capacitance: 0.0014-0.0016\n Wire capacitance: 0.0019-0.0019\n"
+         " Total capacitance: 0.0033-0.0035", "Net addr[0]\n Pin capacitance: 0.0014-0.0016\n"
+         " Wire capacitance: 0.0019-0.0019\n Total capacitance: LAST")
+    edit(case, "6_kemram.rpt", "FIRST", first)
+    edit(case, "6_kemram.rpt", "LAST", last)
+    result, _ = figures(case)
+    assert result["pin_addr_ff"] == pytest.approx(expected)
+
+
+def test_missing_pins_section_fails(case):
+    edit(case, "6_kemram.rpt", "#### pins", "#### pin list")
+    with pytest.raises(FlowReportError):
+        figures(case)
+
+
+def test_garbled_pin_capacitance_fails(case):
+    edit(case, "6_kemram.rpt", "Total capacitance: 0.0080-0.0084", "Total capacitance: 0.0080-x")
+    with pytest.raises(FlowReportError):
+        figures(case)
+
+
+def test_missing_port_fails(case):
+    edit(case, "6_kemram.rpt", "Net we\n", "Net wx\n")
+    with pytest.raises(FlowReportError):
+        figures(case)
 
 
 def test_violated_slack_is_negative(case):

@@ -394,3 +394,70 @@ tt, ss_cold and ff_hot, and reported the findings below.
      - low
      - The datasheet states that a read cut by reset leaves dout undefined.
      - Read in the datasheet.
+
+5. Review of the gated input latches
+====================================
+
+The change that opens the addr, din and we latches only while the incoming cs
+is high was given, with the specification, to a reader who had no part in it.
+The reader worked the cases through a copy of the controller with its
+self-checking bench, a copy of the reset test that starts with cs low, the
+stock flow on that copy and the co-simulation library built from it, and
+reported the findings below. The cases worked with no fault were cs rising or
+falling inside the clock-low half, an idle cycle between a write and a read of
+the same word and of the other word of its row, reset while deselected, a
+glitch of cs while clk is low, and dout in idle cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - On a bus that holds cs low through reset, the gated latches never
+       open, so row, col and wdata keep their power-up unknown value until
+       the first selected cycle (13 unknown outputs in a reset test that
+       starts with cs low).
+     - medium
+     - The latches also open while rst_n is low. The synchronised ready is
+       not used there, because with the clock stopped it never rises and the
+       latches would stay open.
+     - controller_reset: a second controller has cs low from power-up,
+       through reset and 40 idle cycles with changing pins, and gives 0
+       unknown outputs (13 without the rst_n term).
+   * - G2
+     - Synthesis gates the clock of the 14 latches with one cell of clk and
+       cs, and OpenSTA infers a clock-gating check that times cs against the
+       falling clk edge. cs must therefore be steady while clk is low, and
+       the hold repair on the gated branch changes the setup and hold of
+       every input.
+     - low
+     - No design change: the constraints deliver cs 2.0 ns after the rising
+       edge. The datasheet gives the setup of cs against the falling edge
+       and the flow's new figures of every input (section 4.3). OpenSTA
+       prints the gating hold check one period high, so it guards nothing
+       (design notes, section 5.4).
+     - controller_flow (rows controller_slack and controller_route) and the
+       pin figures it prints.
+   * - G3
+     - The co-simulation gave row, col and wdata the delay of the ungated
+       latch, about 0.35 ns short of the gated branch.
+     - low
+     - benches/controller.inc gives them sg13g2_a21oi_1 and sg13g2_dlhq_1 in
+       series at the slow Liberty corner (0.686 and 0.693 ns). They change in
+       the restore half, so no access figure moves.
+     - read_access at tt (2.256 ns, as before) and the whole-macro benches
+       of CI.
+   * - G4
+     - standby_toggle holds clk low, so the case of a running clock with cs
+       low and a busy bus was measured by no bench.
+     - low
+     - cycle_energy (``make characterise``) runs four clocked idle cycles
+       with static pins and four in which addr and din toggle in every
+       cycle, and prints the energy of each.
+     - cycle_energy at tt, ss_cold and ff_hot, recorded in the datasheet
+       (section 7).

@@ -42,6 +42,11 @@ stability or start-up figure applies.
 =======
 
 The macro has the pins below. Inputs are sampled at the rising edge of clk.
+The load of an input is the routed controller's wire from the pin to the
+cells that it drives, with their input capacitance, the larger of the slow and
+fast Liberty corners; for a bus it is that of its largest bit
+(controller_flow on commit 762ef76, OpenROAD's report_net on the final
+design). dout is specified into 20 fF.
 
 .. list-table::
    :header-rows: 1
@@ -49,30 +54,40 @@ The macro has the pins below. Inputs are sampled at the rising edge of clk.
    * - Pin
      - Direction
      - Function
+     - Load
    * - clk
      - input
      - clock, 100 MHz, 50% duty cycle
+     - 11.4 fF
    * - rst_n
      - input
      - asynchronous reset, active low, released at a rising edge
+     - 6.5 fF
    * - cs
      - input
-     - cycle enable; low gives an idle cycle
+     - cycle enable; low gives an idle cycle and holds addr, din and we out
+       of the macro
+     - 8.1 fF
    * - we
      - input
      - 1 writes din, 0 reads
+     - 3.1 fF
    * - addr[4:0]
      - input
      - word address
+     - 5.9 fF
    * - din[7:0]
      - input
      - write data
+     - 5.5 fF
    * - dout[7:0]
      - output
      - read data, held until the next read
+     - drives 20 fF
    * - vdd, vss
      - supply
      - core rail, 1.08 to 1.32 V
+     -
 
 3. Operating conditions
 =======================
@@ -127,6 +142,11 @@ done, lets the driver pull one data line of each bit to 0 while the word line
 is open for the whole access phase. At the falling edge every strobe falls, the word line closes,
 and only then do the decoder precharge and the held column and data inputs
 move. A write cut short by reset leaves only the word being written undefined.
+
+The addr, din and we latches are open while clk is low and cs is high, or
+while rst_n is low, and the cs latch whenever clk is low. A deselected cycle
+therefore leaves the row, column and data of the last selected cycle in the
+array, whatever the bus does.
 
 4.2 Clock to dout
 -----------------
@@ -258,6 +278,18 @@ below are model figures from the model bench of CI run I.
      - 2.82 ns
      - 0.98 ns
      - 178 MHz
+
+4.5 Reset and dout
+------------------
+
+rst_n forces every strobe low at once and is released at a rising edge,
+after which the controller starts cycles at the third rising edge seen with
+rst_n high. No word line opens while rst_n is low. dout is not reset: the
+output latches change only while se is high, so dout keeps the last read
+data through a reset and through writes and idle cycles. After power-up dout
+is undefined until the first read. A read cut by reset just after se rises
+can leave dout between the rails or at either value, and the next read
+defines it again.
 
 5. Electrical characteristics
 =============================
@@ -567,13 +599,45 @@ sign-off in run H (README, section 2.2), which also judged two abutted slices.
    :width: 120px
 
 The controller is synthesised and laid out by the kit's stock OpenROAD flow
-(flow/run.sh) with sg13g2_stdcell, its latches (sg13g2_dllrq_1) and clock
-gates (sg13g2_lgcp_1), at a 10 ns clock, timed at the slow and fast Liberty
-corners with a 5% derate. It has 91 cells and 1,199 um² of cell area, with a
-die of about 95 by 95 um that the stock power grid sets, and the flow takes
-about 2.3 minutes. Routing ends with no violation. The worst slack is
-0.052 ns, a hold check at the fast corner on pre_n, where the gated clock
-reaches the output as data, and the worst setup slack is 2.28 ns.
+(flow/run.sh) with sg13g2_stdcell at a 10 ns clock, timed at the slow and
+fast Liberty corners with a 5% derate. Synthesis gives the addr, din and we
+latches sg13g2_dlhq_1 behind one sg13g2_a21oi_1 of clk, cs and rst_n, the cs
+latch sg13g2_dllrq_1 and the strobes sg13g2_lgcp_1, and the hold repair adds
+16 delay cells. It has 111 cells and 1,538.6 um² of cell area, with a die of
+about 95 by 95 um that the stock power grid sets (controller_flow on commit
+762ef76, 0.88 minutes). Routing ends with no violation, and the worst slack is
+0.118 ns, a hold check at the fast corner from cs to its own latch.
+
+9.1 Area
+--------
+
+Only the slices are drawn. The table gives the drawn area and an estimate of
+the undrawn periphery, labelled as such. The estimate gives each periphery
+device the area per device of the drawn sense and write block (142.2 um² for
+20 devices with their dummies, 7.1 um²), which holds matched devices and
+dummies and so overstates a logic row. The periphery counts the row path
+(decoder, 16 word-line drivers, word-line enable, row-rail buffers, 338
+devices), the sense delay and write enable (50), the strobe buffers (16), the
+column and data holds (144) and the eight output latches (112).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area
+     - Source
+   * - eight slices (array, precharge, mux, sense amplifiers, write drivers)
+     - 3,355 um²
+     - drawn, four times the two-slice cell
+   * - periphery, 660 devices
+     - about 4,700 um²
+     - estimate
+   * - analog macro
+     - about 8,050 um² (0.008 mm²)
+     - drawn slices and estimate
+   * - controller, cell area
+     - 1,539 um²
+     - OpenROAD, controller_flow
 
 10. Changes from the published block
 ====================================
@@ -615,8 +679,8 @@ its reason.
      - no word line opens while the row rails settle or the decoder precharges
    * - Input registers
      - an address latch and a timing control block
-     - latches transparent while clk is low, with col and wdata held again until every word line has closed
-     - strobes never lead the address and data, and a new column never reaches an open word line
+     - latches transparent while clk is low and cs is high, with col and wdata held again until every word line has closed
+     - strobes never lead the address and data, a new column never reaches an open word line, and an idle bus moves nothing in the macro
    * - Sense amplifier isolation
      - decoupling devices on the sense enable
      - decoupling devices on iso, which is the sense enable OR we_en

@@ -336,18 +336,47 @@ during a write, and controller_reset still 0 unknown outputs.
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and
 d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with
-OpenROAD-flow-scripts in `FLOW_HOME`, GNU make, Python 3 (numpy, scipy,
-gdstk, matplotlib, pytest), the IHP SG13G2 PDK under `PDK_ROOT`, and
-`signoff`, the project's sign-off tool. The last line that `signoff run`
-prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that every check that failed stands in `signoff/pending`.
+OpenROAD-flow-scripts in `FLOW_HOME`, Magic and netgen (the extraction and
+LVS that `signoff` runs), KLayout with its Python module (the kit's DRC
+deck), GNU make, Python 3 (numpy, scipy, gdstk, matplotlib, pytest), the IHP
+SG13G2 PDK under `PDK_ROOT`, and `signoff`, the project's sign-off tool. The
+last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS`
+is signed off. `SIGNOFF OPEN` means that every check that failed stands in
+`signoff/pending`.
 
 Two commands set the macro up and run it:
 
-| command | what it does |
-|---|---|
-| `make typical` | builds the controller library for d_cosim, draws and extracts the core, and runs macro_rw at the typical corner, printing its figures |
-| `make test` | the test command of CI (`.ci/run`): the Python tests, then `signoff run` on each configuration in `signoff/` |
+| command | what it does | time |
+|---|---|---|
+| `make typical` | builds the controller library for d_cosim, draws and extracts the core, and runs macro_rw at the typical corner, printing its figures | about 28 minutes on one core, with no output until the end |
+| `make test` | the test command of CI (`.ci/run`): the Python tests, then `signoff run` on each configuration in `signoff/` | about 45 minutes on 8 cores (section 4) |
+
+`make typical` writes the physical checkerboard and its inverse into all 32
+words at 100 MHz and reads every word back after each pass, 64 reads of 8
+bits, on the whole transistor macro with the extracted core in every slice.
+Its run folder is `build/signoff/kemram/spec/macro_rw/tt` (the deck, its log
+and `macro_rw.txt`, the waveforms of the word lines, bit lines and dout that
+kemram/macro_post.py reads). The last lines look
+like this:
+
+```
+macro_rw tt: bits_correct=512, wl_unselected_pct=0.675035, bl_half_drop_mv=0.603521
+row function_typical, met on the schematic: 512 bits (at least 512) at tt
+row function_corners, met on the schematic: 512 bits (at least 512) at tt
+row unselected_wordline, met on the schematic: 0.675035 % (at most 10) at tt
+row half_selected_bitline, met on the schematic: 0.603521 mV (at most 100) at tt
+Not a sign-off. ...
+```
+
+bits_correct counts the bits read back right (512 of 512 is a pass),
+wl_unselected_pct is the highest word line that should stay closed, as a
+share of vdd, and bl_half_drop_mv the largest drop of a half-selected bit
+line before its word line opens. Each `row` line judges one row of the
+specification or the project against its limit at this corner only:
+function_corners is judged at every corner in CI, so its line at tt is one
+of five. `met on the schematic` is signoff's name for a run of this
+configuration, whose core is nevertheless the extraction (section 2). `Not a
+sign-off` reminds that one bench at one corner signs nothing off.
 
 `make tables` rebuilds the device and delay tables in `doc/tables/`, `make
 netlists` and `make benches` retype the generated netlists and decks, and

@@ -451,6 +451,30 @@ mapped. The script now writes the library beside the target and renames it
 over the target, so a running bench keeps the old file. A rebuild during
 read_access at tt then left that run going.
 
+2.13 CPU time of the whole-macro runs on the drawn core
+-------------------------------------------------------
+
+macro_rw at tt, cut to 150 ns (3 reset cycles and 12 accesses) from the deck
+of CI run I, was timed with ngspice's rusage, one run at a time or three side
+by side on the otherwise idle machine. The cut took 189 s of analysis: 75 s
+for the operating point and 114 s for 1,469 accepted time points with 6,914
+Newton iterations, 93% of it in the device load. The operating point spent its
+first 300 iterations in a direct Newton solve that failed, then converged by
+dynamic gmin stepping. ``noopiter`` skips the direct solve: 44 s, with the
+same transient to the iteration, and the whole-macro decks now carry it. The
+other set-ups changed the transient by: ``trtol`` 14 in place of 7, -12%;
+reltol 2e-3, -14%; trapezoidal integration, -9%; pin changes 3.5 ns after the
+edge in place of 1 ns, +4%. None is kept, because each loosens the solution
+for a tenth of the time. Starting the transient from the initial conditions
+(``uic``) skips the operating point, but a bit line read 0.72 V in one run and
+1.19 V in the other 2.5 ns after an edge at 114.5 ns, so the start changes the
+circuit's state and was dropped.
+
+sa_offset runs 13 transients a sample with ngspice's default largest step,
+which is the 5 ps print step. A largest step of 10 or 25 ps took a sample from
+33 s to 20 s, but its offset moved from 1.19 to 0.99 mV (seed 1, tt), while
+2 ps gave 1.187 mV, so the 5 ps step stays.
+
 3. Layout
 =========
 

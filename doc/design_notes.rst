@@ -454,9 +454,9 @@ read_access at tt then left that run going.
 2.13 CPU time of the whole-macro runs on the drawn core
 -------------------------------------------------------
 
-macro_rw at tt, cut to 150 ns (3 reset cycles and 12 accesses) from the deck
-of CI run I, was timed with ngspice's rusage, one run at a time or three side
-by side on the otherwise idle machine. The cut took 189 s of analysis: 75 s
+macro_rw at tt, cut to 150 ns (the reset cycles and 11 accesses) from the deck
+of CI run I, was timed with ngspice's rusage, with up to five other runs on the
+8-core machine. The cut took 189 s of analysis: 75 s
 for the operating point and 114 s for 1,469 accepted time points with 6,914
 Newton iterations, 93% of it in the device load. The operating point spent its
 first 300 iterations in a direct Newton solve that failed, then converged by

@@ -153,7 +153,9 @@ array, whatever the bus does.
 
 The table gives the clock-to-dout time of a read of the far column (bit 7 of
 word 31, the worse of reading 1 and 0) at each corner of the sign-off. The
-transistor figure is the whole macro with the extracted core in every slice,
+time runs from clk, as a kit sg13g2_buf_2 drives it from a 0.1 ns ramp, to
+dout at vdd/2 into 20 fF, 5 fF of wire and the input of a kit sg13g2_buf_2
+(2.4 to 2.8 fF, about 28 fF in all). The transistor figure is the whole macro with the extracted core in every slice,
 its wiring on the corner's capacitance factor, and the controller
 co-simulated with the kit cells' delays at the slow Liberty corner. The model
 figure is kemram/model.py with parameters from short decks at the same corner

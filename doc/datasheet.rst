@@ -215,16 +215,20 @@ commit.
 4.3 Setup and hold
 ------------------
 
-The inputs pass latches that are open while clk is low and close at the
-rising edge, so they are timed against that edge. The figures below come from
-OpenSTA in the controller's flow (section 9) at the slow and fast Liberty
-corners with a 5% derate, as the required arrival window at the pins. OpenSTA
+The address, data and we inputs pass latches that are open while clk is low
+and cs is high, and close at the rising edge, so they are timed against that
+edge. cs gates the clock of these latches and must be steady while clk is
+low: its setup is timed against the falling edge and its hold against the
+rising edge. A bus that holds cs low therefore leaves the address and data in
+the array unchanged, whatever the other pins do.
+
+The window that the macro guarantees comes from OpenSTA in the controller's
+flow (section 9) at the slow and fast Liberty corners with a 5% derate, as
+the required arrival at the pins (controller_flow on commit 762ef76). OpenSTA
 times a latch input against its opening edge when no time is borrowed, so the
-setup figure is that of data that reach the latch before it opens. Data may
-arrive later by borrowing, which this datasheet does not claim. The transistor
-benches hold the pins still while clk is low and change them 1 ns after each
-rising edge, so they check neither limit, because d_cosim's latches have no
-setup or hold of their own.
+setup of addr, din and we is that of data that reach the latch before it
+opens, half a period before the rising edge. Data may arrive later by
+borrowing, which the table does not claim.
 
 .. list-table::
    :header-rows: 1
@@ -233,14 +237,84 @@ setup or hold of their own.
      - Value
      - Worst corner
      - Source
-   * - input setup to clk rising
-     - 5.09 ns
-     - fast
-     - controller_flow, OpenSTA
-   * - input hold after clk rising
-     - 0.30 ns
+   * - addr, din, we setup to clk rising
+     - 5.37 ns
      - slow
      - controller_flow, OpenSTA
+   * - addr, din, we hold after clk rising
+     - 0.01 ns
+     - fast
+     - controller_flow, OpenSTA
+   * - cs setup to clk falling
+     - 0.18 ns
+     - fast
+     - controller_flow, OpenSTA
+   * - cs hold after clk rising
+     - 0.50 ns
+     - slow
+     - controller_flow, OpenSTA
+
+How late the transistors let an input arrive was found on the whole macro
+with the extracted core and the co-simulated controller, by a bisection of
+each input's arrival at ss_cold and ff_hot to 62.5 ps (``make characterise``,
+sweep setup_hold on commit bcdd8fb). In each test one group of pins takes its
+value late (setup) or its next value early (hold), and reads that follow
+must return every byte written or stored. The co-simulated latches close
+exactly at the rising edge and carry the slow Liberty delays of the gated
+latch at every corner, so the figures are those of the analog macro behind
+the latches. The input buffers, the hold-repair delay cells and the latch's
+own setup and hold, which OpenSTA times, come on top. The bits of a bus
+change 0.15 ns apart (d_cosim loses one of two input events in one analog
+step), bit 0 last for setup and first for hold, so the bus figures are those
+of addr0 and din0. The table gives the least passing offset and, in brackets,
+the largest failing one, both in ns before the edge for setup and after it
+for hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Setup at ss_cold
+     - Setup at ff_hot
+     - Hold at ss_cold
+     - Hold at ff_hot
+   * - addr (a write of word 22 after a read of word 9, all five bits)
+     - 0.350 ns (0.288)
+     - 0.069 ns (0.038)
+     - 0 ns (-0.050)
+     - 0 ns (-0.050)
+   * - din (all eight bits of a write)
+     - 0.038 ns (-0.025)
+     - 0.006 ns (-0.025)
+     - 0 ns (-0.050)
+     - 0 ns (-0.050)
+   * - we rising (read to write)
+     - 0.038 ns (-0.025)
+     - 0.006 ns (-0.025)
+     - 0 ns (-0.050)
+     - 0 ns (-0.050)
+   * - we falling (write to read)
+     - 0.038 ns (-0.025)
+     - 0.006 ns (-0.025)
+     - 0 ns (-0.050)
+     - 0 ns (-0.050)
+   * - cs rising (idle to write)
+     - 0.038 ns (-0.025)
+     - 0.225 ns (0.194)
+     -
+     -
+   * - cs falling (write to idle)
+     - 0.038 ns (-0.025)
+     - 0.006 ns (-0.025)
+     - 0 ns (-0.050)
+     - 0 ns (-0.050)
+
+Every test failed at its earliest bound (0.4 ns after the edge for setup,
+0.6 ns before it for hold) and passed at its latest (1.6 ns before, 1.0 ns
+after), and each figure took seven or eight runs, kept with their verdicts in
+the sweep's run folders. The analog macro behind the latches needs at most
+0.35 ns of setup (addr at ss_cold, 0.23 ns for cs rising at ff_hot) and no
+hold, far inside the OpenSTA window.
 
 4.4 Clock high and low
 ----------------------

@@ -268,7 +268,10 @@ change 0.15 ns apart (d_cosim loses one of two input events in one analog
 step), bit 0 last for setup and first for hold, so the bus figures are those
 of addr0 and din0. The table gives the least passing offset and, in brackets,
 the largest failing one, both in ns before the edge for setup and after it
-for hold.
+for hold, as the verdicts in the run's log give them. That run printed the
+bisection's own bound, 0.10 ns for addr at ff_hot, although a later step,
+run for cs, passed addr at 0.069 ns; the search now narrows on every
+verdict.
 
 .. list-table::
    :header-rows: 1

@@ -222,6 +222,16 @@ def bisect(bounds, passed_at):
     return (failing, middle) if passed_at else (middle, passing)
 
 
+def narrow(bounds, offset, passed_at):
+    """Take a verdict at any offset between the bounds, so no run is lost."""
+    failing, passing = bounds
+    if passed_at and failing < offset < passing:
+        return failing, offset
+    if not passed_at and failing < offset < passing:
+        return offset, passing
+    return bounds
+
+
 def run_deck(folder, name, text):
     """Run one deck and return every 'name = number' it printed; a failed run raises."""
     path = Path(folder, f"{name}.sp")
@@ -266,8 +276,7 @@ def search(kind, header, netlist, folder, vdd, record):
         offsets = {name: (sum(bounds[name]) / 2 if name in open_tests else passing) for name in names}
         result = evaluate(f"step{step}", offsets)
         for name in open_tests:
-            if bounds[name][1] - bounds[name][0] > RESOLUTION_NS:
-                bounds[name] = bisect(bounds[name], result[name])
+            bounds[name] = narrow(bounds[name], offsets[name], result[name])
         step += 1
     return bounds
 

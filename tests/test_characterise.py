@@ -176,3 +176,9 @@ def test_fast_delays_replace_the_slow_ones():
 def test_delays_of_an_unknown_model_raise():
     with pytest.raises(ValueError):
         benches.controller_delays(open("benches/controller.inc").read(), {"kemram_ctrl_nothing": (0.1, 0.1)})
+
+
+def test_a_late_verdict_inside_the_bounds_still_narrows_them():
+    assert characterise.narrow((0.0375, 0.1), 0.0688, True) == pytest.approx((0.0375, 0.0688))
+    assert characterise.narrow((0.0375, 0.1), 0.0688, False) == pytest.approx((0.0688, 0.1))
+    assert characterise.narrow((0.0375, 0.1), 0.2, False) == pytest.approx((0.0375, 0.1))

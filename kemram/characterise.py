@@ -302,7 +302,8 @@ def dout_deck():
         start = benches.edge(benches.SYNC_CYCLES + read)
         for bit in range(benches.BITS):
             lines += [f"meas tran t_r{read}_b{bit} trig v(clk_i) val=$&half rise=1 td={start - 1:g}n "
-                      f"targ v(dout{bit}) val=$&half cross=1 td={start:g}n"]
+                      f"targ v(dout{bit}) val=$&half cross=1 td={start:g}n",
+                      f"print t_r{read}_b{bit}"]
     lines += [".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 

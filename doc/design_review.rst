@@ -81,15 +81,21 @@ that brings it, and that part stands in ``signoff/pending``.
      - macro_rw and rw_power (project row ``rw_power_bits``). The fault
        swapped_wdata_bits transposes wdata3 and wdata4 in the netlist
        generator, and rw_power_bits catches it (224 of 256 bits at tt). A
-       stuck row rail is not planted, and by a reading of both patterns (no
-       run) the fix does not cover all of it: a rail stuck low opens rows r
-       and r+2^k together at the lower address; for bits 1 to 3 the
-       checkerboard gives the two rows equal data, and rw_power reads each
-       word before its alias row is written. Only a rail stuck high (eight
-       rows never open) and a bit-0 rail stuck low (two cells of opposite
-       data on one bit line) show in the data. The test that it needs, one
-       word line open for each address, is not built and stays in
-       ``signoff/pending``.
+       stuck row rail is not seen in the data: by a reading of both
+       patterns, a rail stuck low in bits 1 to 3 opens two rows that the
+       checkerboard fills alike and that rw_power reads before the alias is
+       written. The row path (row-rail buffers, decoder with its replica,
+       word-line enable and the sixteen drivers) is now one generated
+       subcircuit that kemram_analog and the bench row_path both use, and
+       row_path counts the row addresses that open exactly their own word
+       line above half of vdd (project row ``row_select``, 16 of 16 at every
+       corner). The fault stuck_row_rail puts vss on the supply pin of bit
+       2's rail buffer in the generator, so ra2 and ra2_n both stay low and
+       every address opens two lines: row_path gave 0 of 16 at all five
+       corners on a patched copy, against 16 of 16 unpatched (schematic
+       row path). A rail stuck low with its complement working, which opens
+       two rows only at the addresses with bit k set, is not planted; the
+       measure's tests count that case as 15 of 16 for one address.
    * - 7
      - An SNM extractor that returns the larger lobe raises mean minus
        4 sigma by 17 to 32 mV.

@@ -13,38 +13,50 @@ sense instant, and the access time is the sum of its stages:
 with t_ctrl the co-simulated controller's delay, t_buffer_se the control
 buffer, t_chain the sense-enable chain, and t_sense the sense amplifier's
 regeneration (its time constant tau and the logarithm of its swing ratio)
-together with the output latch and driver. The word-line branch sets how
-long the cell current has had to split the data lines by then:
+together with the output latch and driver.
 
-    t_open = t_ctrl + t_enable + t_0
+The word-line branch sets how long the cell current has had to split the
+data lines by then. The Elmore forms of the word line and the bit line
+(thesis on a high-speed 2-kb SRAM, chapter 4, equations 3 to 6) are
+
     tau_WL = R_drv * N * C_wl + R_wl * C_wl * N (N + 1) / 2
-    V_WL(t) = vdd * (1 - exp(-(t - t_open) / tau_WL))
-    T_WL   = t_0 + ln 2 * tau_WL
+    T_WL   = t_ctrl + t_enable + t_0 + ln 2 * tau_WL
     tau_BL = (vdd / I_cell) * C_line + R_bl * C_bl * N (N + 1) / 2
 
 with t_enable the control buffer, the decoder's evaluation, its replica and
-the word-line enable, and V_WL (the far end, with T_WL its 50% delay) and
-tau_BL the Elmore forms of the word line and the bit line (thesis on a
-high-speed 2-kb SRAM, chapter 4, equations 3 to 6), with the cell's on
-resistance taken as vdd over its read current. The cell current I(V_WL)
-follows the word line and is read at tenths of vdd in a slow ramp. The
-lumped line (bit line, mux and data line) falls by dV_line, the data line
-behind the mux by dV_DL, and the partner data line follows a share k of the
-fall, so the split is
+the word-line enable, R_drv and t_0 the driver's resistance and intrinsic
+delay, C_wl and R_wl a segment of word line (wire and access gates), and
+C_line the lumped line (bit line, mux and data line, with the partner line
+held). T_WL is the far end's 50% point. The split does not start there but
+where the access device turns on, so the word line's own waveform is used:
 
-    d(dV_line)/dt = (I(V_WL(t)) / I_cell) * (vdd - dV_line) / tau_BL
+    V_WL(t)  from the path deck's crossings of each tenth of vdd by the
+             selected line under its lumped load, delayed by the wire term
+             R_wl * C_wl * N (N + 1) / 2, linear between crossings and
+             exponential above the last one
+    g(V_WL)  cell current over I_cell against the word line, read in a slow
+             ramp at tenths of vdd; zero below the access threshold, so
+             the development starts at turn-on
+    h(dV)    cell current over I_cell against the fall dV of bl with the
+             word line at vdd; the access device stays saturated, so h
+             falls far more slowly than the (vdd - dV) / vdd of a resistor
+
+The lumped line falls by dV_line, the data line behind the mux by dV_DL,
+and the partner data line follows a share k of the fall, so the split is
+
+    d(dV_line)/dt = g(V_WL(t)) * h(dV_line) * vdd / tau_BL
     d(dV_DL)/dt   = (dV_line - dV_DL) / tau_mux
     tau_mux       = tau_d * tau_b / (tau_d + tau_b)
     dV            = dV_DL(t_se) / (1 + k)
 
-from t_open, with tau_d the lag of the data line behind a ramped bit line and
-tau_b that of the bit line behind a ramped data line (the mux resistance
-times the far capacitance each time). With no mux lag the line alone gives
+from the time at which V_WL leaves 0 V, with tau_d the lag of the data line
+behind a ramped bit line and tau_b that of the bit line behind a ramped data
+line (the mux resistance times the far capacitance each time). vdd / tau_BL
+is I_cell / C_line with the small wire term added, so the line falls at the
+cell current over its capacitance while the cell is saturated. The same
+integration gives t_dev, the time at the full cell current that moves the
+charge of the rising current, as a printed diagnostic.
 
-    dV_line = vdd * (1 - exp(-t_dev / tau_BL))
-    t_dev   = integral from t_open to t_se of I(V_WL(t)) / I_cell dt
-
-with t_dev the time at the full cell current that moves the same charge.
 The read failure probability weighs dV against the sense amplifier's offset
 (kit mismatch coefficients over the drawn pair areas, root sum of squares)
 and its noise (an estimate from .noise). f_max is the highest clock at which
@@ -121,12 +133,17 @@ def require(values, *names):
 # Equations
 # ------------------------------------------------------------------------------
 
+def wordline_wire_ns(c_segment_ff, r_segment_ohm, segments):
+    """Elmore delay of the word-line wire alone, from the driver to the far end."""
+    require(locals(), "c_segment_ff", "r_segment_ohm", "segments")
+    return r_segment_ohm * c_segment_ff * 1e-6 * segments * (segments + 1) / 2
+
+
 def wordline_tau_ns(r_driver_kohm, c_segment_ff, r_segment_ohm, segments):
     """Elmore time constant at the far end of a word line of equal segments."""
     require(locals(), "r_driver_kohm", "c_segment_ff", "r_segment_ohm", "segments")
-    tau_ps = (r_driver_kohm * 1e3 * segments * c_segment_ff * 1e-3
-              + r_segment_ohm * c_segment_ff * 1e-3 * segments * (segments + 1) / 2)
-    return tau_ps * 1e-3
+    return (r_driver_kohm * segments * c_segment_ff * 1e-3
+            + wordline_wire_ns(c_segment_ff, r_segment_ohm, segments))
 
 
 def elmore_wordline_ns(r_driver_kohm, c_segment_ff, r_segment_ohm, segments, t_intrinsic_ns, fraction=0.5):
@@ -138,12 +155,40 @@ def elmore_wordline_ns(r_driver_kohm, c_segment_ff, r_segment_ohm, segments, t_i
     return t_intrinsic_ns + tau_ns * math.log(1 / (1 - fraction))
 
 
-def wordline_v(t_ns, vdd, t_open_ns, tau_ns):
-    """Far-end word-line voltage, 0 V until the line starts to rise at t_open_ns."""
-    require(locals(), "vdd", "tau_ns")
-    if not math.isfinite(t_ns) or not math.isfinite(t_open_ns):
-        raise ValueError("model: bad word-line time")
-    return vdd * (1 - math.exp(-(t_ns - t_open_ns) / tau_ns)) if t_ns > t_open_ns else 0.0
+def wordline_waveform(crossings_ns, vdd):
+    """Word-line voltage against time, from the times at which the line crosses fractions of vdd.
+
+    crossings_ns maps fractions of vdd to times, rising with the fraction. The
+    line is linear between crossings, runs back to 0 V on the slope of its
+    first segment and settles to vdd as an exponential through its last two
+    crossings. Returns the waveform and the time at which it leaves 0 V.
+    """
+    require(locals(), "vdd")
+    if len(crossings_ns) < 2:
+        raise ValueError("model: the word line needs two crossings")
+    points = sorted(crossings_ns.items())
+    for fraction, time in points:
+        if not isinstance(time, (int, float)) or not math.isfinite(time) or not 0 < fraction < 1:
+            raise ValueError(f"model: bad word-line crossing {time!r} at {fraction!r} of vdd")
+    if any(later[1] <= earlier[1] for earlier, later in zip(points, points[1:])):
+        raise ValueError("model: the word-line crossings do not rise with the level")
+    (f_first, t_first), (f_second, t_second) = points[0], points[1]
+    t_zero = t_first - f_first * (t_second - t_first) / (f_second - f_first)
+    (f_before, t_before), (f_last, t_last) = points[-2], points[-1]
+    tau_tail = (t_last - t_before) / math.log((1 - f_before) / (1 - f_last))
+    knots = [(t_zero, 0.0)] + [(time, fraction) for fraction, time in points]
+
+    def voltage(t_ns):
+        if t_ns <= t_zero:
+            return 0.0
+        if t_ns >= t_last:
+            return vdd * (1 - (1 - f_last) * math.exp(-(t_ns - t_last) / tau_tail))
+        for (t_low, f_low), (t_high, f_high) in zip(knots, knots[1:]):
+            if t_ns <= t_high:
+                return vdd * (f_low + (f_high - f_low) * (t_ns - t_low) / (t_high - t_low))
+        return vdd * f_last
+
+    return voltage, t_zero
 
 
 def current_ratio(currents_ua):
@@ -177,33 +222,66 @@ def current_ratio(currents_ua):
     return ratio
 
 
-def line_split_v(vdd, tau_bl_ns, tau_mux_ns, t_open_ns, t_se_ns, ratio, steps=4000):
-    """Fall of the lumped line and of the data line behind the mux at se, V."""
+def drive_ratio(currents_ua):
+    """Cell current over its value with bl at vdd, as a function of the fall of bl as a fraction of vdd.
+
+    currents_ua maps falls of bl to read currents with the word line at vdd,
+    the fall 0 giving the full current. The curve is linear between points
+    and runs to zero at a fall of vdd, where no drain voltage is left.
+    """
+    if not currents_ua or 0.0 not in currents_ua:
+        raise ValueError("model: the cell current with bl at vdd is missing")
+    points = []
+    for fall in sorted(currents_ua):
+        current = currents_ua[fall]
+        if not isinstance(current, (int, float)) or not math.isfinite(current) or not 0 <= fall < 1 or current <= 0:
+            raise ValueError(f"model: bad cell current {current!r} at a fall of {fall!r} of vdd")
+        points.append((float(fall), float(current)))
+    points.append((1.0, 0.0))
+    full = points[0][1]
+
+    def ratio(fall):
+        if fall <= 0:
+            return 1.0
+        for (low, i_low), (high, i_high) in zip(points, points[1:]):
+            if fall <= high:
+                return (i_low + (i_high - i_low) * (fall - low) / (high - low)) / full
+        return 0.0
+
+    return ratio
+
+
+def resistive_drive(fall):
+    """The cell taken as a resistor: its current falls with the voltage left across it."""
+    return max(0.0, 1.0 - fall)
+
+
+def line_split_v(vdd, tau_bl_ns, tau_mux_ns, t_open_ns, t_se_ns, ratio, drive, steps=4000):
+    """Fall of the lumped line and of the data line behind the mux at se, V, and the development time, ns.
+
+    ratio gives the cell current against time as the word line rises and
+    drive its share as bl comes down, each over the full read current. The
+    development time is the time at the full current that moves the charge
+    of the rising current alone.
+    """
     require(locals(), "vdd", "tau_bl_ns", "tau_mux_ns", "steps")
     if not math.isfinite(t_open_ns) or not math.isfinite(t_se_ns):
         raise ValueError("model: bad development window")
     if t_se_ns <= t_open_ns:
-        return 0.0, 0.0
+        return 0.0, 0.0, 0.0
     step = (t_se_ns - t_open_ns) / steps
-    line = data = 0.0
+    line = data = develop = 0.0
     for index in range(steps):
-        # exact step of each stage, the line taken as straight across the step
+        # midpoint step of the line, then the exact step of the data line
+        # with the line taken as straight across the step
+        gain = ratio(t_open_ns + (index + 0.5) * step)
+        develop += gain * step
         start = line
-        line = vdd - (vdd - line) * math.exp(-ratio(t_open_ns + (index + 0.5) * step) * step / tau_bl_ns)
+        middle = line + gain * drive(line / vdd) * vdd / tau_bl_ns * step / 2
+        line = line + gain * drive(middle / vdd) * vdd / tau_bl_ns * step
         lag = (line - start) / step * tau_mux_ns
         data = line - lag + (data - start + lag) * math.exp(-step / tau_mux_ns)
-    return line, data
-
-
-def development_ns(t_open_ns, t_se_ns, ratio, steps=4000):
-    """Time at the full cell current that moves the charge of the rising current from t_open to se."""
-    if not math.isfinite(t_open_ns) or not math.isfinite(t_se_ns):
-        raise ValueError("model: bad development window")
-    if t_se_ns <= t_open_ns:
-        return 0.0
-    step = (t_se_ns - t_open_ns) / steps
-    # midpoint sum, so that a step in the current costs at most half a step
-    return step * sum(ratio(t_open_ns + (index + 0.5) * step) for index in range(steps))
+    return line, data, develop
 
 
 def bitline_tau_ns(vdd, i_cell_ua, c_line_ff, r_segment_ohm, c_segment_ff, segments):
@@ -212,14 +290,6 @@ def bitline_tau_ns(vdd, i_cell_ua, c_line_ff, r_segment_ohm, c_segment_ff, segme
     r_cell_ohm = vdd / (i_cell_ua * 1e-6)
     tau_s = r_cell_ohm * c_line_ff * 1e-15 + r_segment_ohm * c_segment_ff * 1e-15 * segments * (segments + 1) / 2
     return tau_s * 1e9
-
-
-def split_v(vdd, tau_ns, t_develop_ns):
-    """Data-line split after t_develop_ns of cell current; none if the word line opens after se."""
-    require(locals(), "vdd", "tau_ns")
-    if not math.isfinite(t_develop_ns):
-        raise ValueError("model: bad development time")
-    return vdd * (1 - math.exp(-t_develop_ns / tau_ns)) if t_develop_ns > 0 else 0.0
 
 
 def regeneration_tau_ns(t_small_ns, t_large_ns, split_small_v=SPLIT_SMALL_V, split_large_v=SPLIT_LARGE_V):
@@ -446,10 +516,12 @@ def run(header, netlist, folder, vdd):
 
     # cell current and loads
     ramp = {tenth / 10: f"i_wl{tenth}0_ua" for tenth in range(2, 11)}
+    falls = {tenth / 10: f"i_bl{tenth}0_ua" for tenth in range(1, 7)}
     cell = simulate(folder, "cell", short_deck("cell", tokens),
                     ["i_cell_ua", "c_gate_ff", "c_line_ff", "c_pre_ff", "i_restore_ua", "r_restore_kohm",
-                     "lag_data_ps", "lag_bit_ps", "coupling", *ramp.values()])
+                     "lag_data_ps", "lag_bit_ps", "coupling", *ramp.values(), *falls.values()])
     ratio = current_ratio({fraction: cell[name] for fraction, name in ramp.items()})
+    drive = drive_ratio({0.0: cell["i_cell_ua"], **{fall: cell[name] for fall, name in falls.items()}})
     # The undrawn column carries the drawn one's loads, and the drawn wiring
     # follows the corner's capacitance factor as the benches simulate it.
     factor = wiring.cap_factor(Path(header).read_text())
@@ -464,9 +536,10 @@ def run(header, netlist, folder, vdd):
     tokens.update(C_WORDLINE=f"{c_wordline_ff:.3f}", C_PRECHARGE=f"{SLICES * cell['c_pre_ff']:.3f}",
                   SPLIT_SMALL=SPLIT_SMALL_V, SPLIT_LARGE=SPLIT_LARGE_V)
     driver = simulate(folder, "driver", short_deck("driver", tokens), ["r_driver_kohm", "t_intrinsic_ns"])
+    levels = {tenth / 10: f"t_wl{tenth}0_ns" for tenth in range(1, 10)}
     path = simulate(folder, "path", short_deck("path", tokens),
                     ["t_buffer_se_ns", "t_chain_ns", "t_enable_ns", "t_fall_small_ns", "t_fall_large_ns",
-                     "t_rise_small_ns", "t_rise_large_ns", "t_output_ns", "t_buffer_pre_ns"])
+                     "t_rise_small_ns", "t_rise_large_ns", "t_output_ns", "t_buffer_pre_ns", *levels.values()])
     t_ctrl = controller_delay_ns()
 
     # the two branches
@@ -474,21 +547,22 @@ def run(header, netlist, folder, vdd):
     t_wordline = elmore_wordline_ns(driver["r_driver_kohm"], c_wordline_segment_ff, r_wordline_segment,
                                     COLUMNS, driver["t_intrinsic_ns"])
     t_wl = t_ctrl + path["t_enable_ns"] + t_wordline
-    t_open = t_ctrl + path["t_enable_ns"] + driver["t_intrinsic_ns"]
     tau_wordline = wordline_tau_ns(driver["r_driver_kohm"], c_wordline_segment_ff, r_wordline_segment, COLUMNS)
+    t_wire = wordline_wire_ns(c_wordline_segment_ff, r_wordline_segment, COLUMNS)
+    wordline, t_open = wordline_waveform(
+        {fraction: t_ctrl + path[name] + t_wire for fraction, name in levels.items()}, vdd)
     tau_bl = bitline_tau_ns(vdd, cell["i_cell_ua"], cell["c_line_ff"], r_bitline_segment,
                             bitline_wire_ff / ROWS, ROWS)
 
     def gain(time):
-        return ratio(wordline_v(time, vdd, t_open, tau_wordline) / vdd)
+        return ratio(wordline(time) / vdd)
 
-    t_develop_full = development_ns(t_open, t_se, gain)
     tau_mux = cell["lag_data_ps"] * cell["lag_bit_ps"] / (cell["lag_data_ps"] + cell["lag_bit_ps"]) * 1e-3
     coupling = cell["coupling"]
     if not 0 <= coupling < 1:
         raise RuntimeError(f"model: the pair coupling {coupling:.3g} is out of range")
-    split_line = split_v(vdd, tau_bl, t_develop_full)
-    split = line_split_v(vdd, tau_bl, tau_mux, t_open, t_se, gain)[1] / (1 + coupling)
+    split_line, split_data, t_develop_full = line_split_v(vdd, tau_bl, tau_mux, t_open, t_se, gain, drive)
+    split = split_data / (1 + coupling)
     if split <= 0:
         raise RuntimeError("model: the word line opens after se, so the data lines never split")
 
@@ -515,6 +589,7 @@ def run(header, netlist, folder, vdd):
                read_margin_sigma=split * 1e3 / sigma, log10_read_failure=log10_failure(split * 1e3, sigma),
                t_ctrl_ns=t_ctrl, t_buffer_se_ns=path["t_buffer_se_ns"], t_chain_ns=path["t_chain_ns"],
                t_enable_ns=path["t_enable_ns"], t_wordline_ns=t_wordline, tau_wordline_ps=tau_wordline * 1e3,
+               t_wordline_deck_ns=t_ctrl + path["t_wl50_ns"] + t_wire, t_open_ns=t_open,
                t_develop_ns=t_se - t_wl, t_develop_full_ns=t_develop_full,
                split_line_mv=split_line * 1e3, tau_mux_ps=tau_mux * 1e3, pair_coupling=coupling,
                t_sense_ns=t_sense, t_output_ns=path["t_output_ns"], tau_latch_ps=tau_latch * 1e3,

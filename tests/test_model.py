@@ -28,26 +28,48 @@ def test_distributed_line_meets_its_closed_form():
     assert tau == pytest.approx(0.5, rel=2e-3)
 
 
-def test_split_follows_cell_current_over_capacitance():
-    # 50 uA into 50 fF for 100 ps is close to 100 mV, a little less on the exponential
-    tau = model.bitline_tau_ns(1.2, 50.0, 50.0, 1e-9, 1e-9, 16)
-    assert tau == pytest.approx(1.2, rel=1e-6)
-    split = model.split_v(1.2, tau, 0.1)
-    assert split == pytest.approx(1.2 * (1 - math.exp(-0.1 / 1.2)), rel=1e-9)
-    assert split == pytest.approx(0.1, rel=0.05)
+def test_bitline_tau_is_the_cell_resistance_times_the_line():
+    # 1.2 V over 50 uA is 24 kOhm, into 50 fF is 1.2 ns; the wire adds nothing here
+    assert model.bitline_tau_ns(1.2, 50.0, 50.0, 1e-9, 1e-9, 16) == pytest.approx(1.2, rel=1e-6)
 
 
-def test_no_split_when_the_word_line_opens_late():
-    assert model.split_v(1.2, 1.0, -0.2) == 0.0
+def test_wordline_wire_is_the_distributed_elmore_term():
+    # 2 Ohm x 2 fF x 136 is 0.544 ps, and the driver adds 1 kOhm x 32 fF
+    assert model.wordline_wire_ns(2.0, 2.0, 16) == pytest.approx(0.544e-3, rel=1e-9)
+    assert model.wordline_tau_ns(1.0, 2.0, 2.0, 16) == pytest.approx(32.544e-3, rel=1e-9)
 
 
-def test_wordline_waveform_meets_its_elmore_delay():
-    tau = model.wordline_tau_ns(1.0, 2.0, 2.0, 16)
-    assert tau == pytest.approx(32.544e-3, rel=1e-9)
-    t_half = model.elmore_wordline_ns(1.0, 2.0, 2.0, 16, 0.1)
-    assert model.wordline_v(t_half, 1.2, 0.1, tau) == pytest.approx(0.6, rel=1e-9)
-    assert model.wordline_v(0.05, 1.2, 0.1, tau) == 0.0
-    assert model.wordline_v(0.1 + tau, 1.2, 0.1, tau) == pytest.approx(1.2 * (1 - math.exp(-1)), rel=1e-9)
+def test_wordline_waveform_meets_its_crossings():
+    # an exponential of 50 ps from 1 ns, given at its tenths
+    tau = 0.05
+    crossings = {tenth / 10: 1.0 + tau * math.log(1 / (1 - tenth / 10)) for tenth in range(1, 10)}
+    voltage, t_zero = model.wordline_waveform(crossings, 1.2)
+    for fraction, time in crossings.items():
+        assert voltage(time) == pytest.approx(1.2 * fraction, rel=1e-9)
+    # linear between crossings, and the first segment runs back to 0 V
+    middle = (crossings[0.5] + crossings[0.6]) / 2
+    assert voltage(middle) == pytest.approx(0.66, rel=1e-9)
+    slope = 0.1 / (crossings[0.2] - crossings[0.1])
+    assert t_zero == pytest.approx(crossings[0.1] - 0.1 / slope, rel=1e-12)
+    assert voltage(t_zero - 0.01) == 0.0
+    # the tail through the last two crossings is the exponential itself
+    assert voltage(1.0 + 4 * tau) == pytest.approx(1.2 * (1 - math.exp(-4)), rel=1e-9)
+    assert voltage(5.0) == pytest.approx(1.2, rel=1e-9)
+
+
+def test_wordline_waveform_ignores_the_order_of_its_table():
+    crossings = {0.9: 1.3, 0.1: 1.0, 0.5: 1.1}
+    voltage, t_zero = model.wordline_waveform(crossings, 1.0)
+    assert t_zero == pytest.approx(1.0 - 0.1 * 0.1 / 0.4)
+    assert voltage(1.2) == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("crossings", [{}, {0.5: 1.0}, {0.1: 1.1, 0.5: 1.0}, {0.1: 1.0, 0.5: 1.0},
+                                       {0.1: 1.0, 0.5: float("nan")}, {0.1: 1.0, 1.0: 1.2},
+                                       {0.0: 0.9, 0.5: 1.0}, {0.1: 1.0, 0.5: "1.1"}])
+def test_a_bad_wordline_table_fails(crossings):
+    with pytest.raises(ValueError):
+        model.wordline_waveform(crossings, 1.2)
 
 
 def test_current_ratio_interpolates_to_zero_at_0_v():
@@ -67,51 +89,84 @@ def test_a_bad_current_table_fails(currents):
         model.current_ratio(currents)
 
 
+def test_drive_ratio_falls_with_the_bit_line():
+    drive = model.drive_ratio({0.6: 30.0, 0.0: 50.0, 0.2: 45.0})
+    assert drive(0.0) == 1.0
+    assert drive(-0.01) == 1.0
+    assert drive(0.1) == pytest.approx(0.95)
+    assert drive(0.4) == pytest.approx(0.75)
+    # from the last point the current runs to zero at a fall of vdd
+    assert drive(0.8) == pytest.approx(0.3)
+    assert drive(1.0) == 0.0
+    assert model.resistive_drive(0.25) == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("currents", [{}, {0.2: 45.0}, {0.0: 50.0, 0.2: -1.0}, {0.0: 50.0, 0.2: float("nan")},
+                                      {0.0: 50.0, 1.0: 10.0}, {0.0: "50", 0.2: 45.0}, {0.0: 0.0}])
+def test_a_bad_drive_table_fails(currents):
+    with pytest.raises(ValueError):
+        model.drive_ratio(currents)
+
+
 def test_full_current_develops_for_the_whole_window():
-    assert model.development_ns(1.0, 1.4, lambda time: 1.0) == pytest.approx(0.4, rel=1e-9)
-    assert model.development_ns(1.0, 1.4, lambda time: 0.5) == pytest.approx(0.2, rel=1e-9)
-    assert model.development_ns(1.4, 1.0, lambda time: 1.0) == 0.0
+    assert model.line_split_v(1.2, 1.5, 0.1, 1.0, 1.4, lambda time: 1.0, model.resistive_drive)[2] == \
+        pytest.approx(0.4, rel=1e-9)
+    assert model.line_split_v(1.2, 1.5, 0.1, 1.0, 1.4, lambda time: 0.5, model.resistive_drive)[2] == \
+        pytest.approx(0.2, rel=1e-9)
 
 
 def test_a_threshold_delays_the_start_by_its_crossing():
     # the current is full once the line passes 60% of vdd, so development starts at the crossing
     tau = 0.05
     ratio = model.current_ratio({0.59999: 0.0, 0.6: 30.0, 1.0: 30.0})
-    crossing = 1.0 + tau * math.log(1 / 0.4)
-    t_develop = model.development_ns(1.0, 1.4, lambda time: ratio(model.wordline_v(time, 1.2, 1.0, tau) / 1.2))
-    assert t_develop == pytest.approx(1.4 - crossing, abs=2e-4)
+    crossings = {tenth / 10: 1.0 + tau * math.log(1 / (1 - tenth / 10)) for tenth in range(1, 10)}
+    voltage, t_zero = model.wordline_waveform(crossings, 1.2)
+    assert t_zero < 1.0
+    t_develop = model.line_split_v(1.2, 1.5, 0.1, t_zero, 1.4, lambda time: ratio(voltage(time) / 1.2),
+                                   model.resistive_drive)[2]
+    assert t_develop == pytest.approx(1.4 - crossings[0.6], abs=2e-4)
 
 
 def test_line_split_with_constant_current_meets_the_closed_forms():
     # one stage alone is the exponential form, two stages the two-pole step response
-    line, data = model.line_split_v(1.2, 1.5, 1e-6, 1.0, 1.4, lambda time: 1.0)
-    assert line == pytest.approx(model.split_v(1.2, 1.5, 0.4), rel=1e-6)
+    line, data, _ = model.line_split_v(1.2, 1.5, 1e-6, 1.0, 1.4, lambda time: 1.0, model.resistive_drive)
+    assert line == pytest.approx(1.2 * (1 - math.exp(-0.4 / 1.5)), rel=1e-6)
     assert data == pytest.approx(line, rel=1e-4)
-    line, data = model.line_split_v(1.2, 1.5, 0.1, 1.0, 1.4, lambda time: 1.0)
+    line, data, _ = model.line_split_v(1.2, 1.5, 0.1, 1.0, 1.4, lambda time: 1.0, model.resistive_drive)
     expected = 1.2 * (1 - (1.5 * math.exp(-0.4 / 1.5) - 0.1 * math.exp(-0.4 / 0.1)) / (1.5 - 0.1))
     assert data == pytest.approx(expected, rel=1e-4)
     assert 0 < data < line
-    assert model.line_split_v(1.2, 1.5, 0.1, 1.4, 1.0, lambda time: 1.0) == (0.0, 0.0)
+    assert model.line_split_v(1.2, 1.5, 0.1, 1.4, 1.0, lambda time: 1.0, model.resistive_drive) == (0.0, 0.0, 0.0)
+
+
+def test_a_saturated_cell_discharges_the_line_at_a_constant_rate():
+    # the full current on its own: vdd x 0.4 / 1.5 = 0.32 V, against 0.2765 V through a resistor
+    line = model.line_split_v(1.2, 1.5, 1e-6, 1.0, 1.4, lambda time: 1.0, lambda fall: 1.0)[0]
+    assert line == pytest.approx(0.32, rel=1e-6)
+    drive = model.drive_ratio({0.0: 50.0, 0.5: 40.0})
+    measured = model.line_split_v(1.2, 1.5, 1e-6, 1.0, 1.4, lambda time: 1.0, drive)[0]
+    resistor = model.line_split_v(1.2, 1.5, 1e-6, 1.0, 1.4, lambda time: 1.0, model.resistive_drive)[0]
+    assert resistor < measured < line
 
 
 def test_line_split_follows_the_current_ratio():
-    half = model.line_split_v(1.2, 1.5, 0.05, 1.0, 1.4, lambda time: 0.5)[0]
-    assert half == pytest.approx(model.split_v(1.2, 1.5, 0.2), rel=1e-6)
+    half = model.line_split_v(1.2, 1.5, 0.05, 1.0, 1.4, lambda time: 0.5, model.resistive_drive)[0]
+    assert half == pytest.approx(1.2 * (1 - math.exp(-0.2 / 1.5)), rel=1e-6)
 
 
 @pytest.mark.parametrize("bad", [None, float("nan"), -0.1, 0.0])
 def test_a_bad_line_parameter_fails(bad):
     with pytest.raises(ValueError):
-        model.line_split_v(1.2, 1.5, bad, 1.0, 1.4, lambda time: 1.0)
+        model.line_split_v(1.2, 1.5, bad, 1.0, 1.4, lambda time: 1.0, model.resistive_drive)
     with pytest.raises(ValueError):
-        model.wordline_v(1.0, 1.2, 0.5, bad)
+        model.wordline_waveform({0.1: 1.0, 0.5: 1.1}, bad)
 
 
 def test_a_bad_development_window_fails():
     with pytest.raises(ValueError):
-        model.development_ns(float("nan"), 1.4, lambda time: 1.0)
+        model.line_split_v(1.2, 1.5, 0.1, float("nan"), 1.4, lambda time: 1.0, model.resistive_drive)
     with pytest.raises(ValueError):
-        model.line_split_v(1.2, 1.5, 0.1, 1.0, float("inf"), lambda time: 1.0)
+        model.line_split_v(1.2, 1.5, 0.1, 1.0, float("inf"), lambda time: 1.0, model.resistive_drive)
 
 
 def test_regeneration_time_constant_and_sense_delay():

@@ -20,9 +20,10 @@ VDD vdd 0 {vdd}
 * The cell holds 0 on bl, both bit lines are clamped at vdd and the word line
 * opens at 0.2 ns, as at the start of a read. The state is set by .ic and the
 * current is read in the transient, because an operating point with the word
-* line on found the cell's other state at sf_cold.
+* line on found the cell's other state at sf_cold. From 1 ns bl is ramped down
+* to 0.4 vdd, and the current is read at each tenth of vdd that it has fallen.
 XREAD  bl_read vdd_read wl_read vdd 0 bitcell
-VBLR   bl_read  0 {vdd}
+VBLR   bl_read  0 pwl(0 {vdd} 1n {vdd} 3n {0.4 * vdd})
 VBLBR  vdd_read 0 {vdd}
 VWLR   wl_read  0 pwl(0 0 0.2n 0 0.3n {vdd})
 .ic v(xread.q)=0 v(xread.qb)={vdd}
@@ -51,6 +52,8 @@ VWLG   wl_gate 0 pwl(0 0 1n 0 1.5n {vdd})
 * ------------------------------------------------------------------------------
 * The drawn column is selected and the other one is not, as in a read. After
 * the precharge has let go, bl is ramped 0.3 V down and its charge is read.
+* The charge that pre_n takes as it rises, over this slice and the next one,
+* is the precharge load of a slice.
 XCORE  bl  blb  0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0  pre_n  vdd  0  dl  dlb  0  0  sa  sab
 +      0 vdd 0 vdd 0 column_core
 XOTHER obl oblb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0  pre_n  0  vdd  dl  dlb  vdd 0 column
@@ -60,36 +63,17 @@ VBL    bl    0 pwl(0 {vdd} 1n {vdd} 3n {vdd - 0.3})
 VBLB   blb   0 {vdd}
 
 * ------------------------------------------------------------------------------
-* Column-mux lag
+* Column-mux lag and coupling across the pair
 * ------------------------------------------------------------------------------
 * The load deck above ramps bl and lets dl follow through the mux, and this one
 * ramps dl and lets bl follow. Each lag behind a steady ramp is the mux
-* resistance times the capacitance on the far side.
+* resistance times the capacitance on the far side. Here blb and dlb float,
+* and the share of the ramp that dlb follows is the coupling of the pair.
 XCORED lbl lblb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0  pre_n  vdd  0  ldl  ldlb  0  0  lsa  lsab
 +      0 vdd 0 vdd 0 column_core
 XOTHD  lobl loblb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0  pre_n  0  vdd  ldl  ldlb  vdd 0 column
 XOLD   lsa  lsab  0  ldout  vdd 0 output_latch
 VDL    ldl   0 pwl(0 {vdd} 1n {vdd} 3n {vdd - 0.3})
-VDLB   ldlb  0 {vdd}
-
-* ------------------------------------------------------------------------------
-* Coupling across the pair
-* ------------------------------------------------------------------------------
-* bl is ramped as in the load deck while blb and dlb float, and the share of
-* the ramp that dlb follows is the coupling of the pair.
-XCOREK kbl kblb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0  pre_n  vdd  0  kdl  kdlb  0  0  ksa  ksab
-+      0 vdd 0 vdd 0 column_core
-XOTHK  kobl koblb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0  pre_n  0  vdd  kdl  kdlb  vdd 0 column
-XOLK   ksa  ksab  0  kdout  vdd 0 output_latch
-VBLK   kbl   0 pwl(0 {vdd} 1n {vdd} 3n {vdd - 0.3})
-
-* ------------------------------------------------------------------------------
-* Precharge load of one slice
-* ------------------------------------------------------------------------------
-XCOREP pbl pblb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0  pre_p  vdd  0  pdl  pdlb  0  0  psa  psab
-+      0 vdd 0 vdd 0 column_core
-XOTHP  pobl poblb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0  pre_p  0  vdd  pdl  pdlb  vdd 0 column
-VPREP  pre_p 0 pwl(0 0 1n 0 1.5n {vdd})
 
 * ------------------------------------------------------------------------------
 * Restore drive of one slice
@@ -110,6 +94,13 @@ tran 5p 3n
 meas tran i_read find i(vblr) at=0.9n
 let i_cell_ua = -i_read * 1e6
 print i_cell_ua
+foreach tenth 1 2 3 4 5 6
+  let at_time = 1e-9 + $tenth * 1e-9 / 3
+  unlet i_fall
+  meas tran i_fall find i(vblr) at=$&at_time
+  let i_bl{$tenth}0_ua = -i_fall * 1e6
+  print i_bl{$tenth}0_ua
+end
 foreach tenth 2 3 4 5 6 7 8 9 10
   let at_time = 0.5e-9 + $tenth * 0.2e-9
   unlet i_ramp
@@ -119,10 +110,10 @@ foreach tenth 2 3 4 5 6 7 8 9 10
 end
 meas tran q_gate integ i(vwlg) from=0.5n to=3n
 meas tran q_line integ i(vbl) from=1n to=3n
-meas tran q_pre integ i(vprep) from=0.5n to=3n
+meas tran q_pre integ i(vpre) from=0.4n to=0.95n
 let c_gate_ff = -q_gate / vsup * 1e15
 let c_line_ff = q_line / 0.3 * 1e15
-let c_pre_ff = -q_pre / vsup * 1e15
+let c_pre_ff = -q_pre / vsup / 2 * 1e15
 print c_gate_ff
 print c_line_ff
 print c_pre_ff
@@ -132,8 +123,8 @@ let lag_data_ps = (v_dl - (vsup - 0.225)) / 0.15e-3
 let lag_bit_ps = (v_bl - (vsup - 0.225)) / 0.15e-3
 print lag_data_ps
 print lag_bit_ps
-meas tran v_before find v(kdlb) at=1n
-meas tran v_after find v(kdlb) at=3n
+meas tran v_before find v(ldlb) at=1n
+meas tran v_after find v(ldlb) at=3n
 let coupling = (v_before - v_after) / 0.3
 print coupling
 dc vrest 0 $&vsup 0.01

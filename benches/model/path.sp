@@ -7,7 +7,8 @@ model_path  -  controller-to-array stage delays and sense regeneration
 * row decoder, the word-line enable, sixteen word-line drivers and the sense
 * chain with their loads, and pre_n falls at 5 ns. Row 15 is selected. Each
 * word line carries the lumped load of its sixteen columns, so the wire term
-* of the word line is left to the model's Elmore sum. The sense amplifiers
+* of the word line is left to the model's Elmore sum. The times at which wl15
+* crosses each tenth of vdd give the model the word line's own waveform. The sense amplifiers
 * start from set splits, small and large for each polarity, so the delay from
 * se to dout gives the regeneration time constant.
 
@@ -45,6 +46,12 @@ XDEC    ra3 ra3_n ra2 ra2_n ra1 ra1_n ra0 ra0_n pre_n wle dec0 dec1 dec2 dec3 de
 XWLE    wl_en done se_early_n wle hold vdd 0 wordline_enable
 XSED    se_launch vdd se iso se_early_n vdd 0 sense_delay
 XWREN   vdd done wr_en vdd 0 write_enable
+
+* Rows 0 to 7 form the bank that is not addressed. In the macro they stay low
+* from one evaluation to the next, so they start low here as well. Left to the
+* operating point they start high and discharge with the addressed bank, which
+* made done 30 ps late at tt.
+.ic v(dec0)=0 v(dec1)=0 v(dec2)=0 v(dec3)=0 v(dec4)=0 v(dec5)=0 v(dec6)=0 v(dec7)=0
 
 * array loads on pre_n, hold and done
 CPRE    pre_n 0 {cpre}
@@ -203,6 +210,13 @@ let t_enable_ns = t_enable * 1e9
 print t_enable_ns
 let t_wordline_lumped_ns = t_wordline_lumped * 1e9
 print t_wordline_lumped_ns
+foreach tenth 1 2 3 4 5 6 7 8 9
+  let level = $tenth * vmid / 5
+  unlet t_rise
+  meas tran t_rise trig v(wl_en_c) val=$&vmid rise=1 targ v(wl15) val=$&level rise=1
+  let t_wl{$tenth}0_ns = t_rise * 1e9
+  print t_wl{$tenth}0_ns
+end
 let t_fall_small_ns = t_fall_small * 1e9
 print t_fall_small_ns
 let t_fall_large_ns = t_fall_large * 1e9

@@ -1040,6 +1040,284 @@ ff_hot the share that the floating partner follows is 0.16 against 0.10 to
 0.11 elsewhere. It probably also holds the leakage of the hot cells over the
 2 ns ramp, which was not separated, and the model is 6.1% low there.
 
+4.5 Split from the cell's drive and the word line's waveform
+-----------------------------------------------------------
+
+With the form of section 4.4 the model's split lay below the transistors' at
+every corner, by 16.0% at tt and 12.7% at ff_hot (CI run on commit 78dd400).
+Each step below was run with the model's short decks at the corner and
+compared with the transistor figures of that run.
+
+1. The lumped line was discharged as through a resistor, so the cell current
+   fell with the bit line as (vdd - dV) / vdd. The access device stays
+   saturated: with the word line at vdd and bl ramped down, the read current
+   at tt is 57.1 uA at vdd, 54.8 uA with bl 0.2 vdd down and 49.7 uA at
+   0.5 vdd down, against 45.7 and 28.5 uA for a resistor. The cell deck now
+   reads that curve in its first copy, and the model takes the cell current
+   from it. At tt the split rose from 244.3 to 258.4 mV.
+2. The split started at the driver's intrinsic delay, an intercept of 50%
+   points, with the Elmore exponential after it. The path deck now prints
+   when the selected word line crosses each tenth of vdd under its lumped
+   load, and the model uses that waveform, delayed by the wire's Elmore term.
+   The cell current is zero below about 0.3 vdd, so the development starts
+   where the access device turns on. The deck's line then reached vdd/2 at
+   1.160 ns from clk at tt, against 1.126 ns in the transistors.
+3. The path deck's done rose 35 ps after the transistors' (from wl_en_c,
+   0.573 against 0.538 ns at tt). Its operating point left all 16 decoder
+   rows high, so the first evaluation discharged the bank that is not
+   addressed as well, while in the macro those rows stay low from one
+   evaluation to the next. Rows 0 to 7 now start low. The deck's word line
+   then reached vdd/2 at 1.128 ns at tt.
+
+The partner's coupling is now read in the copy that ramps dl, with blb and
+dlb floating, and not in a copy of its own (section 4.6). It reads 0.112
+against 0.106 at tt, which lowers the split by 0.5%.
+
+The figures of the model bench with this form follow (`signoff sim
+signoff/kemram.toml model --corner ...` on commit f0ad444, extracted core;
+the split in mV and the access in ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Split, model
+     - Split, transistors
+     - Split error
+     - Access, model
+     - Access, transistors
+     - Access error
+   * - tt
+     - 296.2
+     - 290.8
+     - 1.9%
+     - 2.228
+     - 2.261
+     - 1.5%
+   * - ss_cold
+     - 136.9
+     - 130.9
+     - 4.6%
+     - 3.186
+     - 3.205
+     - 0.6%
+   * - ff_hot
+     - 429.0
+     - 400.5
+     - 7.1%
+     - 1.805
+     - 1.884
+     - 4.2%
+   * - sf_cold
+     - 140.7
+     - 142.2
+     - 1.1%
+     - 2.675
+     - 2.687
+     - 0.4%
+   * - fs_hot
+     - 301.3
+     - 280.8
+     - 7.3%
+     - 2.800
+     - 2.883
+     - 2.9%
+
+The row model_split_agreement holds split_error_pct within 15% at every
+corner. What is left is in the timing of the two branches. At tt the
+model's se comes 20 ps before the transistors' (controller 8 ps, se_launch
+buffer 7 ps, chain 6 ps), and at ss_cold the path deck's wle comes 25 ps
+before the transistors'. At the hot corners the model runs 7% high.
+
+4.6 Cost of the model bench
+---------------------------
+
+The model bench runs at every corner of every model fault. The CPU time of
+each deck at tt follows, before (commit dd41de0) and after (commit f0ad444),
+from `time` on each ngspice run of the bench. The runs shared the machine
+with other work, so a few seconds either way are noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Before
+     - After
+   * - cell
+     - 19.3 s
+     - 10.3 s
+   * - driver
+     - 0.2 s
+     - 0.2 s
+   * - path
+     - 26.6 s
+     - 25.9 s
+   * - noise
+     - 0.2 s
+     - 0.2 s
+   * - access
+     - 161.5 s
+     - 119.0 s
+   * - total
+     - 207.8 s
+     - 155.6 s
+
+The cell deck had one slice for the load, one for the lag of bl behind dl,
+one for the coupling and one for the precharge load. The copy that ramps dl
+now also floats blb and dlb and gives the coupling, and the precharge load
+is the charge that pre_n takes over the two other slices as the precharge
+lets go. The model integrates the cell current once, and the development
+time comes from the same loop.
+
+ngspice's own account of the transistor cut at tt (``rusage all``) gave
+147.6 s of analysis, of which 74.8 s were the transient and the rest the
+operating point: 300 Newton iterations that always failed before dynamic
+gmin stepping converged. The cut now sets noopiter, which goes to gmin
+stepping at once, and stops at 95 ns, in the clock-high half of the last
+read. Its figures are unchanged at every corner (t_access 2.26096 ns and a
+split of 290.793 mV at tt before and after). Two other changes were tried
+and dropped. A print step of 0.5 ns in place of 0.05 ns made the run slower
+(245 s, stopped). Dropping the last idle cycle also removed the pin changes
+1 ns into the second read, and with them the break points that set its time
+steps, so t_read1 moved from 2.2610 to 2.2667 ns and its split from 295.0 to
+300.5 mV, with no gain in time.
+
+4.7 Last sense-delay pair at minimum length
+-------------------------------------------
+
+The review of the drawn core (finding 14) asked for a second model fault
+with only the last pair of the sense-delay chain (XMC15P/N, XMC16P/N) at
+0.13 um. It was not planted, because the transistors still meet the limit
+of bitline_differential under it, so it is not a failure of the
+specification. With the slip applied to a copy of commit f0ad444,
+read_access at sf_cold gave 91.7 mV (reads of 1 and 0 at 92.5 and
+91.7 mV) and 2.619 ns. At ss_cold read_access failed its operating point
+(dynamic gmin, true gmin and source stepping, with a singular matrix at
+ra1_n), and so did the model bench's cut of it. SS_COLD_READ_ACCESS
+
+The table gives each figure under the slip and under the planted fault
+short_sense_delay (last two pairs at 0.13 um), from the model bench on
+copies of commit f0ad444 with each patch applied (signoff sim, model, at
+each corner). The transistor figures are those of the bench's cut of
+read_access. Splits are in mV and access times in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Case
+     - Split, model
+     - Split, transistors
+     - Access, model
+     - Access, transistors
+   * - tt
+     - design
+     - 296.2
+     - 290.8
+     - 2.228
+     - 2.261
+   * - tt
+     - last pair
+     - 198.7
+     - 214.9
+     - 2.145
+     - 2.183
+   * - tt
+     - last two pairs
+     - 142.4
+     - 170.1
+     - 2.102
+     - 2.140
+   * - ss_cold
+     - design
+     - 136.9
+     - 130.9
+     - 3.186
+     - 3.205
+   * - ss_cold
+     - last pair
+     - 81.5
+     - SS_COLD_SPLIT
+     - 3.138
+     - SS_COLD_ACCESS
+   * - ss_cold
+     - last two pairs
+     - 58.4
+     - 65.7
+     - 3.134
+     - 3.113
+   * - ff_hot
+     - design
+     - 429.0
+     - 400.5
+     - 1.805
+     - 1.884
+   * - ff_hot
+     - last pair
+     - 304.2
+     - 300.6
+     - 1.746
+     - 1.804
+   * - ff_hot
+     - last two pairs
+     - 238.5
+     - 236.7
+     - 1.722
+     - 1.762
+   * - sf_cold
+     - design
+     - 140.7
+     - 142.2
+     - 2.675
+     - 2.687
+   * - sf_cold
+     - last pair
+     - 81.6
+     - 90.0
+     - 2.626
+     - 2.620
+   * - sf_cold
+     - last two pairs
+     - 49.2
+     - 55.0
+     - 2.626
+     - 2.607
+   * - fs_hot
+     - design
+     - 301.3
+     - 280.8
+     - 2.800
+     - 2.883
+   * - fs_hot
+     - last pair
+     - 203.0
+     - 201.3
+     - 2.711
+     - 2.766
+   * - fs_hot
+     - last two pairs
+     - 152.4
+     - 159.3
+     - 2.686
+     - 2.705
+
+Under the slip the split stays near the limit at the cold corners only.
+At sf_cold the bench's cut gives 90.0 mV where read_access gives 91.7 mV.
+The two decks hold the same reads but change their pins at other times,
+and those break points set the time steps of the read, so their figures
+differ by a few millivolts, as much as the margin itself. The slip is
+therefore a finding on the margin of the sense delay at the cold corners
+and not a catch for the model rows. The model gives 81.5 and 81.6 mV under
+it at ss_cold and sf_cold, 9% below the cut at sf_cold, so model_split
+would fail there while bitline_differential passes.
+
+Under the planted fault the model gives 58.4 and 49.2 mV at ss_cold and
+sf_cold, so model_split still catches it. At tt the model's split under the
+fault is 16.3% below the transistors', outside the 15% of
+model_split_agreement. Both figures follow the patch, so that row is no
+catch for the fault, and the model runs low whenever se comes early
+because the rise of the cell current then makes up more of the window.
+
 5. Controller flow
 ==================
 

@@ -249,10 +249,14 @@ XSPICE_TRTOL = "set xtrtol=7"
 # The model bench's cut runs at every corner of every model fault. Its
 # operating point always ends in gmin stepping, so noopiter skips the direct
 # Newton attempt that used up to 300 iterations first (about 20 s at tt), with
-# the same figures. The run stops in the clock-high half of the last read, but
-# the pins still change 1 ns into it, because those break points set the time
-# steps of the read and removing them moved t_read1 by 6 ps at tt.
-MODEL_RUN = LONG_RUN + " noopiter"
+# the same figures. With the last sense-delay pair at minimum length every
+# stepping failed at ss_cold on a singular matrix; 1 pS from each node to
+# ground (rshunt) lets dynamic gmin stepping converge and left t_access and
+# the split at ss_cold unchanged. The run stops in the clock-high half of the
+# last read, but the pins still change 1 ns into it, because those break
+# points set the time steps of the read and removing them moved t_read1 by
+# 6 ps at tt.
+MODEL_RUN = LONG_RUN + " noopiter rshunt=1e12"
 
 
 def header(name, description, options=LONG_RUN):

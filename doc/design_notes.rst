@@ -1175,8 +1175,13 @@ operating point: 300 Newton iterations that always failed before dynamic
 gmin stepping converged. The cut now sets noopiter, which goes to gmin
 stepping at once, and stops at 95 ns, in the clock-high half of the last
 read. Its figures are unchanged at every corner (t_access 2.26096 ns and a
-split of 290.793 mV at tt before and after). Two other changes were tried
-and dropped. A print step of 0.5 ns in place of 0.05 ns made the run slower
+split of 290.793 mV at tt before and after). The cut also sets
+``rshunt=1e12`` (1 pS from every node to ground), without which its
+operating point failed under the last-pair slip at ss_cold (section 4.7).
+At ss_cold without the slip it left t_access at 3.205418 ns and the split
+at 130.944 mV, while the first read, which sets neither, moved from 2.907 to
+2.896 ns. At tt (commit 9d0a993) it gave 2.260958 ns and 290.792 mV, and the
+cut took 127.5 s, the whole bench 170 s of CPU against 211 s before. Two other changes were tried and dropped. A print step of 0.5 ns in place of 0.05 ns made the run slower
 (245 s, stopped). Dropping the last idle cycle also removed the pin changes
 1 ns into the second read, and with them the break points that set its time
 steps, so t_read1 moved from 2.2610 to 2.2667 ns and its split from 295.0 to
@@ -1187,19 +1192,23 @@ steps, so t_read1 moved from 2.2610 to 2.2667 ns and its split from 295.0 to
 
 The review of the drawn core (finding 14) asked for a second model fault
 with only the last pair of the sense-delay chain (XMC15P/N, XMC16P/N) at
-0.13 um. It was not planted, because the transistors still meet the limit
-of bitline_differential under it, so it is not a failure of the
-specification. With the slip applied to a copy of commit f0ad444,
-read_access at sf_cold gave 91.7 mV (reads of 1 and 0 at 92.5 and
-91.7 mV) and 2.619 ns. At ss_cold read_access failed its operating point
-(dynamic gmin, true gmin and source stepping, with a singular matrix at
-ra1_n), and so did the model bench's cut of it. SS_COLD_READ_ACCESS
+0.13 um. It is planted as short_sense_delay_last_pair, because the
+transistors miss the limit of bitline_differential under it at ss_cold.
+With the patch applied to a copy of commit f0ad444, read_access at ss_cold
+failed its operating point (dynamic gmin, true gmin and source stepping,
+with a singular matrix at ra1_n), and so did the model bench's cut of it.
+With ``rshunt=1e12`` added to the copy's read_access deck, dynamic gmin
+stepping converged and read_access gave 83.0 mV (reads of 1 and 0 at 92.3
+and 83.0 mV) and 3.130 ns, so bitline_differential misses. At sf_cold
+read_access gave 91.7 mV (92.5 and 91.7 mV) and 2.619 ns with the deck as it
+is. The model bench's cut now carries rshunt=1e12 as well (section 4.6).
 
 The table gives each figure under the slip and under the planted fault
 short_sense_delay (last two pairs at 0.13 um), from the model bench on
 copies of commit f0ad444 with each patch applied (signoff sim, model, at
 each corner). The transistor figures are those of the bench's cut of
-read_access. Splits are in mV and access times in ns.
+read_access. The row at ss_cold under the slip is from commit 9d0a993, whose
+cut carries rshunt=1e12. Splits are in mV and access times in ns.
 
 .. list-table::
    :header-rows: 1
@@ -1237,9 +1246,9 @@ read_access. Splits are in mV and access times in ns.
    * - ss_cold
      - last pair
      - 81.5
-     - SS_COLD_SPLIT
+     - 86.7
      - 3.138
-     - SS_COLD_ACCESS
+     - 3.141
    * - ss_cold
      - last two pairs
      - 58.4
@@ -1301,22 +1310,19 @@ read_access. Splits are in mV and access times in ns.
      - 2.686
      - 2.705
 
-Under the slip the split stays near the limit at the cold corners only.
-At sf_cold the bench's cut gives 90.0 mV where read_access gives 91.7 mV.
-The two decks hold the same reads but change their pins at other times,
-and those break points set the time steps of the read, so their figures
-differ by a few millivolts, as much as the margin itself. The slip is
-therefore a finding on the margin of the sense delay at the cold corners
-and not a catch for the model rows. The model gives 81.5 and 81.6 mV under
-it at ss_cold and sf_cold, 9% below the cut at sf_cold, so model_split
-would fail there while bitline_differential passes.
+The transistor split under the slip depends on the deck by several
+millivolts. At ss_cold the bench's cut gave 86.7 mV against 83.0 mV in
+read_access, and at sf_cold 90.0 mV against 91.7 mV. The two decks hold the
+same reads but change their pins at other times, and those break points set
+the time steps of the second read. The model gives 81.5 and 81.6 mV under
+the slip at ss_cold and sf_cold, so model_split misses at both (signoff sim,
+model at ss_cold, on a copy of commit 9d0a993 with the patch applied).
 
-Under the planted fault the model gives 58.4 and 49.2 mV at ss_cold and
-sf_cold, so model_split still catches it. At tt the model's split under the
+Under short_sense_delay the model gives 58.4 and 49.2 mV at ss_cold and
+sf_cold, so model_split still catches it. At tt the model's split under that
 fault is 16.3% below the transistors', outside the 15% of
-model_split_agreement. Both figures follow the patch, so that row is no
-catch for the fault, and the model runs low whenever se comes early
-because the rise of the cell current then makes up more of the window.
+model_split_agreement, and 7.5% below under the last-pair slip. Both
+figures follow the patch, so that row is no catch for either fault.
 
 5. Controller flow
 ==================

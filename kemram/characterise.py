@@ -27,16 +27,12 @@ SIGNOFF_NETLIST and SIGNOFF_DIR. Every step's offsets and verdicts go to
 setup_hold.log in the run folder, failures too.
 """
 
-import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from kemram import benches, model
 
-ROOT = Path(__file__).resolve().parent.parent
 
 GROUPS = {"addr": [f"addr{bit}" for bit in range(5)], "din": [f"din{bit}" for bit in range(benches.BITS)],
           "we": ["we"], "cs": ["cs"]}
@@ -232,20 +228,6 @@ def narrow(bounds, offset, passed_at):
     return bounds
 
 
-def run_deck(folder, name, text):
-    """Run one deck and return every 'name = number' it printed; a failed run raises."""
-    path = Path(folder, f"{name}.sp")
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    Path(folder, f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines()
-              if re.match(r"\s*error", line, re.I) or re.search(r"aborted|analysis failed", line, re.I)]
-    if result.returncode != 0 or errors:
-        raise RuntimeError(f"setup_hold: deck {name} failed: " + "; ".join(errors[:3] or [f"exit {result.returncode}"]))
-    return model.figures(log)
-
-
 def search(kind, header, netlist, folder, vdd, record):
     """Bisect every test of one kind, one deck at a time; returns {test: (failing, passing)}."""
     names = [test.name for test in tests(kind)]
@@ -253,7 +235,7 @@ def search(kind, header, netlist, folder, vdd, record):
 
     def evaluate(label, offsets):
         text, checks = deck(kind, offsets)
-        found = run_deck(folder, f"{kind}_{label}", benches.localise(text, header, netlist, folder))
+        found = model.simulate(folder, f"{kind}_{label}", benches.localise(text, header, netlist, folder))
         result = verdicts(found, checks, vdd)
         for name in names:
             record(f"{kind} {name} offset {offsets[name]:+.4f} ns: {'pass' if result[name] else 'FAIL'} ({label})")
@@ -322,7 +304,7 @@ def dout_times(found):
 
 def clock_to_dout(header, netlist, folder):
     text = benches.localise(dout_deck(), header, netlist, folder, FAST_DELAYS_NS)
-    return dout_times(run_deck(folder, "clock_to_dout", text))
+    return dout_times(model.simulate(folder, "clock_to_dout", text))
 
 
 def main(argv):
@@ -330,10 +312,9 @@ def main(argv):
         print("usage: python3 -m kemram.characterise setup_hold|clock_to_dout", file=sys.stderr)
         return 2
     try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"setup_hold: the bench environment is incomplete ({error})", file=sys.stderr)
+        header, netlist, folder, vdd = model.bench_environment()
+    except ValueError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
     model.write_spiceinit(folder)
     if argv[1] == "clock_to_dout":

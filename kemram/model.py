@@ -448,8 +448,9 @@ def write_spiceinit(folder):
     Path(folder, ".spiceinit").write_text(tables.spiceinit(str(osdi)))
 
 
-def simulate(folder, name, text, names):
-    """Run one deck in folder and return the named figures; any failure raises."""
+def simulate(folder, name, text, names=None):
+    """Run one deck in folder and return the named figures (all that it printed
+    without names); any failure raises."""
     deck = Path(folder, f"{name}.sp")
     deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
@@ -460,11 +461,13 @@ def simulate(folder, name, text, names):
     errors = [line for line in log.splitlines()
               if re.match(r"\s*error", line, re.I) or re.search(r"aborted|analysis failed|no such vector", line, re.I)]
     if result.returncode != 0 or errors:
-        raise RuntimeError(f"model: deck {name} failed: " + "; ".join(errors[:3] or [f"exit {result.returncode}"]))
+        raise RuntimeError(f"deck {name} failed: " + "; ".join(errors[:3] or [f"exit {result.returncode}"]))
     found = figures(log)
+    if names is None:
+        return found
     missing = [figure for figure in names if figure not in found or not math.isfinite(found[figure])]
     if missing:
-        raise RuntimeError(f"model: deck {name} printed no {', '.join(missing)}")
+        raise RuntimeError(f"deck {name} printed no {', '.join(missing)}")
     return {figure: found[figure] for figure in names}
 
 
@@ -589,12 +592,20 @@ def run(header, netlist, folder, vdd):
     return out
 
 
+def bench_environment():
+    """Corner header, netlist, run folder and supply that signoff sets for a command bench."""
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
+                float(os.environ["SIGNOFF_VDD"]))
+    except (KeyError, ValueError) as error:
+        raise ValueError(f"the bench environment is incomplete ({error})") from None
+
+
 def main():
     try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"model: the bench environment is incomplete ({error})", file=sys.stderr)
+        header, netlist, folder, vdd = bench_environment()
+    except ValueError as error:
+        print(f"model: {error}", file=sys.stderr)
         return 1
     try:
         results = run(header, netlist, folder, vdd)

@@ -156,7 +156,7 @@ module kemram_ctrl_tb;
   end
 
   // ----------------------------------------------------------------------------
-  // Stimulus helpers
+  // Stimulus tasks
   // ----------------------------------------------------------------------------
 
   function automatic int random_range(input int low, input int high);

@@ -116,12 +116,11 @@ sign-off combine them as in the locked limits of the specification.
      - 100 MHz
 
 Standby is specified with clk stopped low, cs low and every other input
-static. The input latches are open while clk is low, so a bus that toggles
-the address or data pins of an idle macro charges internal nets. With addr0
-and din0 toggling at 10 MHz the idle current of the analog macro is 5.2 uA at
-ff_hot (standby_toggle with the extracted core, a figure that gates nothing) against
-3.47 uA with static inputs. The controller is simulated as logic, so its own
-latches are not counted in either figure.
+static. The address, data and we latches open only while cs is high, so a
+bus that toggles the other pins of an idle macro moves nothing inside it: the
+project row standby_toggle_current holds the idle current with addr0 and din0
+toggling at 10 MHz to the 4 uA of standby at ff_hot (section 5). The
+controller is simulated as logic, so its own latches are not counted.
 
 4. Cycle and timing
 ===================
@@ -558,8 +557,54 @@ In run I the model's split lies below the transistors' at every corner, by
 the split only through the logarithm of the regeneration and stays within
 2.7% at every corner.
 
-7. Power by block group
-=======================
+7. Energy and power
+===================
+
+7.1 Energy of a cycle
+---------------------
+
+The table gives the energy that the analog macro draws from vdd in one cycle
+of each kind, on the whole macro with the extracted core in every slice and
+the co-simulated controller, whose own energy is not counted (cycle_energy,
+``make characterise`` on commit bcdd8fb). A write flips all eight bits of its
+word, and each read moves all eight dout bits into their loads, so both are
+the costliest data. The idle cycles run the clock with cs low, first with
+static pins and then with addr and din toggling between words 31 and 0 and
+bytes 0xFF and 0x00 in every cycle. The idle figures are the leakage of a
+cycle and the rounding of the integral, and no bus activity reaches the
+macro. rw_power's pattern, whose writes and reads move fewer bits, averages
+2.35 pJ a cycle at tt (section 5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - tt (1.20 V, 27 °C)
+     - ss_cold (1.08 V, -40 °C)
+     - ff_hot (1.32 V, 125 °C)
+   * - read
+     - 2.83 pJ
+     - 2.04 pJ
+     - 3.78 pJ
+   * - write
+     - 2.43 pJ
+     - 1.93 pJ
+     - 2.96 pJ
+   * - idle, clock running, pins static
+     - 1.9 fJ
+     - 1.1 fJ
+     - 47.0 fJ
+   * - idle, clock running, addr and din toggling
+     - 0.7 fJ
+     - 0.3 fJ
+     - 45.9 fJ
+
+Standby with the clock stopped is 0.022 uA at tt and 0.0014 uA at ss_cold
+(standby, ``make characterise`` on commit bcdd8fb), beside the figure at
+ff_hot of section 5, all on the extracted core.
+
+7.2 Power by block group
+------------------------
 
 The energy a cycle of each block group in rw_power's pattern (writes and reads
 alternating at 100 MHz, tt) is given below. It was measured on the schematic

@@ -466,4 +466,4 @@ glitch of cs while clk is low, and dout in idle cycles.
        with static pins and four in which addr and din toggle in every
        cycle, and prints the energy of each.
      - cycle_energy at tt, ss_cold and ff_hot, recorded in the datasheet
-       (section 7).
+       (section 7.1).

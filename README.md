@@ -386,7 +386,9 @@ column core and the two abutted slices, `make wiring` extracts the core with
 the corner's factor, and `make rules` measures LU.b and the wide-metal spacing
 on both cells (all three run in CI). `make energy`, `make offset`, `make snm` and `make crossings`
 run the sweeps of sections 2.4 and 2.5 outside CI; the last three take about
-an hour each on two cores.
+an hour each on two cores. `make characterise` runs the integrator's figures
+of the datasheet outside CI (setup and hold, the fastest dout, the energy of
+each cycle and standby at tt and ss_cold), in about an hour on four cores.
 
 ## 4. Simulation time
 
@@ -457,13 +459,13 @@ and ended in `SIGNOFF FAIL` on five macro_rw time-outs at 40 minutes.
 
 | path | contents |
 |---|---|
-| `cells/` | one SPICE subcircuit per block; column, array, kemram_analog and slice_pair are typed out by `kemram/netlists.py` |
-| `benches/` | ngspice decks; the whole-macro decks are typed out by `kemram/benches.py`; `benches/model` holds the model's short decks |
+| `cells/` | one SPICE subcircuit per block; column, array, row_path, kemram_analog and slice_pair are typed out by `kemram/netlists.py` |
+| `benches/` | ngspice decks; the whole-macro decks, the row-path deck and cycle_energy are typed out by `kemram/benches.py`; `benches/model` holds the model's short decks |
 | `rtl/` | the controller, its d_cosim wrapper and build script, and its Icarus benches |
 | `flow/` | the controller's OpenROAD flow script with its configuration, SDC and hooks |
-| `kemram/` | table builder, netlist and bench generators, SNM extractor, post scripts, energy split, the layout rule script, the copy of the extraction on the corner's wiring factor, the model, the flow report reader and the plots |
+| `kemram/` | table builder, netlist and bench generators, SNM extractor, post scripts, energy split, the layout rule script, the copy of the extraction on the corner's wiring factor, the model, the setup-and-hold search and fast clock-to-dout (`kemram/characterise.py`), the flow report reader and the plots |
 | `layout/` | the gdstk script of the drawn column core and of two abutted slices |
-| `sweeps/` | the configuration of the runs outside CI, with the crossing corners and the energy bench |
+| `sweeps/` | the configuration of the runs outside CI, with the crossing corners, the energy benches and the characterisation |
 | `signoff/` | the locked limits, the configuration and the open items |
 | `doc/` | design review, design notes and the device tables |
 | `tests/` | Python tests of the project's own measurements, generators and rule script, with their cases and the planted faults |

@@ -121,8 +121,10 @@ that brings it, and that part stands in ``signoff/pending``.
        the cell current of the slowest corner.
      - read_access's bitline_differential at all five corners, and rw_power.
        The model's predicted split is held to the same 90 mV (project row
-       ``model_split``), and the fault short_sense_delay, two pairs of the
-       chain at minimum length, makes it miss.
+       ``model_split``) and to within 15% of the transistors' (project row
+       ``model_split_agreement``). The faults short_sense_delay, two pairs of
+       the chain at minimum length, and short_sense_delay_last_pair, the
+       last pair alone, make model_split miss.
    * - R1
      - The column and data latches open at clk fall while a word line may
        still be open, so a new col or wdata reaches the mux or the write
@@ -212,13 +214,14 @@ found no high fault. The table lists the findings in the same form as above.
        is low, so a bus that toggles while the macro is idle charges
        internal nets and raises the idle current.
      - low
-     - The datasheet states static inputs as the standby condition. The
-       idle current with addr0 and din0 toggling at 10 MHz is printed as a
-       figure that gates nothing.
-     - standby_toggle at ff_hot (stretch row ``standby_toggle_current``):
-       5.2 uA with the extracted core, against 3.47 uA with static inputs.
-       Gating the latches with cs is not built and stands in
-       ``signoff/pending``.
+     - The addr, din and we latches open only while cs is high (or rst_n is
+       low), so an idle bus moves nothing in the macro (section 5). The
+       datasheet keeps static inputs as the standby condition.
+     - standby_toggle at ff_hot, now the binding project row
+       ``standby_toggle_current`` (at most 4 uA): 3.54 uA with the extracted
+       core, as with static inputs, against 5.36 uA before the gating (CI
+       run I). The fault latches_ignore_cs opens the latches whatever cs is,
+       and controller_bench catches it.
    * - L6
      - The keeper comment in row_decoder said that the low trip point
        releases the keeper early, and the output latch gave its trip point

@@ -206,8 +206,9 @@ The fastest dout sets the hold of the register that captures it. At ff_hot,
 with the controller's output delays of the fast Liberty corner (sg13g2_lgcp_1
 CLK to GCLK, 0.121 ns rising, in place of the slow 0.256 ns), reads that move
 all eight dout bits gave 1.547 ns for the fastest bit and 1.758 ns for the
-slowest over four reads (clock_to_dout, ``make characterise`` on commit
-29b624a, extracted core, the same clock drive and dout load). dout holds its
+slowest over four reads (the sweep clock_to_dout of ``make characterise``,
+run on its own on commit 29b624a, extracted core, the same clock drive and
+dout load). dout holds its
 old value for at least 1.5 ns after the rising edge.
 
 Over the whole operating range the slowest read found is 3.48 ns at ss,

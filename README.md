@@ -332,6 +332,31 @@ wl_en and we_en back at its release. Applied to a copy, it made
 controller_bench print 6 failures, all at the bench's directed reset pulse
 during a write, and controller_reset still 0 unknown outputs.
 
+### 2.8 Characterisation outside CI
+
+`make characterise` runs, through `signoff sim` on sweeps/kemram_sweeps.toml,
+the figures that an integrator needs and CI does not gate (datasheet,
+sections 4.2, 4.3 and 7.1). Its one run, on commit bcdd8fb with the extracted
+core, took about 50 minutes of wall time with other runs on the machine:
+
+- setup_hold at ss_cold and ff_hot: 7 decks a kind at ss_cold and 8 at ff_hot,
+  each holding every test of its kind at its own offset. Every test failed at
+  its early bound and passed at its late one. The least passing setup was
+  0.35 ns for addr at ss_cold and 0.225 ns for cs rising at ff_hot, and
+  0.006 to 0.069 ns for every other test; every hold test passed with the new
+  value at the edge and failed 0.05 ns before it. The sweep printed the
+  bisection's bound for addr at ff_hot (0.10 ns), although a later step had
+  passed it at 0.069 ns; commit 29b624a narrows the bounds on every verdict.
+- clock_to_dout at ff_hot failed: the command printed no figure, because its
+  measures print their trigger and target times on the same line, which the
+  reader of figures does not take. Commit 29b624a prints each measure on a
+  line of its own, and the sweep, run alone on that commit, gave 1.547 ns for
+  the fastest dout bit and 1.758 ns for the slowest.
+- cycle_energy at tt, ss_cold and ff_hot: 2.83, 2.04 and 3.78 pJ a read,
+  2.43, 1.93 and 2.96 pJ a write, and 1.9, 1.1 and 47.0 fJ an idle cycle
+  with the clock running (0.7, 0.3 and 45.9 fJ with addr and din toggling).
+- standby at tt and ss_cold: 0.022 and 0.0014 uA.
+
 ## 3. Use
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and

@@ -373,24 +373,25 @@ Two commands set the macro up and run it:
 
 | command | what it does | time |
 |---|---|---|
-| `make typical` | builds the controller library for d_cosim, draws and extracts the core, and runs macro_rw at the typical corner, printing its figures | about 28 minutes on one core, with no output until the end |
+| `make typical` | builds the controller library for d_cosim, draws and extracts the core, and runs macro_rw at the typical corner, printing its figures | about 27 minutes of CPU on one core, with no output until the end |
 | `make test` | the test command of CI (`.ci/run`): the Python tests, then `signoff run` on each configuration in `signoff/` | about 45 minutes on 8 cores (section 4) |
 
 `make typical` writes the physical checkerboard and its inverse into all 32
 words at 100 MHz and reads every word back after each pass, 64 reads of 8
 bits, on the whole transistor macro with the extracted core in every slice.
-Its run folder is `build/signoff/kemram/spec/macro_rw/tt` (the deck, its log
-and `macro_rw.txt`, the waveforms of the word lines, bit lines and dout that
-kemram/macro_post.py reads). The last lines look
-like this:
+Its run folder is `build/signoff/kemram.sim.macro_rw/spec/macro_rw/tt` (the
+deck, its log and `macro_rw.txt`, the waveforms of the word lines, bit lines
+and dout that kemram/macro_post.py reads). On a fresh clone of commit eb70f77
+with an empty HOME it took 26.8 minutes of CPU (53 minutes of wall time on a
+machine busy with two other whole runs), and its last lines were:
 
 ```
-macro_rw tt: bits_correct=512, wl_unselected_pct=0.675035, bl_half_drop_mv=0.603521
+macro_rw tt: bits_correct=512, wl_unselected_pct=0.67998, bl_half_drop_mv=0.59501
 row function_typical, met on the schematic: 512 bits (at least 512) at tt
 row function_corners, met on the schematic: 512 bits (at least 512) at tt
-row unselected_wordline, met on the schematic: 0.675035 % (at most 10) at tt
-row half_selected_bitline, met on the schematic: 0.603521 mV (at most 100) at tt
-Not a sign-off. ...
+row unselected_wordline, met on the schematic: 0.679978 % (at most 10) at tt
+row half_selected_bitline, met on the schematic: 0.595012 mV (at most 100) at tt
+Not a sign-off. Schematic of sg13g2_buf_2, ctrl_buffer, ctrl_hold, sense_delay, write_enable and 7 more; runs in build/signoff/kemram.sim.macro_rw/spec
 ```
 
 bits_correct counts the bits read back right (512 of 512 is a pass),

@@ -56,40 +56,43 @@ cells.spice), as its note on the cells simulated without a layout shows.
 
 The table gives each row of the specification and of the project, with its
 limit, its worst figure, the corner of that figure and the run that made it.
-Run I is the whole of CI (`.ci/run`) on a clean clone of commit 78dd400
-(section 4), with the core at the slice pitch in every slice; the model bench
-and the controller flow ran in it too. Run E is the CI run of commit e1e8e5f,
-before the core was redrawn.
+Run J is the whole of CI (`.ci/run`) on a clean clone of commit 5e0da9f
+(section 4), with the core at the slice pitch in every slice, the input
+latches gated by cs, the row path as one subcircuit and the model's split
+from the cell's drive; the model bench and the controller flow ran in it too.
+The release run of the same commit (section 4) printed the same rows.
 
 | row | limit | figure | where | source | run |
 |---|---|---|---|---|---|
-| function_typical | at least 512 bits | 512 | tt | extracted core | I |
-| function_corners | at least 512 bits | 512 at every corner | all five | extracted core | I |
-| read_access | at most 4.5 ns | 3.21 ns (2.26 tt, 1.89 ff_hot, 2.69 sf_cold, 2.89 fs_hot) | ss_cold | extracted core | I |
-| bitline_differential | at least 90 mV | 128.8 mV (290.8 tt, 400.5 ff_hot, 142.5 sf_cold, 280.8 fs_hot) | ss_cold | extracted core | I |
-| sense_offset_sigma | at most 10 mV | 4.60 mV, 40 samples | tt | schematic under mismatch | I |
-| read SNM, mean minus 4 sigma, slow | at least 50 mV | 174 mV (mean 209.6, sigma 8.8, 40 samples) | ss, 1.08 V, 125 °C | schematic under mismatch | I |
-| read SNM, mean minus 4 sigma, fast | at least 50 mV | 107 mV (mean 142.1, sigma 8.7, 40 samples) | ff, 1.08 V, 125 °C | schematic under mismatch | I |
-| standby_current | at most 4 uA | 3.54 uA | ff_hot | extracted core | I |
-| supply_power | at most 250 uW | 235.26 uW (283.8 uW in run E) | tt | extracted core | I |
-| retention_supply (stretch) | at most 600 mV | 120 mV, 40 samples | tt, 125 °C | schematic under mismatch | I |
-| model_access_agreement | at most 15% | 2.7% (1.3 tt, 0.03 ss_cold, 0.1 sf_cold, 2.4 fs_hot) | ff_hot | model against extracted core | I |
-| model_150mhz (stretch) | at least 150 MHz | 155.9 MHz | ss_cold | model | I |
-| controller_bench | 0 failures | 0 | | Icarus | I |
-| controller_reset | 0 unknown outputs | 0 | | Icarus | I |
-| controller_route | 0 violations | 0 | slow and fast | OpenROAD | I |
-| controller_slack | at least 0 ns | 0.052 ns, hold on pre_n | fast | OpenROAD with OpenSTA | I |
-| controller_period | at most 10 ns | 10 ns | slow and fast | OpenROAD | I |
-| controller_derate | at least 5% | 5% | slow and fast | OpenROAD with OpenSTA | I |
-| rw_power_bits (project) | at least 256 bits | 256 | tt | extracted core | I |
-| unselected_wordline (project) | at most 10% of vdd | 0.75% | ff_hot | extracted core | I |
-| half_selected_bitline (project) | at most 100 mV | 0.60 mV | tt | extracted core | I |
-| reset_neighbour (project) | 8 bits | 8 at every corner | all five | extracted core | I |
-| column_read_bits (project) | 2 bits | 2 at every corner | all five | schematic | I |
-| sa_offset_same_draw (project) | at most 1 uV | 0.005 uV, 40 samples | tt | schematic under mismatch | I |
-| standby_toggle_current (project, stretch) | compared with 4 uA | 5.36 uA with addr0 and din0 toggling at 10 MHz | ff_hot | extracted core | I |
-| column_core_bits (column_core) | 2 bits | 2 at tt, ss_cold and ff_hot | three | extracted layout | I |
-| model_split (project) | at least 90 mV | 116.5 mV (244.3 tt, 349.8 ff_hot, 130.3 sf_cold, 279.0 fs_hot) | ss_cold | model | I |
+| function_typical | at least 512 bits | 512 | tt | extracted core | J |
+| function_corners | at least 512 bits | 512 at every corner | all five | extracted core | J |
+| read_access | at most 4.5 ns | 3.21 ns (2.26 tt, 1.89 ff_hot, 2.69 sf_cold, 2.89 fs_hot) | ss_cold | extracted core | J |
+| bitline_differential | at least 90 mV | 128.8 mV (290.7 tt, 400.2 ff_hot, 142.5 sf_cold, 280.8 fs_hot) | ss_cold | extracted core | J |
+| sense_offset_sigma | at most 10 mV | 4.60 mV, 40 samples | tt | schematic under mismatch | J |
+| read SNM, mean minus 4 sigma, slow | at least 50 mV | 174 mV (mean 209.6, sigma 8.8, 40 samples) | ss, 1.08 V, 125 °C | schematic under mismatch | J |
+| read SNM, mean minus 4 sigma, fast | at least 50 mV | 107 mV (mean 142.1, sigma 8.7, 40 samples) | ff, 1.08 V, 125 °C | schematic under mismatch | J |
+| standby_current | at most 4 uA | 3.54 uA | ff_hot | extracted core | J |
+| supply_power | at most 250 uW | 236.94 uW (235.26 in run I, 283.8 in run E) | tt | extracted core | J |
+| retention_supply (stretch) | at most 600 mV | 120 mV, 40 samples | tt, 125 °C | schematic under mismatch | J |
+| model_access_agreement | at most 15% | 4.5% (1.5 tt, 0.6 ss_cold, 0.4 sf_cold, 2.9 fs_hot) | ff_hot | model against extracted core | J |
+| model_150mhz (stretch) | at least 150 MHz | 157.0 MHz | ss_cold | model | J |
+| controller_bench | 0 failures | 0 | | Icarus | J |
+| controller_reset | 0 unknown outputs | 0 | | Icarus | J |
+| controller_route | 0 violations | 0 | slow and fast | OpenROAD | J |
+| controller_slack | at least 0 ns | 0.118 ns, hold from cs to its latch | fast | OpenROAD with OpenSTA | J |
+| controller_period | at most 10 ns | 10 ns | slow and fast | OpenROAD | J |
+| controller_derate | at least 5% | 5% | slow and fast | OpenROAD with OpenSTA | J |
+| rw_power_bits (project) | at least 256 bits | 256 | tt | extracted core | J |
+| unselected_wordline (project) | at most 10% of vdd | 0.79% | ff_hot | extracted core | J |
+| half_selected_bitline (project) | at most 100 mV | 0.60 mV | tt | extracted core | J |
+| reset_neighbour (project) | 8 bits | 8 at every corner | all five | extracted core | J |
+| column_read_bits (project) | 2 bits | 2 at every corner | all five | schematic | J |
+| sa_offset_same_draw (project) | at most 1 uV | 0.005 uV, 40 samples | tt | schematic under mismatch | J |
+| standby_toggle_current (project) | at most 4 uA | 3.54 uA with addr0 and din0 toggling at 10 MHz (5.36 in run I, before the gating) | ff_hot | extracted core | J |
+| row_select (project) | at least 16 addresses | 16 at every corner; the highest other line 0.050 to 0.061% of vdd | all five | schematic row path | J |
+| column_core_bits (column_core) | 2 bits | 2 at tt, ss_cold and ff_hot | three | extracted layout | J |
+| model_split (project) | at least 90 mV | 136.9 mV (296.2 tt, 429.0 ff_hot, 140.7 sf_cold, 301.3 fs_hot) | ss_cold | model | J |
+| model_split_agreement (project) | at most 15% | 7.3% (1.9 tt, 4.5 ss_cold, 7.2 ff_hot, 1.1 sf_cold) | fs_hot | model against extracted core | J |
 
 The supply power was 264 uW in the first landing. The design notes
 (section 1.8) give the four attempts that brought it to 236.6 uW on the
@@ -99,8 +102,13 @@ true loads and the bit-line shields, three more attempts followed (design
 notes, section 1.13): the compact block with the isolated sense amplifier,
 the gated write enable and the earlier word-line close gave 250.16 uW, the
 decoder in two banks 235.26 uW, and iso held after a write 236.76 uW, which
-was not kept. standby_toggle_current stays over 4 uA, because the input
-latches are not gated by cs (signoff/pending).
+was not kept. Run J gave 236.94 uW on the same circuit of the array; the
+commits between runs I and J changed the controller (gated latches, with
+the output delay of row, col and wdata from 0.44 to 0.69 ns), the start of
+the operating-point solve and the row path's place in the netlist hierarchy,
+and which of them moved the power by 1.7 uW was not isolated.
+standby_toggle_current is a binding row since the addr, din and we latches
+are gated by cs, and signoff/pending holds no row.
 
 ### 2.2 Drawn column core
 

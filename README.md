@@ -287,58 +287,78 @@ read failure probability and f_max from parameters that short decks
 with the drawn core as extracted on the corner's wiring factor (datasheet,
 section 6.2). The data lines split from the moment the access device turns
 on: the model integrates the cell current, read against the word-line
-voltage, along its own Elmore word-line waveform, and adds the lag of the
-data line behind the bit line through the mux and the share of the fall that
-the other data line follows (design notes, section 4.4). The model bench runs
-it at each corner together with a cut of read_access that holds its two
-reads, and prints both. The table is run I (section 2.1).
+voltage and against the bit line's fall (the access device stays saturated),
+along the selected word line's waveform as the path deck prints it at each
+tenth of vdd, and adds the lag of the data line behind the bit line through
+the mux and the share of the fall that the other data line follows (design
+notes, sections 4.4 and 4.5). The model bench runs it at each corner
+together with a cut of read_access that holds its two reads, and prints
+both. The table is run J (section 2.1).
 
 | corner | access, transistors | access, model | difference | split, transistors | split, model | split difference | f_max, model | log10 of read failure, model |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.261 ns | 2.231 ns | 1.3% | 290.8 mV | 244.3 mV | 16.0% | 224.1 MHz | -177 |
-| ss_cold | 3.205 ns | 3.206 ns | 0.03% | 130.9 mV | 116.5 mV | 11.0% | 155.9 MHz | -43 |
-| ff_hot | 1.884 ns | 1.832 ns | 2.7% | 400.5 mV | 349.8 mV | 12.7% | 272.9 MHz | -364 |
-| sf_cold | 2.687 ns | 2.690 ns | 0.1% | 142.2 mV | 130.3 mV | 8.4% | 185.9 MHz | -53 |
-| fs_hot | 2.883 ns | 2.815 ns | 2.4% | 280.8 mV | 279.0 mV | 0.6% | 177.6 MHz | -234 |
+| tt | 2.261 ns | 2.228 ns | 1.5% | 290.7 mV | 296.2 mV | 1.9% | 224.5 MHz | -260 |
+| ss_cold | 3.205 ns | 3.186 ns | 0.6% | 131.0 mV | 136.9 mV | 4.5% | 157.0 MHz | -59 |
+| ff_hot | 1.890 ns | 1.805 ns | 4.5% | 400.2 mV | 429.0 mV | 7.2% | 276.9 MHz | -546 |
+| sf_cold | 2.687 ns | 2.675 ns | 0.4% | 142.2 mV | 140.7 mV | 1.1% | 186.9 MHz | -62 |
+| fs_hot | 2.883 ns | 2.800 ns | 2.9% | 280.8 mV | 301.3 mV | 7.3% | 178.6 MHz | -273 |
 
-The model's split now lies below the transistors' at every corner, by 16.0%
-at tt and at most 12.7% elsewhere. Before, it started the development at the
-word line's 50% point with the full cell current and read 231.7 against
-136.7 mV at ss_cold, which let the planted fault pass (design notes, section
-4.4). The failure probability uses the model's split against an offset of
-8.40 mV (root-sum-square of the three matched pairs) and noise that is an
-estimate from .noise.
+The split agrees within 7.3% at every corner (project row
+model_split_agreement, at most 15%), against 16.0% low at tt in run I, when
+the model discharged the line as through a resistor and started it at the
+driver's 50% point. The failure probability uses the model's split against
+an offset of 8.40 mV (root-sum-square of the three matched pairs) and noise
+that is an estimate from .noise.
 
-The planted fault short_sense_delay draws the last two pairs of the
-sense-delay chain at minimum length. On it the model gives a
-split of 32.9 mV at ss_cold against 116.5 mV (the transistors 65.7 against
-130.9 mV) and 40.7 against 130.3 mV at sf_cold (the transistors 55.0 against
-142.2 mV), so the row model_split misses. At ss_cold the model's access moved
-from 3.206 to 3.178 ns, f_max from 155.9 to 157.3 MHz and the base-10
-logarithm of the read failure from -43 to -4, and the agreement of the access
-was 2.1%; at tt the split fell from 244.3 to 117.3 mV. These are the fault's
-runs in run I.
+Two planted faults shorten the sense-delay chain, and the model bench
+reruns at every corner under each: short_sense_delay draws its last two
+pairs at minimum length, short_sense_delay_last_pair the last pair alone. The
+table gives how far each figure moved in run J (model against transistors,
+split in mV and access in ns; the transistors are the bench's own cut of
+read_access under the same patch).
+
+| corner | split, no slip | split, last pair | split, last two pairs | access, no slip | access, last pair | access, last two pairs |
+|---|---|---|---|---|---|---|
+| tt | 296.2 / 290.7 | 198.7 / 215.0 | 142.4 / 170.1 | 2.228 / 2.261 | 2.145 / 2.183 | 2.102 / 2.140 |
+| ss_cold | 136.9 / 131.0 | 81.5 / 86.6 | 58.4 / 65.7 | 3.186 / 3.205 | 3.138 / 3.140 | 3.134 / 3.113 |
+| ff_hot | 429.0 / 400.2 | 304.2 / 300.6 | 238.5 / 236.8 | 1.805 / 1.890 | 1.746 / 1.809 | 1.722 / 1.761 |
+| sf_cold | 140.7 / 142.2 | 81.6 / 90.0 | 49.2 / 55.1 | 2.675 / 2.687 | 2.626 / 2.620 | 2.626 / 2.607 |
+| fs_hot | 301.3 / 280.8 | 203.0 / 201.2 | 152.4 / 159.3 | 2.800 / 2.883 | 2.711 / 2.766 | 2.686 / 2.705 |
+
+model_split misses under both: 81.5 mV at ss_cold for the last pair and
+49.2 mV at sf_cold for the last two pairs. The agreement rows follow the
+patch and are no catch. The transistors under the last pair alone give
+86.6 mV at ss_cold in this cut and 83.0 mV in read_access with the patch on a
+copy (operating point helped by rshunt, design notes, section 4.7), so one
+pair at minimum length would already fail bitline_differential: the chain's
+margin at the cold corners is about one pair.
 
 ### 2.7 Controller flow
 
 `flow/run.sh` runs the kit's stock OpenROAD flow ($FLOW_HOME, or
 /opt/orfs/flow) on the controller with sg13g2_stdcell, a 10 ns clock, the slow
 and fast Liberty corners and a 5% derate, and `kemram/flow_report.py` reads
-the figures from the flow's reports. Run F (`sim controller_flow` on the
-flow's first commit): 91 cells (15 sg13g2_dllrq_1 latches and 4 sg13g2_lgcp_1
-clock gates among them), 1,199.3 um² of cell area on a die of about 95 by
-95 um, 0 routing violations, worst slack 0.052 ns (hold on pre_n at the fast
-corner), worst setup slack 2.28 ns, and 1.95 to 2.33 minutes of wall time on
-three cores over four runs with the same results; in run E (section 2.1) it
-gave the same figures in 1.02 minutes. Input setup is 5.09 ns
-before the rising clock at the fast corner and hold 0.30 ns after it at the
-slow corner (datasheet, section 4.3).
+the figures from the flow's reports. In run J, with the addr, din and we
+latches gated by cs: 111 cells (14 sg13g2_dlhq_1 latches behind one
+sg13g2_a21oi_1 of clk, cs and rst_n, an sg13g2_dllrq_1 for cs, 4
+sg13g2_lgcp_1 clock gates and 16 hold-repair delay cells among them),
+1,538.6 um² of cell area, 0 routing violations, worst slack 0.118 ns (hold
+from cs to its own latch at the fast corner), 2.03 minutes on three cores.
+Input setup is 5.37 ns before the rising clock at the slow corner (addr[2])
+and hold 0.50 ns after it (cs, slow); cs must be steady 0.18 ns before the
+falling edge (datasheet, section 4.3). The input loads that it prints, the
+larger of the two corners, are 11.4 fF on clk, 8.1 on cs, 6.5 on rst_n, 3.1
+on we, 5.9 on the largest addr bit and 5.5 on the largest din bit. Before the
+gating (run F) it had 91 cells and 1,199.3 um², with setup 5.09 and hold
+0.30 ns.
 
 The planted logic fault strobes_without_ready leaves ready out of the four
 strobes, so a reset pulse that ends inside the clock-high half brings pre_n,
-wl_en and we_en back at its release. Applied to a copy, it made
-controller_bench print 6 failures, all at the bench's directed reset pulse
-during a write, and controller_reset still 0 unknown outputs.
+wl_en and we_en back at its release; controller_bench printed 9 failures
+under it in run J (6 in run I, before the bench gained its deselected
+cycles). The fault latches_ignore_cs opens the addr, din and we latches
+whatever cs is, and controller_bench printed 22,911 failures under it, the
+first where row, col and wdata moved in a deselected cycle.
 
 ### 2.8 Characterisation outside CI
 

@@ -446,68 +446,96 @@ each cycle and standby at tt and ss_cold), in about an hour on four cores.
 
 ## 4. Simulation time
 
-macro_rw has about 2,300 PSP devices and runs 131 cycles. A cut of 16 active
-cycles took 191 s of analysis at tt on the schematic with the machine
-otherwise idle, which extrapolates to 26 minutes for the whole bench. With the
-extracted core in every slice the whole bench at tt took 47 minutes with six
-other runs on the machine (`sim macro_rw --corner tt` on commit d6fa6a3), and
-read_access at tt 4.9 minutes against 3.4 on the schematic. The options
-behind these times are gear integration, reltol 1e-3, KLU with `pivrel=1`,
-and `set xtrtol=7`, which undoes the drop of trtol to 1 that ngspice makes for
-a circuit with XSPICE models (design notes, sections 2.1 and 2.7). macro_rw
-has 90 minutes and rw_power 45.
+The whole of CI (`.ci/run` on a clean clone of commit 5e0da9f with an empty
+HOME, run J) ended in `SIGNOFF PASS` for the column core (DRC, LVS and
+extraction of column_core and slice_pair, column_core_read at three corners,
+the layout fault caught by LVS) and `SIGNOFF PASS` for the macro, with 26 of
+26 spec items and all six planted faults of the macro caught; the 299 Python
+tests passed. It took 255.7 minutes of CPU (user; 1.2 minutes system) and
+72.3 minutes of wall time on 8 cores, with the release run below and a
+`make typical` on two other clones beside it for most of that time, so the
+wall time is about 1.6 times that of an idle machine (run I took 44.3
+minutes for 248.5 minutes of CPU).
 
-The whole of CI (`.ci/run` on a clean clone of commit 78dd400 with an empty
-HOME, run I) took 44.3 minutes of wall time and 248.5 minutes of CPU (user;
-1.1 minutes system) on 8 cores with nothing else on the machine, and ended in
-`SIGNOFF PASS` for the column core (DRC, LVS and extraction of column_core and
-slice_pair, column_core_read at three corners, the layout fault caught) and
-`SIGNOFF PASS` for the macro, with 23 of 23 spec items and all three planted
-faults of the macro caught: the swap of data bits read 224 of 256 bits in one
-rw_power run at tt, strobes_without_ready gave 6 failures in controller_bench,
-and short_sense_delay took the model's split to 32.9 mV at ss_cold (section
-2.6). The 245 Python tests passed. The two parts listed in `signoff/pending`
-under keys of the project's own (the stuck-row-rail fault and the gating of
-idle inputs) are not built and are not checks of signoff. The macro's spec
-check took 30.7 minutes: the five macro_rw runs side by side took 25.9 to
-30.7 minutes each (139.5 minutes together), rw_power 14.8, read_access 3.1 to
-4.0 and the model bench 3.3 to 3.7 minutes at each corner, the 40 offset
-samples 22.4 minutes together, the controller flow 1.2 and standby_toggle
-1.7. The three faults took 12.6 minutes side by side. The later commits of
-this record change documents only.
+`signoff run --release` on both configurations, on another clean clone of
+the same commit after `make all` (the build of CI), printed for the column
+core `SIGNOFF PASS column_core: 6 passed; not applicable: lef, rebuilt,
+goals` and for the macro `SIGNOFF PASS kemram: 4 passed; not applicable:
+logic, liberty, arcs, reference, rebuilt`, with 26 of 26 spec items and 6 of
+6 faults, in 73.2 minutes of wall time and 257.4 minutes of CPU; both
+reports carry the release mark. Nothing stands in signoff/pending.
 
-Run H, the CI run before it on commit e05ef5d, took 49.8 minutes of wall time
-and 272.2 minutes of CPU (user), with the crossing runs of section 2.5 on five
-cores beside it for its last 20 minutes. It gave every figure of run I to the
-printed digits, and `SIGNOFF FAIL` for the macro on one fault:
-short_sense_delay made the model bench's transistor cut fail its operating
-point at ss_cold, so model_split gave no value there (design notes, section
-2.11). Commit 78dd400 gives the long decks 300 Newton iterations a step. The
-CPU time has grown from the 210.5 minutes of run E by the heavier model cell
-deck (run at every corner and again under the fault), the extraction of two
-slices and the shielded bit lines of every whole-macro run.
+### 4.1 CPU time of each bench
 
-Run E, on commit e1e8e5f before the core was redrawn, took 40.6 minutes of
-wall time and 210.5 minutes of CPU (user; 1.0 minutes system) and ended in
-`SIGNOFF OPEN` for the macro on supply_power (283.8 uW), with 22 of 23 spec
-items and the three faults of the macro caught. CI ran once more on a clean
-clone of commit ae74021 (run G), with the same verdicts and figures.
-`signoff run signoff/kemram.toml --release`, run once after run E in the same
-clone (38.7 minutes of wall time, 203.4 minutes of CPU), ended in `SIGNOFF
-FAIL kemram (not signed off): 3 passed; failed: spec`, on supply_power alone.
-No release run has been made on the core at the slice pitch.
+The table gives the CPU time of each bench and fault of the macro's
+configuration in run J, read from /proc every 3 s for each ngspice run that
+CI started, by run folder, from 31 minutes into the run. Runs that had ended
+by then (the first read_access, sa_offset, read_snm and retention runs,
+standby, the controller benches and flow, the column core's configuration,
+the builds and the Python tests) are given from run I, whose folders' first
+and last file times give their CPU time because every ngspice run is one
+thread and that machine was otherwise idle. Their decks have not changed
+since, except the operating point of read_access (about 0.5 minutes less a
+run), so their run J time is about what the table gives.
 
-The earlier run D (commit d32c04d, the same circuits and layout, without the
-model bench and the flow) took 73 minutes of wall time and 341 minutes of CPU
-(user) on 8 cores, with the 300-sample offset run of section 2.5 on five cores
-beside it for its last 25 minutes; its macro_rw runs took about 47 minutes
-each. No solver set-up that was tried cut macro_rw by more than 10% (design
-notes, section 2.9), and the extracted core makes every whole-macro run about
-1.4 times longer than the schematic. On a machine with 2 cores run E's CPU
-time alone comes to about 105 minutes of wall time, and run I's about 124
-minutes, over the 120 minutes that a CI run may take. The earlier run C (commit
-92fa3cb, schematic core) took 64 minutes of wall time and 322 minutes of CPU
-and ended in `SIGNOFF FAIL` on five macro_rw time-outs at 40 minutes.
+| bench or fault | runs | CPU, minutes | source |
+|---|---|---|---|
+| macro_rw | 5 corners | 134.3 (25.0 to 29.4 each) | run J |
+| rw_power | tt | 14.3 | run J |
+| fault swapped_wdata_bits (rw_power) | tt | 13.7 | run J |
+| model | 5 corners | about 13 (2.8 a corner) | run J, the decks before minute 31 from the faults' runs |
+| fault short_sense_delay (model) | 5 corners | 13.1 | run J |
+| fault short_sense_delay_last_pair (model) | 5 corners | 13.1 | run J |
+| row_path | 5 corners | 3.4 | run J |
+| fault stuck_row_rail (row_path) | 5 corners | 2.9 | run J |
+| standby_toggle | ff_hot | 1.1 | run J |
+| column_read | 5 corners | 1.0 | run J |
+| sa_offset | 40 samples at tt | 22.4 | run I |
+| read_access | 5 corners | 17.6 (about 15 with the faster operating point) | run I |
+| retention | 40 samples | 2.8 | run I |
+| standby | ff_hot | 1.2 | run I |
+| controller_flow | | 1.2 | run I |
+| read_snm | 80 samples | 0.8 | run I |
+| controller benches, column core configuration, builds, tests | | about 2 | run I |
+| all, measured by `time` | | 255.7 | run J |
+
+### 4.2 The floor
+
+The target was 170 minutes of CPU without cutting a check, a corner, a
+sample count or the design. Run J's 255.7 minutes are not under it, and the
+table shows why no such cut exists: the five macro_rw runs alone take 134
+minutes, and the other checks that no option can shorten (the two rw_power
+runs, the three model runs at five corners, the offset bisection and the
+read_access corners) add about 95. macro_rw is a transient of 131 cycles with
+about 2,300 PSP devices whose load takes 93% of the time; at tt a 150 ns cut
+took 1,469 accepted time points with 6,914 Newton iterations (design notes,
+section 2.13). Every solver set-up that was tried shortens the transient by
+at most 14% (reltol 2e-3; trtol 14, -12%; trapezoidal steps, -9%) by
+loosening the solution, and starting from the initial conditions changed the
+circuit's state, so none is kept. What was cut without loss: the direct
+operating-point solve, which always failed before gmin stepping (about
+0.5 minutes of every whole-macro run), the model bench's cell deck and its
+transistor cut (211 to 170 s a corner, design notes, section 4.6) and the
+layout and extraction, which the Makefile now builds once. The offset
+bisection keeps its 5 ps step, because 10 ps moved a sample's offset from
+1.19 to 0.99 mV. On a machine with 2 cores run J's CPU time comes to about
+128 minutes of wall time, over the 120 minutes that a CI run may take; the
+macro_rw runs, 26 minutes each, would then set the wall time with two of them
+at a time.
+
+### 4.3 Earlier runs
+
+Run I (commit 78dd400, the core at the slice pitch) took 44.3 minutes of wall
+time and 248.5 minutes of CPU on the idle machine and ended in `SIGNOFF PASS`
+for both configurations, with 23 of 23 spec items and three faults of the
+macro. Run H (commit e05ef5d) failed only on the fault short_sense_delay,
+whose transistor cut lost its operating point at ss_cold (design notes,
+section 2.11). Run E (commit e1e8e5f, before the core was redrawn) took 40.6
+minutes and 210.5 minutes of CPU and ended in `SIGNOFF OPEN` on supply_power
+(283.8 uW); the release run after it ended in `SIGNOFF FAIL` on that row
+alone. Run D (commit d32c04d) took 73 minutes of wall time and 341 minutes of
+CPU, and run C (commit 92fa3cb) ended in `SIGNOFF FAIL` on five macro_rw
+time-outs at 40 minutes.
 
 ## 5. Contents
 

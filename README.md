@@ -469,7 +469,7 @@ reports carry the release mark. Nothing stands in signoff/pending.
 
 The table gives the CPU time of each bench and fault of the macro's
 configuration in run J, read from /proc every 3 s for each ngspice run that
-CI started, by run folder, from 31 minutes into the run. Runs that had ended
+CI started, by run folder, from 34 minutes into the run. Runs that had ended
 by then (the first read_access, sa_offset, read_snm and retention runs,
 standby, the controller benches and flow, the column core's configuration,
 the builds and the Python tests) are given from run I, whose folders' first
@@ -480,10 +480,10 @@ run), so their run J time is about what the table gives.
 
 | bench or fault | runs | CPU, minutes | source |
 |---|---|---|---|
-| macro_rw | 5 corners | 134.3 (25.0 to 29.4 each) | run J |
+| macro_rw | 5 corners | 134.3 (24.9 to 29.4 each) | run J |
 | rw_power | tt | 14.3 | run J |
 | fault swapped_wdata_bits (rw_power) | tt | 13.7 | run J |
-| model | 5 corners | about 13 (2.8 a corner) | run J, the decks before minute 31 from the faults' runs |
+| model | 5 corners | about 13 (2.6 a corner) | run J, the decks before minute 34 from the faults' runs |
 | fault short_sense_delay (model) | 5 corners | 13.1 | run J |
 | fault short_sense_delay_last_pair (model) | 5 corners | 13.1 | run J |
 | row_path | 5 corners | 3.4 | run J |
@@ -506,14 +506,15 @@ sample count or the design. Run J's 255.7 minutes are not under it, and the
 table shows why no such cut exists: the five macro_rw runs alone take 134
 minutes, and the other checks that no option can shorten (the two rw_power
 runs, the three model runs at five corners, the offset bisection and the
-read_access corners) add about 95. macro_rw is a transient of 131 cycles with
+read_access corners) add about 105. macro_rw is a transient of 131 cycles with
 about 2,300 PSP devices whose load takes 93% of the time; at tt a 150 ns cut
 took 1,469 accepted time points with 6,914 Newton iterations (design notes,
 section 2.13). Every solver set-up that was tried shortens the transient by
 at most 14% (reltol 2e-3; trtol 14, -12%; trapezoidal steps, -9%) by
 loosening the solution, and starting from the initial conditions changed the
 circuit's state, so none is kept. What was cut without loss: the direct
-operating-point solve, which always failed before gmin stepping (about
+operating-point solve, which failed before gmin stepping at tt and at
+ss_cold (about
 0.5 minutes of every whole-macro run), the model bench's cell deck and its
 transistor cut (211 to 170 s a corner, design notes, section 4.6) and the
 layout and extraction, which the Makefile now builds once. The offset

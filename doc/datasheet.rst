@@ -158,8 +158,8 @@ dout at vdd/2 into 20 fF, 5 fF of wire and the input of a kit sg13g2_buf_2
 its wiring on the corner's capacitance factor, and the controller
 co-simulated with the kit cells' delays at the slow Liberty corner. The model
 figure is kemram/model.py with parameters from short decks at the same corner
-(section 6.2). Both come from the model bench in CI run I of the README
-(commit 78dd400), whose transistor run is the cut of read_access that holds
+(section 6.2). Both come from the model bench in CI run J of the README
+(commit 5e0da9f), whose transistor run is the cut of read_access that holds
 its two reads; they agree with read_access of the same run to 8 ps.
 
 .. list-table::
@@ -173,34 +173,34 @@ its two reads; they agree with read_access of the same run to 8 ps.
      - Split at se, model
    * - tt (1.20 V, 27 °C)
      - 2.261 ns
-     - 2.231 ns
-     - 1.3%
-     - 290.8 mV
-     - 244.3 mV
+     - 2.228 ns
+     - 1.5%
+     - 290.7 mV
+     - 296.2 mV
    * - ss_cold (1.08 V, -40 °C)
      - 3.205 ns
-     - 3.206 ns
-     - 0.03%
-     - 130.9 mV
-     - 116.5 mV
+     - 3.186 ns
+     - 0.6%
+     - 131.0 mV
+     - 136.9 mV
    * - ff_hot (1.32 V, 125 °C)
-     - 1.884 ns
-     - 1.832 ns
-     - 2.7%
-     - 400.5 mV
-     - 349.8 mV
+     - 1.890 ns
+     - 1.805 ns
+     - 4.5%
+     - 400.2 mV
+     - 429.0 mV
    * - sf_cold (1.08 V, -40 °C)
      - 2.687 ns
-     - 2.690 ns
-     - 0.1%
+     - 2.675 ns
+     - 0.4%
      - 142.2 mV
-     - 130.3 mV
+     - 140.7 mV
    * - fs_hot (1.08 V, 125 °C)
      - 2.883 ns
-     - 2.815 ns
-     - 2.4%
+     - 2.800 ns
+     - 2.9%
      - 280.8 mV
-     - 279.0 mV
+     - 301.3 mV
 
 The fastest dout sets the hold of the register that captures it. At ff_hot,
 with the controller's output delays of the fast Liberty corner (sg13g2_lgcp_1
@@ -336,7 +336,7 @@ of each slice start from 0 V. The model gives the restore as the controller's
 falling delay, the pre_n buffer and the precharge of the data-line load,
 first at the precharge's full current and then as an RC, to within 10 mV of
 vdd. Only 5 ns halves (100 MHz) are simulated on transistors. The least times
-below are model figures from the model bench of CI run I.
+below are model figures from the model bench of CI run J.
 
 .. list-table::
    :header-rows: 1
@@ -350,21 +350,21 @@ below are model figures from the model bench of CI run I.
      - 0.81 ns
      - 224 MHz
    * - ss_cold
-     - 3.21 ns
+     - 3.19 ns
      - 1.03 ns
-     - 156 MHz
+     - 157 MHz
    * - ff_hot
-     - 1.83 ns
+     - 1.81 ns
      - 0.69 ns
-     - 273 MHz
+     - 277 MHz
    * - sf_cold
-     - 2.69 ns
+     - 2.68 ns
      - 0.83 ns
-     - 186 MHz
+     - 187 MHz
    * - fs_hot
-     - 2.82 ns
+     - 2.80 ns
      - 0.98 ns
-     - 178 MHz
+     - 179 MHz
 
 4.5 Reset and dout
 ------------------
@@ -556,15 +556,17 @@ that extraction.
   replica and the word-line enable, plus the Elmore delay of the driver and
   the line (thesis on a high-speed 2-kb SRAM, chapter 4, equations 3 and 4).
 - The split is the cell's read current, read against the word-line voltage
-  and integrated along the word line's Elmore waveform from the moment the
-  access device turns on, into the bit line (equations 5 and 6), followed by
-  the data line's lag through the mux and less the share of the fall that
-  the other data line follows.
+  and against the bit line's fall, integrated along the selected word line's
+  waveform from the moment the access device turns on, into the bit line
+  (equations 5 and 6), followed by the data line's lag through the mux and
+  less the share of the fall that the other data line follows.
 
-In run I the model's split lies below the transistors' at every corner, by
-0.6% at fs_hot to 16.0% at tt (11.0% at ss_cold). The access time depends on
-the split only through the logarithm of the regeneration and stays within
-2.7% at every corner.
+In CI run J (README, section 2.6) the model's split agrees with the
+transistors' within 7.3% at every corner (1.9% at tt, 4.5% at ss_cold), and
+its access within 4.5%. The project rows model_split_agreement and
+model_access_agreement hold both within 15%, and model_split holds the
+predicted split to the 90 mV of the specification, which catches a sense
+delay shortened by one pair of its chain (81.5 mV at ss_cold).
 
 7. Energy and power
 ===================

@@ -382,9 +382,11 @@ defines it again.
 =============================
 
 The table gives every row of the specification with its limit, the worst
-figure over the corners at which the row is judged, that corner, the source
-of the figure and the run that made it. Run I is CI on commit 78dd400 (README,
-section 4), which also ran the model bench and the controller flow. Stretch rows gate nothing.
+figure over the corners at which the row is judged, that corner and the
+source of the figure. Every figure comes from CI run J, the whole of CI on a
+clean clone of commit 5e0da9f (README, section 4), which also ran the model
+bench and the controller flow, and the release run of the same commit gave
+the same rows. Stretch rows gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -394,130 +396,158 @@ section 4), which also ran the model bench and the controller flow. Stretch rows
      - Worst figure
      - Corner
      - Source
-     - Run
    * - function_typical
      - at least 512 bits
      - 512
      - tt
      - extracted core
-     - I
    * - function_corners
      - at least 512 bits
      - 512
      - every corner
      - extracted core
-     - I
    * - read_access
      - at most 4.5 ns
      - 3.21 ns
      - ss_cold
      - extracted core
-     - I
    * - bitline_differential
      - at least 90 mV
      - 128.8 mV
      - ss_cold
      - extracted core
-     - I
    * - sense_offset_sigma
      - at most 10 mV
      - 4.60 mV (40 samples)
      - tt
      - schematic under mismatch
-     - I
    * - read_snm_mean_slow (mean minus 4 sigma)
      - at least 50 mV
      - 174 mV
      - ss, 1.08 V, 125 °C
      - schematic under mismatch
-     - I
    * - read_snm_sigma_slow (stretch)
      - as locked
      - 8.8 mV
      - ss, 1.08 V, 125 °C
      - schematic under mismatch
-     - I
    * - read_snm_mean_fast (mean minus 4 sigma)
      - at least 50 mV
      - 107 mV
      - ff, 1.08 V, 125 °C
      - schematic under mismatch
-     - I
    * - read_snm_sigma_fast (stretch)
      - as locked
      - 8.7 mV
      - ff, 1.08 V, 125 °C
      - schematic under mismatch
-     - I
    * - standby_current
      - at most 4 uA
      - 3.54 uA
      - ff_hot
      - extracted core
-     - I
    * - supply_power
      - at most 250 uW
-     - 235.3 uW
+     - 236.9 uW
      - tt
      - extracted core
-     - I
    * - retention_supply (stretch)
      - at most 600 mV
      - 120 mV
      - tt, 125 °C
      - schematic under mismatch
-     - I
    * - model_access_agreement
      - at most 15%
-     - 2.7%
+     - 4.5%
      - ff_hot
      - model against extracted core
-     - I
    * - model_150mhz (stretch)
      - at least 150 MHz
-     - 155.9 MHz
+     - 157.0 MHz
      - ss_cold
      - model
-     - I
    * - controller_bench
      - 0 failures
      - 0
      - none (logic)
      - Icarus
-     - I
    * - controller_reset
      - 0 unknown outputs
      - 0
      - none (logic)
      - Icarus
-     - I
    * - controller_route
      - 0 violations
      - 0
      - slow and fast
      - OpenROAD
-     - I
    * - controller_slack
      - at least 0 ns
-     - 0.052 ns (hold on pre_n)
+     - 0.118 ns (hold from cs to its latch)
      - fast
      - OpenROAD with OpenSTA
-     - I
    * - controller_period
      - at most 10 ns
      - 10 ns
      - slow and fast
      - OpenROAD
-     - I
    * - controller_derate
      - at least 5%
      - 5%
      - slow and fast
      - OpenROAD with OpenSTA
-     - I
 
-The controller_flow figures come from `signoff sim signoff/kemram.toml
-controller_flow` on the flow's first commit, and run I gave the same.
+The project adds the rows below, which guard parts of the design that the
+specification does not name. The same run gave them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Corner
+     - Source
+   * - standby_toggle_current
+     - at most 4 uA
+     - 3.54 uA (addr0 and din0 toggling at 10 MHz)
+     - ff_hot
+     - extracted core
+   * - row_select
+     - at least 16 addresses
+     - 16
+     - every corner
+     - schematic row path
+   * - model_split
+     - at least 90 mV
+     - 136.9 mV
+     - ss_cold
+     - model
+   * - model_split_agreement
+     - at most 15%
+     - 7.3%
+     - fs_hot
+     - model against extracted core
+   * - rw_power_bits
+     - at least 256 bits
+     - 256
+     - tt
+     - extracted core
+   * - unselected_wordline
+     - at most 10% of vdd
+     - 0.79%
+     - ff_hot
+     - extracted core
+   * - half_selected_bitline
+     - at most 100 mV
+     - 0.60 mV
+     - tt
+     - extracted core
+   * - reset_neighbour
+     - at least 8 bits
+     - 8
+     - every corner
+     - extracted core
 
 6. Read margin
 ==============

@@ -569,8 +569,8 @@ sigma of its three matched pairs (input pair, latch NMOS and latch PMOS, each
 every pair at full weight, so it is about twice the 4.40 mV that 300
 mismatch samples gave (section 8). The noise is an estimate from .noise at
 the sense instant and is not a transient noise figure: 0.9 to 1.8 mV over the
-corners in run I. With the model's own split, the margin is at least 13.8
-sigma and the base-10 logarithm of the read failure probability at most -43,
+corners in run J. With the model's own split, the margin is at least 16.2
+sigma and the base-10 logarithm of the read failure probability at most -59,
 at ss_cold. The split of the transistors at the same corner (128.8 mV)
 gives 15.3 sigma. Such a probability is far below any useful bound
 and gates nothing.
@@ -741,7 +741,8 @@ write block lies in one tier under both columns of the slice, the partner
 column is the same column cell mirrored, and vdd shields on the column edges
 keep each bit line from its neighbour's. The input pair and both latch pairs
 of the sense amplifier are common-centroid with dummies. The table gives its
-sign-off in run H (README, section 2.2), which also judged two abutted slices.
+sign-off in run H (README, section 2.2), which also judged two abutted slices;
+runs I and J and the release run of commit 5e0da9f gave the same.
 
 .. list-table::
    :header-rows: 1
@@ -874,7 +875,7 @@ its reason.
 ==============
 
 No item is open: signoff/pending holds no row, and the release run of
-section 1's sign-off state passed with nothing pending. The items below are
+sign-off state at the top passed with nothing pending. The items below are
 known limits of this datasheet, not open checks.
 
 - The setup and hold that the datasheet guarantees are OpenSTA's, which

@@ -742,7 +742,8 @@ column is the same column cell mirrored, and vdd shields on the column edges
 keep each bit line from its neighbour's. The input pair and both latch pairs
 of the sense amplifier are common-centroid with dummies. The table gives its
 sign-off in run H (README, section 2.2), which also judged two abutted slices;
-runs I and J and the release run of commit 5e0da9f gave the same.
+runs I and J and the release run of commit 5e0da9f gave the same DRC and LVS
+verdicts.
 
 .. list-table::
    :header-rows: 1

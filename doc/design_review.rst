@@ -470,3 +470,89 @@ glitch of cs while clk is low, and dout in idle cycles.
        cycle, and prints the energy of each.
      - cycle_energy at tt, ss_cold and ff_hot, recorded in the datasheet
        (section 7.1).
+
+6. Items of the release
+=======================
+
+The release closed four weaknesses that the earlier readings left open and
+gave the integrator's view of the macro. The table gives each item with its
+fix and the test or run that covers it. Run J is the whole of CI on a clean
+clone of commit 5e0da9f, and the release run is ``signoff run --release`` on
+both configurations of the same commit (README, section 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The row-rail buffers of the macro and those of the row-path deck were
+       separate copies, so a slip in the product's row path reached no
+       bench, and a rail stuck low in bits 1 to 3 showed in no data pattern
+       (finding 6).
+     - medium
+     - kemram/netlists.py types the row path as one subcircuit, which
+       kemram_analog and the bench row_path both use. row_path applies the
+       sixteen row addresses through the control buffers and counts those
+       that open exactly their own word line.
+     - Project row ``row_select``: 16 of 16 at every corner in run J. The
+       fault stuck_row_rail gave 0 of 16 at all five corners.
+   * - E2
+     - With cs low the input latches followed the bus, so an idle macro on a
+       shared bus drew 5.36 uA at ff_hot against the 4 uA of standby.
+     - medium
+     - The addr, din and we latches open only while cs is high or rst_n is
+       low (section 5 gives the reading of this change).
+     - Project row ``standby_toggle_current``, now binding: 3.54 uA at
+       ff_hot in run J. controller_bench checks the new rule with deselected
+       cycles and the fault latches_ignore_cs (22,911 failures);
+       controller_reset covers a power-up with cs low; controller_slack
+       stays at 0.118 ns.
+   * - E3
+     - The model's split ran 16% below the transistors' at tt, and a sense
+       delay shortened by one pair of its chain passed model_split while the
+       transistors missed 90 mV.
+     - medium
+     - The model takes the cell's drive against the bit line's fall and the
+       word line's own waveform from the path deck, and starts the
+       development where the access device turns on (design notes, section
+       4.5).
+     - Project row ``model_split_agreement``: at most 7.3% at every corner
+       in run J. The faults short_sense_delay and short_sense_delay_last_pair
+       take model_split to 49.2 and 81.5 mV (README, section 2.6).
+   * - E4
+     - The datasheet lacked what an integrator wires against: the dout load
+       and clock drive, the fastest dout, setup and hold as the transistors
+       need them, pin loads, dout after reset, the energy of each kind of
+       cycle, standby at tt and ss, the macro's area and the sign-off state.
+     - low
+     - ``make characterise`` (outside CI) runs the setup and hold search at
+       ss_cold and ff_hot, the fastest dout with the fast controller, the
+       energy of each cycle and standby at tt and ss_cold; the controller
+       flow prints each pin's load.
+     - The run of commit bcdd8fb and the fastest dout of commit 29b624a
+       (README, section 2.8), and the datasheet's sections 2, 4, 7, 9.1 and
+       its sign-off state. ``make typical`` ran on a fresh clone of commit
+       eb70f77 with an empty HOME (README, section 3).
+   * - E5
+     - CI took 248.5 minutes of CPU (run I), and a 2-core machine would need
+       about 124 minutes of wall time against the 120 that CI may take.
+     - medium
+     - The operating points skip the direct solve that always failed, the
+       model's decks are lighter, and the layout and extraction build once.
+       No check, corner, sample count or part of the design was cut.
+     - The CPU table of run J and the analysis of its floor (README, section
+       4): 255.7 minutes with the three new benches and faults, above the
+       target of 170, because the five macro_rw runs alone take 134 minutes.
+       Not met.
+   * - E6
+     - No release run had been made on the core at the slice pitch.
+     - low
+     - Both configurations were run with ``--release`` on the commit of
+       run J.
+     - ``SIGNOFF PASS column_core`` and ``SIGNOFF PASS kemram`` with
+       nothing pending (README, section 4; datasheet, sign-off state).

@@ -1433,6 +1433,8 @@ it does not for a rail stuck low in row bits 1 to 3. Such a rail opens rows
 r and r+2^k together at the lower address. Cause: the physical checkerboard
 of macro_rw depends on the row's parity only, so the two rows hold equal
 data; and rw_power reads each word right after the next write, before the
-alias row is written over. Fix, not built: a check that one word line opens
-for each of the 16 row addresses, which the fault would then be planted
-against. Until then fault_stuck_row_rail stays in signoff/pending.
+alias row is written over. Fix: the row path became one generated
+subcircuit, and the bench row_path checks that each of the 16 row addresses
+opens exactly its own word line (project row row_select). The fault
+stuck_row_rail is planted against it and gave 0 of 16 at every corner in CI
+run J.

@@ -177,8 +177,9 @@ found no high fault. The table lists the findings in the same form as above.
      - high
      - See the design notes, section 1.8, for the energy split and each
        attempt with its figure: 236.6 uW on the schematic after four, and
-       283.8 uW on the extracted core after two more in the layout, so the
-       row stays open in ``signoff/pending``.
+       283.8 uW on the extracted core after two more in the layout. The
+       core at the slice pitch and the cycle changes of section 4 brought it
+       to 235.26 uW (run I) and 236.94 uW (run J), so the row is met.
      - rw_power at tt (row ``supply_power``) on the extracted core in CI.
    * - L2
      - Both passes of macro_rw write column 0 of every row before column 1,
@@ -542,8 +543,9 @@ both configurations of the same commit (README, section 4).
      - CI took 248.5 minutes of CPU (run I), and a 2-core machine would need
        about 124 minutes of wall time against the 120 that CI may take.
      - medium
-     - The operating points skip the direct solve that always failed, the
-       model's decks are lighter, and the layout and extraction build once.
+     - The operating points skip the direct solve, which failed at tt and
+       ss_cold, the model's decks are lighter, and the layout and extraction
+       build once.
        No check, corner, sample count or part of the design was cut.
      - The CPU table of run J and the analysis of its floor (README, section
        4): 255.7 minutes with the three new benches and faults, above the

@@ -385,6 +385,25 @@ core, took about 50 minutes of wall time with other runs on the machine:
   with the clock running (0.7, 0.3 and 45.9 fJ with addr and din toggling).
 - standby at tt and ss_cold: 0.022 and 0.0014 uA.
 
+### 2.9 Row path
+
+kemram/netlists.py types the row path as one subcircuit (`cells/row_path.sp`:
+the four row-rail buffers, the decoder with its replica, the word-line enable
+and the sixteen drivers, with their wires), which kemram_analog instantiates
+and the bench row_path drives alone, with the pre_n and wl_en buffers of
+kemram_analog. The controller's strobes and row bits arrive as PWL sources
+on its timing at 100 MHz, and each word line carries the access gates and
+wire of 16 columns. The bench opens the sixteen row addresses in turn and
+prints rows_single, the addresses that open their own word line above half
+of vdd and no other (project row row_select), and wl_other_pct, the highest
+other line as a share of vdd. In run J it gave 16 at all five corners, with
+wl_other_pct between 0.050 and 0.061%, in 2.9 to 3.4 minutes of CPU for the
+five corners together. The planted fault stuck_row_rail puts vss on the
+supply pin of bit 2's rail buffer, so ra2 and ra2_n both stay low and every
+address opens two lines: 0 of 16 at every corner. The selected line rises
+up to about 65 mV above vdd at ss_cold in this bench; its cause was not
+looked into.
+
 ## 3. Use
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and

@@ -397,12 +397,12 @@ wire of 16 columns. The bench opens the sixteen row addresses in turn and
 prints rows_single, the addresses that open their own word line above half
 of vdd and no other (project row row_select), and wl_other_pct, the highest
 other line as a share of vdd. In run J it gave 16 at all five corners, with
-wl_other_pct between 0.050 and 0.061%, in 2.9 to 3.4 minutes of CPU for the
-five corners together. The planted fault stuck_row_rail puts vss on the
+wl_other_pct between 0.050 and 0.061%, in 3.4 minutes of CPU for the five
+corners together (2.9 under the fault). The planted fault stuck_row_rail puts vss on the
 supply pin of bit 2's rail buffer, so ra2 and ra2_n both stay low and every
 address opens two lines: 0 of 16 at every corner. The selected line rises
-up to about 65 mV above vdd at ss_cold in this bench; its cause was not
-looked into.
+about 65 mV above vdd at ss_cold in this bench (1.145 V, row_path on commit
+1522f5e); its cause was not looked into.
 
 ## 3. Use
 

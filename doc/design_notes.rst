@@ -343,9 +343,11 @@ run are kept in shell variables.
 ----------------------------------------------
 
 The dynamic rows, keepers and latches have no unique DC solution, and the
-operating point of row_path failed at ss_cold. The bench ramps its supplies
-from 0 V in 0.2 ns and places the first clock edge at 2 ns, after done has
-settled from power-up.
+operating point of the first row-path deck failed at ss_cold. That deck
+ramped its supplies from 0 V in 0.2 ns and placed the first clock edge at
+2 ns, after done had settled from power-up. The row_path bench that replaced
+it, on the macro's own row-path subcircuit, ramps its supply the same way and
+places the first edge at 5 ns.
 
 2.6 Offset bisection near the decision point
 --------------------------------------------

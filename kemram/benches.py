@@ -202,12 +202,12 @@ def levels(cycles):
     return values
 
 
-def pwl(points):
-    """points are (ns, 0 or 1); each change gets an EDGE_NS ramp."""
+def pwl(points, edge_ns=EDGE_NS):
+    """points are (ns, 0 or 1) from 0; each change gets a ramp of edge_ns."""
     words, level = ["0", "0"], 0
     for time, value in points:
         if value != level:
-            words += [f"{time:g}n", "{vdd}" if level else "0", f"{time + EDGE_NS:g}n", "{vdd}" if value else "0"]
+            words += [f"{time:g}n", "{vdd}" if level else "0", f"{time + edge_ns:g}n", "{vdd}" if value else "0"]
             level = value
     return " ".join(words)
 
@@ -221,6 +221,14 @@ def reset_points(cycles):
 
 
 def stimulus(cycles, clock=True):
+    values = levels(cycles)
+    changes = {pin: [(edge(index) - PERIOD_NS + INPUT_CHANGE_NS if index else 0.0, value)
+                     for index, value in enumerate(values[pin])] for pin in PINS[1:]}
+    return pin_sources(changes, reset_points(cycles), clock)
+
+
+def pin_sources(changes, resets, clock=True):
+    """Supplies, clock, rst_n from its (ns, level) points, the other pins from theirs, and the pin drivers."""
     lines = ["VDD      vdd    0  {vdd}",
              "VMACRO   vdd    vdd_macro  0"]
     if clock:
@@ -228,12 +236,8 @@ def stimulus(cycles, clock=True):
                      f"{PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n)")
     else:
         lines.append("Vclk     clk_pin 0 0")
-    lines.append(f"Vrst_n   rst_n_pin 0 pwl({pwl(reset_points(cycles))})")
-    values = levels(cycles)
-    for pin in PINS[1:]:
-        changes = [(edge(index) - PERIOD_NS + INPUT_CHANGE_NS if index else 0.0, value)
-                   for index, value in enumerate(values[pin])]
-        lines.append(f"V{pin:<7} {pin}_pin 0 pwl({pwl(changes)})")
+    lines.append(f"Vrst_n   rst_n_pin 0 pwl({pwl(resets)})")
+    lines += [f"V{pin:<7} {pin}_pin 0 pwl({pwl(changes[pin])})" for pin in PINS[1:]]
     lines += ["", "* pin drivers"]
     lines += [f"XBIN{pin:<7} {pin}_i {pin}_pin vdd 0 sg13g2_buf_2" for pin in ["clk"] + PINS]
     return lines
@@ -304,10 +308,10 @@ XSPICE_TRTOL = "set xtrtol=7"
 # The model bench's cut runs at every corner of every model fault. With the
 # last sense-delay pair at minimum length every stepping failed at ss_cold on
 # a singular matrix; 1 pS from each node to ground (rshunt) lets dynamic gmin
-# stepping converge and left t_access and the split at ss_cold unchanged. The run stops in the clock-high half of the
-# last read, but the pins still change 1 ns into it, because those break
-# points set the time steps of the read and removing them moved t_read1 by
-# 6 ps at tt.
+# stepping converge and left t_access and the split at ss_cold unchanged. The
+# run stops in the clock-high half of the last read, but the pins still change
+# 1 ns into it, because those break points set the time steps of the read and
+# removing them moved t_read1 by 6 ps at tt.
 MODEL_RUN = LONG_RUN + " rshunt=1e12"
 
 
@@ -488,10 +492,12 @@ def model_access():
 # Row path alone
 # ------------------------------------------------------------------------------
 
-# Controller output delays after the clock edge, from the kit cells of
-# benches/controller.inc at the slow Liberty corner: the clock gate for the
-# strobes (0.256 ns rising, 0.224 ns falling) and the latch for the row bits
-# (0.44 ns), each with the 20 ps of the bridges and the library.
+# Controller output delays after the clock edge at the slow Liberty corner,
+# each with the 20 ps of the bridges and the library: the clock gate for the
+# strobes (0.256 ns rising, 0.224 ns falling, as in benches/controller.inc)
+# and the ungated latch for the row bits (0.44 ns). The gated latch of
+# benches/controller.inc gives the row bits 0.69 ns; either way they settle
+# more than 4 ns before the rising edge that the bench times.
 ROW_FIRST_EDGE_NS = 5.0
 STROBE_RISE_NS = 0.276
 STROBE_FALL_NS = 0.244
@@ -511,26 +517,16 @@ def row_stop_ns():
     return row_edge(ROWS)
 
 
-def bridge_pwl(points, start=0):
-    """points are (ns, 0 or 1) in time order; each change gets the bridge's 50 ps edge."""
-    words, level = ["0", "{vdd}" if start else "0"], start
-    for time, value in points:
-        if value != level:
-            words += [f"{time:g}n", "{vdd}" if level else "0", f"{time + BRIDGE_EDGE_NS:g}n", "{vdd}" if value else "0"]
-            level = value
-    return " ".join(words)
-
-
 def row_path_stimulus():
     strobe = []
     for address in range(ROWS):
         strobe += [(row_edge(address) + STROBE_RISE_NS, 1), (row_edge(address) + PERIOD_NS / 2 + STROBE_FALL_NS, 0)]
     lines = ["VDD     vdd      0  pwl(0 0 0.2n {vdd})",
-             f"VPRE    pre_n_c  0  pwl({bridge_pwl(strobe)})",
-             f"VWLEN   wl_en_c  0  pwl({bridge_pwl(strobe)})"]
+             f"VPRE    pre_n_c  0  pwl({pwl(strobe, BRIDGE_EDGE_NS)})",
+             f"VWLEN   wl_en_c  0  pwl({pwl(strobe, BRIDGE_EDGE_NS)})"]
     for bit in reversed(range(ROW_BITS)):
         changes = [(row_edge(address) - PERIOD_NS / 2 + ROW_BIT_NS, (address >> bit) & 1) for address in range(ROWS)]
-        lines.append(f"VROW{bit}   row{bit}_c   0  pwl({bridge_pwl(changes)})")
+        lines.append(f"VROW{bit}   row{bit}_c   0  pwl({pwl(changes, BRIDGE_EDGE_NS)})")
     return lines
 
 

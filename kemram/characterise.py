@@ -166,13 +166,7 @@ def deck(kind, offsets):
     stop = benches.edge(len(steps))
     lines = benches.header("setup_hold", f"{kind} of the pins at set offsets")
     lines += benches.rule("Stimulus and macro")
-    lines += ["VDD      vdd    0  {vdd}", "VMACRO   vdd    vdd_macro  0",
-              f"Vclk     clk_pin 0 pulse(0 {{vdd}} {benches.FIRST_EDGE_NS:g}n {benches.EDGE_NS:g}n "
-              f"{benches.EDGE_NS:g}n {benches.PERIOD_NS / 2 - benches.EDGE_NS:g}n {benches.PERIOD_NS:g}n)",
-              f"Vrst_n   rst_n_pin 0 pwl({benches.pwl([(benches.RESET_RELEASE_NS, 1)])})"]
-    lines += [f"V{pin:<7} {pin}_pin 0 pwl({benches.pwl(changes[pin])})" for pin in benches.PINS[1:]]
-    lines += ["", "* pin drivers"]
-    lines += [f"XBIN{pin:<7} {pin}_i {pin}_pin vdd 0 sg13g2_buf_2" for pin in ["clk"] + benches.PINS]
+    lines += benches.pin_sources(changes, [(benches.RESET_RELEASE_NS, 1)])
     lines += benches.macro_body({word: stored(word) for word in range(benches.WORDS)})
     lines += [""] + benches.rule("Analysis")
     lines += [f".save {' '.join(benches.outputs())}", ".control"]

@@ -6,9 +6,10 @@ dout7, the data lines and se, whose delays and splits are known."""
 
 import re
 import shutil
-import subprocess
 
 import pytest
+
+import spice_run
 
 from kemram import benches
 
@@ -46,11 +47,7 @@ def deck(delays_ns, splits_v, dout_moves=True):
 
 
 def run(tmp_path, text):
-    (tmp_path / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    output = done.stdout + done.stderr
-    values = {name: float(value) for name, value in re.findall(r"(?m)^(t_access_ns|bl_diff_mv) = (\S+)", output)}
-    return values, output
+    return spice_run.run(tmp_path, text, ("t_access_ns", "bl_diff_mv"))
 
 
 @pytest.mark.parametrize("delays, splits", [((2.0, 2.6), (0.15, 0.09)), ((2.6, 2.0), (0.09, 0.15))])

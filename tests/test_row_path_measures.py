@@ -4,11 +4,11 @@
 """The control lines of row_path run in ngspice on PWL stand-ins for the sixteen
 word lines, whose openings and peaks are known."""
 
-import re
 import shutil
-import subprocess
 
 import pytest
+
+import spice_run
 
 from kemram import benches
 
@@ -51,11 +51,7 @@ def correct(**changes):
 
 
 def run(tmp_path, text):
-    (tmp_path / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    output = done.stdout + done.stderr
-    values = {name: float(value) for name, value in re.findall(r"(?m)^(rows_single|wl_other_pct) = (\S+)", output)}
-    return values, output
+    return spice_run.run(tmp_path, text, ("rows_single", "wl_other_pct"))
 
 
 def test_every_address_opens_its_own_line(tmp_path):

@@ -26,6 +26,9 @@ FINAL_METRICS = "6_report.json"
 # full precision.
 SLACK_AGREEMENT_NS = 0.001
 
+# Inputs whose load is printed; a bus by its largest bit
+INPUT_PORTS = ("clk", "rst_n", "cs", "we", "addr", "din")
+
 
 class FlowReportError(Exception):
     pass
@@ -384,7 +387,7 @@ def figures(reports, logs, corners=("slow", "fast"), seconds=None):
         "input_hold_ns": hold,
     }
     loads = pin_loads(section(found, "pins"))
-    for port in ("clk", "rst_n", "cs", "we", "addr", "din"):
+    for port in INPUT_PORTS:
         nets = [net for net in loads if re.fullmatch(rf"{port}(\[\d+\])?", net)]
         if not nets:
             raise FlowReportError(f"pins: no load of {port}")
@@ -405,7 +408,7 @@ FORMATS = {
     "flow_minutes": "{:.2f}",
     "input_setup_ns": "{:.3f}",
     "input_hold_ns": "{:.3f}",
-    **{f"pin_{port}_ff": "{:.2f}" for port in ("clk", "rst_n", "cs", "we", "addr", "din")},
+    **{f"pin_{port}_ff": "{:.2f}" for port in INPUT_PORTS},
 }
 
 

@@ -477,6 +477,21 @@ which is the 5 ps print step. A largest step of 10 or 25 ps took a sample from
 33 s to 20 s, but its offset moved from 1.19 to 0.99 mV (seed 1, tt), while
 2 ps gave 1.187 mV, so the 5 ps step stays.
 
+2.14 Characterisation runs
+--------------------------
+
+1. The sweep clock_to_dout printed no figure in the run of ``make
+   characterise`` on commit bcdd8fb. Cause: a trig/targ measure prints its
+   trigger and target times on the same line as its value, and the reader of
+   ``name = number`` lines takes only whole lines. Fix: the deck prints each
+   measure on a line of its own (commit 29b624a), and the sweep then gave
+   1.547 ns.
+2. The setup search printed 0.10 ns for addr at ff_hot while a later step,
+   run for the cs test, had passed addr at 0.069 ns. Cause: a test whose
+   bounds were already within the resolution kept running at their middle,
+   but its verdicts no longer moved its bounds. Fix: every verdict between
+   the bounds narrows them.
+
 3. Layout
 =========
 

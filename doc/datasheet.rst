@@ -7,7 +7,8 @@ printed ``SIGNOFF PASS column_core`` (DRC, LVS and extraction of the drawn
 core and of two abutted slices, its read at three corners) and ``SIGNOFF
 PASS kemram`` (26 of 26 rows of the specification and the project at their
 corners, 6 of 6 planted faults caught), with nothing pending. CI run J on the
-same commit printed the same verdicts and figures (README, section 4).
+same commit, and CI run K on commit 6fd8cf3, whose code changes leave every
+deck unchanged, printed the same verdicts and figures (README, section 4).
 
 1. Description
 ==============

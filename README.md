@@ -476,6 +476,14 @@ tests passed. It took 255.7 minutes of CPU (user; 1.2 minutes system) and
 wall time is about 1.6 times that of an idle machine (run I took 44.3
 minutes for 248.5 minutes of CPU).
 
+CI ran once more on a clean clone of commit 6fd8cf3 (run K), after one
+pin-source and one PWL writer replaced the copies in the deck generators (the
+generated decks are unchanged), the flow report named its ports once and the
+tests shared one ngspice runner. It ended in `SIGNOFF PASS` for both
+configurations with every figure of run J to the printed digits, 26 of 26
+spec items and 6 of 6 faults, in 43.5 minutes of wall time and 251.8 minutes
+of CPU (user; 1.1 minutes system) on the otherwise idle 8-core machine.
+
 `signoff run --release` on both configurations, on another clean clone of
 the same commit after `make all` (the build of CI), printed for the column
 core `SIGNOFF PASS column_core: 6 passed; not applicable: lef, rebuilt,

@@ -2,12 +2,14 @@ sa_offset  -  sense amplifier input offset by bisection
 * ==============================================================================
 * sa_offset.sp  -  sense amplifier input offset by bisection
 * ==============================================================================
-* Two bench current sinks on the bit lines stand in for a cell read and split
-* the data lines for 0.5 ns before se. The split between them is bisected until
+* Two bench current sinks pull icell from both bit lines, with the split on
+* top, for 0.5 ns before se, so both data lines fall. A cell read pulls one
+* line and leaves the other near vdd, which is expected to give a larger offset
+* sigma than this bench finds. The split between the sinks is bisected until
 * the decision flips, and the offset is the data-line differential at se at
-* that point (positive when dl must be the lower line by that much). The mismatch
-* draw must stay the same through every reset, so the first run is repeated at
-* the end and the difference of an analog node is printed.
+* that point (positive when dl must be the lower line by that much). The
+* mismatch draw must stay the same through every reset, so the first run is
+* repeated at the end and the difference of an analog node is printed.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ

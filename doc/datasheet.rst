@@ -170,6 +170,12 @@ figure is kemram/model.py with parameters from short decks at the same corner
 (commit 5e0da9f), whose transistor run is the cut of read_access that holds
 its two reads; they agree with read_access of the same run to 8 ps.
 
+The transistor splits at se come from runs with gear integration, trtol 7
+and a 0.5 ns largest time step. That step places se later than a finer
+solution does, so the split is read late and overstates the split at se. No
+run with a finer step is recorded, so the size of the overstatement is not
+given here.
+
 .. list-table::
    :header-rows: 1
 
@@ -216,8 +222,11 @@ CLK to GCLK, 0.121 ns rising, in place of the slow 0.256 ns), reads that move
 all eight dout bits gave 1.547 ns for the fastest bit and 1.758 ns for the
 slowest over four reads (the sweep clock_to_dout of ``make characterise``,
 run on its own on commit 29b624a, extracted core, the same clock drive and
-dout load). dout holds its
-old value for at least 1.5 ns after the rising edge.
+dout load). At ff_hot into 20 fF, dout holds its old value for at least
+1.5 ns after the rising edge. The sweep ran at ff_hot only. At fast
+transistors, 1.32 V and -40 °C, the fastest corner of the operating range,
+dout changes sooner than 1.5 ns after the edge, and a load lighter than 20 fF
+makes it change sooner still. No hold figure is given for those conditions.
 
 Over the whole operating range the slowest read found is 3.48 ns at ss,
 1.08 V and 125 °C (README, section 2.5). The plot gives the read access at
@@ -421,12 +430,12 @@ the same rows. Stretch rows gate nothing.
      - extracted core
    * - bitline_differential
      - at least 90 mV
-     - 128.8 mV
+     - 128.8 mV (late se, section 4.2)
      - ss_cold
      - extracted core
    * - sense_offset_sigma
      - at most 10 mV
-     - 4.60 mV (40 samples)
+     - 4.60 mV (40 samples, both bit lines discharged, section 8)
      - tt
      - schematic under mismatch
    * - read_snm_mean_slow (mean minus 4 sigma)
@@ -572,9 +581,9 @@ mismatch samples gave (section 8). The noise is an estimate from .noise at
 the sense instant and is not a transient noise figure: 0.9 to 1.8 mV over the
 corners in run J. With the model's own split, the margin is at least 16.2
 sigma and the base-10 logarithm of the read failure probability at most -59,
-at ss_cold. The split of the transistors at the same corner (128.8 mV)
-gives 15.3 sigma. Such a probability is far below any useful bound
-and gates nothing.
+at ss_cold. The split of the transistors at the same corner (128.8 mV, read
+at the late se of section 4.2) gives 15.3 sigma, so that margin is overstated
+as well. Such a probability is far below any useful bound and gates nothing.
 
 6.2 Model
 ---------
@@ -601,10 +610,12 @@ that extraction.
 
 In CI run J (README, section 2.6) the model's split agrees with the
 transistors' within 7.3% at every corner (1.9% at tt, 4.5% at ss_cold), and
-its access within 4.5%. The project rows model_split_agreement and
-model_access_agreement hold both within 15%, and model_split holds the
-predicted split to the 90 mV of the specification, which catches a sense
-delay shortened by one pair of its chain (81.5 mV at ss_cold).
+its access within 4.5%. The transistors' split is read at the late se of
+section 4.2, so the split agreement holds against that figure. The project
+rows model_split_agreement and model_access_agreement hold both within 15%,
+and model_split holds the predicted split to the 90 mV of the specification,
+which catches a sense delay shortened by one pair of its chain (81.5 mV at
+ss_cold).
 
 7. Energy and power
 ===================
@@ -714,6 +725,11 @@ The sense amplifier's input offset was found by bisection on the schematic of
 the sense path under mismatch, 300 samples at tt and 40 samples each at
 ss_cold and ff_hot (`make offset`, commit 1925530). The sigma is 4.40 mV at
 tt, 3.46 mV at ss_cold and 4.17 mV at ff_hot, against the limit of 10 mV.
+The bench sinks 20 uA from both bit lines with the split on top, so both data
+lines have fallen when se fires. A read discharges one line and leaves the
+other near vdd, which puts the input pair at another operating point and is
+expected to give a larger sigma. No bench of the project measures the offset
+in that condition.
 
 .. image:: offset_histogram.png
    :width: 600px

@@ -558,3 +558,9 @@ both configurations of the same commit (README, section 4).
        run J.
      - ``SIGNOFF PASS column_core`` and ``SIGNOFF PASS kemram`` with
        nothing pending (README, section 4; datasheet, sign-off state).
+   * - E7
+     - The datasheet claimed the dout hold beyond ff_hot, a split at a late se
+       and an offset sigma without its bench's condition.
+     - low
+     - Each statement names its condition.
+     - Documents only (datasheet, sections 4.2 and 8).

@@ -68,7 +68,7 @@ The release run of the same commit (section 4) printed the same rows.
 | function_corners | at least 512 bits | 512 at every corner | all five | extracted core | J |
 | read_access | at most 4.5 ns | 3.21 ns (2.26 tt, 1.89 ff_hot, 2.69 sf_cold, 2.89 fs_hot) | ss_cold | extracted core | J |
 | bitline_differential | at least 90 mV | 128.8 mV (290.7 tt, 400.2 ff_hot, 142.5 sf_cold, 280.8 fs_hot) | ss_cold | extracted core | J |
-| sense_offset_sigma | at most 10 mV | 4.60 mV, 40 samples | tt | schematic under mismatch | J |
+| sense_offset_sigma | at most 10 mV | 4.60 mV, 40 samples, both bit lines discharged (section 2.5) | tt | schematic under mismatch | J |
 | read SNM, mean minus 4 sigma, slow | at least 50 mV | 174 mV (mean 209.6, sigma 8.8, 40 samples) | ss, 1.08 V, 125 °C | schematic under mismatch | J |
 | read SNM, mean minus 4 sigma, fast | at least 50 mV | 107 mV (mean 142.1, sigma 8.7, 40 samples) | ff, 1.08 V, 125 °C | schematic under mismatch | J |
 | standby_current | at most 4 uA | 3.54 uA | ff_hot | extracted core | J |
@@ -93,6 +93,14 @@ The release run of the same commit (section 4) printed the same rows.
 | column_core_bits (column_core) | 2 bits | 2 at tt, ss_cold and ff_hot | three | extracted layout | J |
 | model_split (project) | at least 90 mV | 136.9 mV (296.2 tt, 429.0 ff_hot, 140.7 sf_cold, 301.3 fs_hot) | ss_cold | model | J |
 | model_split_agreement (project) | at most 15% | 7.3% (1.9 tt, 4.5 ss_cold, 7.2 ff_hot, 1.1 sf_cold) | fs_hot | model against extracted core | J |
+
+The transistor splits at se of read_access and of the model bench
+(bitline_differential here, and the splits of sections 2.3, 2.5 and 2.6) come
+from runs with gear integration, trtol 7 and a 0.5 ns largest time step. That
+step places se late, so these figures overstate the split at se. No run with
+a finer step is recorded, so the size of the overstatement is not given. The
+model's split agreement and the read margin of the datasheet (section 6.1)
+are measured against these figures.
 
 The supply power was 264 uW in the first landing. The design notes
 (section 1.8) give the four attempts that brought it to 236.6 uW on the
@@ -246,8 +254,12 @@ mean minus 4 sigma 95.9 mV. Both meet 50 mV. Sense amplifier offset (the two
 runs of `make offset`, commit 1925530, schematic under mismatch): sigma
 4.40 mV with 300 samples at tt (mean -0.42 mV, between -13.7 and 13.2 mV),
 3.46 mV with 40 samples at ss_cold and 4.17 mV with 40 samples at ff_hot, all
-under the 10 mV of the row. Redrawing the same sample moved the offset by at
-most 0.005 uV. `doc/offset_histogram.png` shows the three runs.
+under the 10 mV of the row. sa_offset sinks 20 uA from both bit lines with
+the split on top, so both data lines have fallen when se fires. A read
+discharges one line and leaves the other near vdd, which is expected to give
+a larger sigma, and no bench measures the offset in that condition.
+Redrawing the same sample moved the offset by at most 0.005 uV.
+`doc/offset_histogram.png` shows the three runs.
 
 The crossings ran each block's shortest bench once at each corner below.
 read_access, standby and column_read ran again on the core at the slice pitch
